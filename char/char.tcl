@@ -1,0 +1,485 @@
+#!/usr/bin/env tclsh
+# char/char.tcl -- characterise one positive-edge D flip-flop (pins CLK D VGND VNB VPB VPWR Q)
+# at one corner with a single ngspice session (models loaded once, all runs in one .control block).
+#
+# Usage (from anywhere; paths relative to the current directory):
+#   tclsh char/char.tcl -cell rastel__dff_1 -netlist cells/rastel__dff_1/rastel__dff_1.cdl \
+#        -corner tt_025C_1v80 -out build/char/rastel__dff_1/tt_025C_1v80.dat
+# Options:
+#   -workdir DIR     where the deck and ngspice log go (default build/char/<cell>/<corner>.run under the repo root)
+#   -slews  {ns..}   CLK slews for the CLK->Q / power tables (20-80 %)
+#   -loads  {pF..}   Q loads
+#   -cslews {ns..}   CLK slews for setup/hold, -dslews {ns..} D slews for setup/hold
+# Exit: 0 ok; 1 bad usage / simulation failure / missing measurement (the .dat is then not written).
+#
+# Conventions (written into the .dat and used by char/liberty.tcl):
+#   delays at 50 % VDD, slews 20-80 % (slew_derate 1), ramps are linear so ramp(0-100 %) = slew / 0.6.
+#   setup/hold: bisection on the D(50 %) to CLK(50 %) offset; a point passes when Q reaches the
+#   expected value with CLK->Q <= 1.10 x the CLK->Q of a relaxed reference (offset = search upper
+#   bound) AND Q is at the expected rail (10 %/90 %) at the end of the run. Resolution 4 ps, the
+#   passing side of the final interval is reported (conservative).
+#   min pulse width: same criterion on the CLK high / low width (50 %-50 %), CLK slew = first -cslews value.
+#   internal energy: energy from VPWR over the CLK edge window, minus leakage x window, minus
+#   C_load x VDD^2 for a rising Q (the load charge comes from VPWR then; Liberty counts it as switching).
+#   CLK pin power: same with D held so Q does not change (rise/fall of CLK, Q = 0).
+#   pin capacitance: charge drawn from the pin source over a 0.05 ns-slew edge / VDD, average of rise
+#   and fall; D is measured with CLK low (master transparent: the larger, conservative value).
+#   leakage: mean VPWR current x VDD, CLK low and D = Q, after 8 ns settling.
+
+set t_start [clock milliseconds]
+
+proc die {msg} { puts stderr "char.tcl: ERROR: $msg"; exit 1 }
+
+set repo [file dirname [file dirname [file normalize [info script]]]]
+array set opt {
+    -cell "" -netlist "" -corner "" -out "" -workdir ""
+    -slews {0.01 0.05 0.2 0.6 1.5}
+    -loads {0.0005 0.002 0.006 0.017 0.05}
+    -cslews {0.01 0.2 1.5}
+    -dslews {0.01 0.2 1.5}
+}
+if {[llength $argv] % 2} { die "odd argument list; usage: -cell C -netlist N -corner K -out F" }
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { die "unknown option $k" }
+    set opt($k) $v
+}
+foreach k {-cell -netlist -corner -out} {
+    if {$opt($k) eq ""} { die "missing $k" }
+}
+set cell $opt(-cell)
+set netlist [file normalize $opt(-netlist)]
+if {![file readable $netlist]} { die "netlist $netlist not readable" }
+if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT not set" }
+set modellib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set spinit   [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+foreach f [list $modellib $spinit] { if {![file readable $f]} { die "$f not readable" } }
+
+# check the subckt exists with the expected pin order
+set fh [open $netlist]; set ntext [read $fh]; close $fh
+if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $ntext -> pins]} { die "no .subckt $cell in $netlist" }
+set pins [string toupper [regsub -all {\s+} [string trim $pins] " "]]
+if {[lrange $pins 0 6] ne {CLK D VGND VNB VPB VPWR Q}} { die "pin order of $cell is '$pins', expected CLK D VGND VNB VPB VPWR Q" }
+
+# corner name: <proc>_<temp>C_<v>v<vv>, e.g. tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
+if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $opt(-corner) -> section neg tabs vi vf]} {
+    die "corner '$opt(-corner)' not of the form tt_025C_1v80"
+}
+set temp [expr {($neg eq "n" ? -1 : 1) * [scan $tabs %d]}]
+set vdd  [expr {double("$vi.$vf")}]
+
+set workdir $opt(-workdir)
+if {$workdir eq ""} { set workdir [file join $repo build char $cell $opt(-corner).run] }
+file mkdir $workdir
+set workdir [file normalize $workdir]
+file copy -force $spinit [file join $workdir .spiceinit]
+
+# ---------------------------------------------------------------- helpers
+proc g {x} { return [format %.6g $x] }
+proc ns {x} { return [format %.6g [expr {$x * 1e-9}]] }
+# PWL list text from {t v t v ...}
+proc pwl {pts} { set o {}; foreach {t v} $pts { lappend o [g $t] [g $v] }; return [join $o " "] }
+
+set V $vdd
+set vh [expr {0.5 * $V}]
+set v20 [expr {0.2 * $V}]
+set v80 [expr {0.8 * $V}]
+set v10 [expr {0.1 * $V}]
+set v90 [expr {0.9 * $V}]
+set tstep 5e-12
+set ctl {}
+proc emit {args} { global ctl; append ctl [join $args " "] "\n" }
+
+# ---------------------------------------------------------------- 1. leakage (Q=1 then Q=0)
+# CLK edge at 0.2 ns with D=1 -> Q=1; window 8.5-9.5 ns (CLK=0, D=1); D falls at 10 ns; edge at 11 ns -> Q=0;
+# window 19.5-20.5 ns (CLK=0, D=0).
+set r [expr {0.05e-9 / 0.6}]
+emit "echo \"PROGRESS leakage\""
+emit "alter @vc\[pwl\] = \[ [pwl [list 0 0 0.2e-9 0 [expr {0.2e-9+$r}] $V 0.8e-9 $V [expr {0.8e-9+$r}] 0 11e-9 0 [expr {11e-9+$r}] $V 11.6e-9 $V [expr {11.6e-9+$r}] 0]] \]"
+emit "alter @vd\[pwl\] = \[ [pwl [list 0 $V 10e-9 $V 10.05e-9 0]] \]"
+emit "alter cl = 1e-15"
+emit "tran 20p 20.5n"
+emit "meas tran i1 AVG i(vdd) FROM=8.5n TO=9.5n"
+emit "meas tran i0 AVG i(vdd) FROM=19.5n TO=20.5n"
+emit "meas tran q1 FIND v(q) AT=9.5n"
+emit "meas tran q0 FIND v(q) AT=20.5n"
+emit "echo \"RES leak \$&i1 \$&i0 \$&q1 \$&q0\""
+emit "destroy all"
+
+# ---------------------------------------------------------------- 2. D pin capacitance (CLK low)
+set r [expr {0.05e-9 / 0.6}]
+emit "echo \"PROGRESS dcap\""
+emit "alter @vc\[pwl\] = \[ 0 0 1e-9 0 \]"
+emit "alter @vd\[pwl\] = \[ [pwl [list 0 0 1e-9 0 [expr {1e-9+$r}] $V 3e-9 $V [expr {3e-9+$r}] 0]] \]"
+emit "tran 2p 5n"
+emit "meas tran qr INTEG i(vd) FROM=0.95n TO=2.95n"
+emit "meas tran qf INTEG i(vd) FROM=2.95n TO=4.95n"
+emit "echo \"RES dcap \$&qr \$&qf\""
+emit "destroy all"
+
+# ---------------------------------------------------------------- 3. CLK->Q grid, power, CLK cap
+# CLK: 4 rising edges E0..E3 (period P = 2(r+h)), starting at a; D=0 at E0, 1 at E1 (Q rises),
+# 0 at E2 (Q falls), 0 at E3 (Q stays 0: CLK power with D held).
+set a 0.2e-9
+set i 0
+foreach s $opt(-slews) {
+    set j 0
+    foreach c $opt(-loads) {
+        set sv [expr {$s * 1e-9}]
+        set cv [expr {$c * 1e-12}]
+        set r [expr {$sv / 0.6}]
+        set h [expr {(2.0 + 40.0 * $c) * 1e-9 * (1.8 / $V) * (1.8 / $V)}]
+        set P [expr {2.0 * ($r + $h)}]
+        set pts [list 0 0]
+        for {set k 0} {$k < 4} {incr k} {
+            set t0 [expr {$a + $k * $P}]
+            lappend pts $t0 0 [expr {$t0 + $r}] $V [expr {$t0 + $r + $h}] $V [expr {$t0 + 2*$r + $h}] 0
+        }
+        set tstop [expr {$a + 4 * $P}]
+        set tdr [expr {$a + 2*$r + 1.5*$h}]
+        set tdf [expr {$tdr + $P}]
+        set dpts [list 0 0 $tdr 0 [expr {$tdr + 20e-12}] $V $tdf $V [expr {$tdf + 20e-12}] 0]
+        set e1 [expr {$a + $P}]; set e2 [expr {$a + 2*$P}]; set e3 [expr {$a + 3*$P}]
+        set w0 50e-12
+        emit "echo \"PROGRESS clk2q slew=$s load=$c\""
+        emit "alter @vc\[pwl\] = \[ [pwl $pts] \]"
+        emit "alter @vd\[pwl\] = \[ [pwl $dpts] \]"
+        emit "alter cl = [g $cv]"
+        emit "tran [g $tstep] [g $tstop]"
+        foreach {nm ev} [list r $e1 f $e2] {
+            set dir [expr {$nm eq "r" ? "RISE" : "FALL"}]
+            emit "let tc$nm = -1"
+            emit "let tq$nm = -1"
+            emit "let ta$nm = -1"
+            emit "let tb$nm = -1"
+            emit "meas tran tc$nm WHEN v(clk)=[g $vh] RISE=1 TD=[g $ev]"
+            emit "meas tran tq$nm WHEN v(q)=[g $vh] $dir=1 TD=[g $ev]"
+            emit "meas tran ta$nm WHEN v(q)=[g $v20] $dir=1 TD=[g $ev]"
+            emit "meas tran tb$nm WHEN v(q)=[g $v80] $dir=1 TD=[g $ev]"
+            emit "meas tran e$nm INTEG i(vdd) FROM=[g [expr {$ev - $w0}]] TO=[g [expr {$ev + $r + $h}]]"
+        }
+        emit "meas tran ecr INTEG i(vdd) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h}]]"
+        emit "meas tran ecf INTEG i(vdd) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
+        emit "meas tran qcr INTEG i(vc) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h - $w0}]]"
+        emit "meas tran qcf INTEG i(vc) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
+        emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+        emit "echo \"RES cq $i $j \$&tcr \$&tqr \$&tar \$&tbr \$&tcf \$&tqf \$&taf \$&tbf \$&er \$&ef \$&ecr \$&ecf \$&qcr \$&qcf \$&qend\""
+        emit "destroy all"
+        # windows for leakage subtraction (s): Q arcs and CLK rise: r+h+w0, CLK fall: P/2 (approx.)
+        set win($i,$j) [list [expr {$r + $h + $w0}] [expr {$tstop - $w0 - ($e3 + $r + $h - $w0)}]]
+        incr j
+    }
+    incr i
+}
+
+# ---------------------------------------------------------------- 4. setup / hold bisection
+# Generic bisection over a variable $o (ngspice variable); the body must set vectors 'pass' and 'd'.
+set olo -1.5e-9
+set ohi 2.5e-9
+set tol 4e-12
+proc bisect {tag lo hi body} {
+    global tol
+    emit "set ref = 1"
+    emit "set o = [g $hi]"
+    emit $body
+    emit "if pass eq 0"
+    emit "  echo \"ERROR $tag: upper bound [g $hi] does not pass (d=\$&d)\""
+    emit "end"
+    emit "set ref = \"\$&d\""
+    emit "destroy all"
+    emit "set o = [g $lo]"
+    emit $body
+    emit "if pass"
+    emit "  echo \"ERROR $tag: lower bound [g $lo] passes (d=\$&d)\""
+    emit "end"
+    emit "destroy all"
+    emit "set lo = [g $lo]"
+    emit "set hi = [g $hi]"
+    emit "let dif = \$hi - \$lo"
+    emit "while dif gt [g $tol]"
+    emit "  let o = (\$lo + \$hi)/2"
+    emit "  set o = \"\$&o\""
+    emit $body
+    emit "  if pass"
+    emit "    set hi = \$o"
+    emit "  else"
+    emit "    set lo = \$o"
+    emit "  end"
+    emit "  destroy all"
+    emit "  let dif = \$hi - \$lo"
+    emit "end"
+    emit "echo \"RES $tag \$hi \$ref\""
+}
+
+# Body for a setup/hold run. kind: setup|hold, dir: rise|fall (the D transition being constrained)
+proc constraint_body {kind dir cs ds} {
+    global V vh v10 v90 ohi tstep
+    set rc [expr {$cs * 1e-9 / 0.6}]
+    set rd [expr {$ds * 1e-9 / 0.6}]
+    set a 0.2e-9
+    set b [expr {$a + 2.5*$rc + 0.6e-9 + $ohi + $rd + 0.5e-9}]
+    set c1 [expr {$b + $rc / 2}]
+    set tstop [expr {$c1 + $ohi + $rd + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    set cpts [list 0 0 $a 0 [expr {$a+$rc}] $V [expr {$a+$rc+0.6e-9}] $V [expr {$a+2*$rc+0.6e-9}] 0 $b 0 [expr {$b+$rc}] $V]
+    # D event: rising for dir=rise. Setup: Q goes to the new value; hold: Q takes the OLD value.
+    set dnew [expr {$dir eq "rise" ? $V : 0}]
+    set dold [expr {$dir eq "rise" ? 0 : $V}]
+    set out {}
+    if {$kind eq "setup"} {
+        # D = dold from start (E0 captures it), event at c1 - o
+        append out "let ts = [g [expr {$c1 - $rd/2}]] - \$o\n"
+        append out "let te = ts + [g $rd]\n"
+        append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"
+        append out "alter @vd\[pwl\] = \[ 0 [g $dold] \$ts [g $dold] \$te [g $dnew] \]\n"
+        set qdir [expr {$dir eq "rise" ? "RISE" : "FALL"}]
+        set qfinal $dnew
+    } else {
+        # D = dnew at E0 (Q = dnew), pre-change to dold in the low phase, event back to dnew at c1 + o
+        set tp [expr {$a + 2*$rc + 0.7e-9}]
+        append out "let ts = [g [expr {$c1 - $rd/2}]] + \$o\n"
+        append out "let te = ts + [g $rd]\n"
+        append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"
+        append out "alter @vd\[pwl\] = \[ 0 [g $dnew] [g $tp] [g $dnew] [g [expr {$tp+$rd}]] [g $dold] \$ts [g $dold] \$te [g $dnew] \]\n"
+        set qdir [expr {$dir eq "rise" ? "FALL" : "RISE"}]
+        set qfinal $dold
+    }
+    append out "alter @vc\[pwl\] = \[ [pwl $cpts] \]\n"
+    append out "tran [g $tstep] [g $tstop]\n"
+    append out "let tq = -1\n"
+    append out "meas tran tq WHEN v(q)=[g $vh] $qdir=1 TD=[g $b]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    append out "let d = tq - [g $c1]\n"
+    if {$qfinal > 0} { set fin "qe gt [g $v90]" } else { set fin "qe lt [g $v10]" }
+    append out "let pass = (tq gt 0) and (d le 1.1*\$ref) and ($fin)"
+    return $out
+}
+
+# load for constraint / mpw runs: the middle load
+set cl_mid [lindex $opt(-loads) [expr {[llength $opt(-loads)] / 2}]]
+emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+foreach kind {setup hold} {
+    foreach dir {rise fall} {
+        set i 0
+        foreach cs $opt(-cslews) {
+            set j 0
+            foreach ds $opt(-dslews) {
+                emit "echo \"PROGRESS ${kind}_$dir cslew=$cs dslew=$ds\""
+                bisect "${kind}_$dir $i $j" $olo $ohi [constraint_body $kind $dir $cs $ds]
+                incr j
+            }
+            incr i
+        }
+    }
+}
+
+# ---------------------------------------------------------------- 5. min pulse width
+# high: E0 captures dold, D -> dnew in the low phase, E1 rises, CLK high for w (50-50), then low till the end.
+# low:  E0 captures dold, CLK stays high, D -> dnew, CLK low for w, E1 rises and stays high.
+proc mpw_body {kind dir cs} {
+    global V vh v10 v90 tstep
+    set rc [expr {$cs * 1e-9 / 0.6}]
+    set dnew [expr {$dir eq "rise" ? $V : 0}]
+    set dold [expr {$dir eq "rise" ? 0 : $V}]
+    set a 0.2e-9
+    set out {}
+    set tail [expr {2.0e-9 * (1.8/$V) * (1.8/$V)}]
+    if {$kind eq "high"} {
+        set b 2.0e-9
+        set c1 [expr {$b + $rc/2}]
+        # fall starts at b + w (50-50 width w with equal ramps)
+        append out "let tf = [g $b] + \$o\nlet tf2 = tf + [g $rc]\nset tf = \"\$&tf\"\nset tf2 = \"\$&tf2\"\n"
+        append out "alter @vc\[pwl\] = \[ [pwl [list 0 0 $a 0 [expr {$a+$rc}] $V [expr {$a+$rc+0.6e-9}] $V [expr {$a+2*$rc+0.6e-9}] 0 $b 0 [expr {$b+$rc}] $V]] \$tf [g $V] \$tf2 0 \]\n"
+        append out "alter @vd\[pwl\] = \[ 0 [g $dold] 1.4e-9 [g $dold] 1.42e-9 [g $dnew] \]\n"
+        set tstop [expr {$b + 2.0e-9 + $tail}]
+    } else {
+        # CLK high from a (E0) ... falls at tf0, rises (E1) at tf0 + w
+        set tf0 2.0e-9
+        append out "let b = [g $tf0] + \$o\nlet b2 = b + [g $rc]\nset b = \"\$&b\"\nset b2 = \"\$&b2\"\n"
+        append out "alter @vc\[pwl\] = \[ [pwl [list 0 0 $a 0 [expr {$a+$rc}] $V $tf0 $V [expr {$tf0+$rc}] 0]] \$b 0 \$b2 [g $V] \]\n"
+        append out "alter @vd\[pwl\] = \[ 0 [g $dold] 1.2e-9 [g $dold] 1.22e-9 [g $dnew] \]\n"
+        set b 2.0e-9
+        set tstop [expr {$tf0 + 2.0e-9 + $tail}]
+    }
+    append out "tran [g $tstep] [g $tstop]\n"
+    set qdir [expr {$dir eq "rise" ? "RISE" : "FALL"}]
+    append out "let tq = -1\nlet tc = -1\n"
+    append out "meas tran tc WHEN v(clk)=[g $vh] RISE=1 TD=[g [expr {$b - 0.01e-9}]]\n"
+    append out "meas tran tq WHEN v(q)=[g $vh] $qdir=1 TD=[g [expr {$b - 0.01e-9}]]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    append out "let d = tq - tc\n"
+    if {$dnew > 0} { set fin "qe gt [g $v90]" } else { set fin "qe lt [g $v10]" }
+    append out "let pass = (tq gt 0) and (tc gt 0) and (d le 1.1*\$ref) and ($fin)"
+    return $out
+}
+set mpw_cs [lindex $opt(-cslews) 0]
+foreach kind {high low} {
+    foreach dir {rise fall} {
+        emit "echo \"PROGRESS mpw_$kind $dir\""
+        bisect "mpw_${kind}_$dir" [expr {max(0.03e-9, $mpw_cs * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpw_body $kind $dir $mpw_cs]
+    }
+}
+emit "echo \"DONE\""
+
+# ---------------------------------------------------------------- deck
+set deck [file join $workdir deck.sp]
+set fh [open $deck w]
+puts $fh "* generated by char/char.tcl: $cell $opt(-corner)"
+puts $fh ".lib $modellib $section"
+puts $fh ".include $netlist"
+puts $fh ".temp $temp"
+puts $fh ".option method=gear"
+puts $fh "VDD VPWR 0 [g $V]"
+puts $fh "VC CLK 0 PWL(0 0 1n 0)"
+puts $fh "VD D 0 PWL(0 0 1n 0)"
+puts $fh "X1 CLK D 0 0 VPWR VPWR Q $cell"
+puts $fh "CL Q 0 1f"
+puts $fh ".control"
+puts -nonewline $fh $ctl
+puts $fh ".endc"
+puts $fh ".end"
+close $fh
+
+# ---------------------------------------------------------------- run
+if {![info exists env(OMP_NUM_THREADS)]} { set env(OMP_NUM_THREADS) 1 }
+puts "char.tcl: $cell $opt(-corner) (section $section, ${temp}C, ${V}V) deck $deck"
+set log [open [file join $workdir ngspice.log] w]
+set cwd [pwd]
+cd $workdir
+set pipe [open "|ngspice -b deck.sp 2>@1" r]
+cd $cwd
+set errors {}
+set done 0
+while {[gets $pipe line] >= 0} {
+    puts $log $line
+    if {[regexp {^PROGRESS (.*)$} $line -> what]} {
+        puts [format "  %6.1f s  %s" [expr {([clock milliseconds] - $t_start) / 1000.0}] $what]
+        flush stdout
+    } elseif {[regexp {^RES (\S+) (.*)$} $line -> tag rest]} {
+        set res([string trim "$tag [lindex $rest 0] [lindex $rest 1]"]) $rest
+        lappend restags $tag
+    } elseif {[regexp {^ERROR } $line] || ([regexp -nocase {error} $line] && ![regexp {measure} $line]) || [regexp {no such vector|not available} $line]} {
+        lappend errors $line
+    } elseif {$line eq "DONE"} {
+        set done 1
+    }
+}
+close $log
+if {[catch {close $pipe} err]} { lappend errors "ngspice exit: $err" }
+if {[llength $errors]} {
+    foreach e [lrange $errors 0 19] { puts stderr "  $e" }
+    die "[llength $errors] simulation error(s); see [file join $workdir ngspice.log]"
+}
+if {!$done} { die "ngspice did not reach the end of the deck; see [file join $workdir ngspice.log]" }
+
+# ---------------------------------------------------------------- post-process (Liberty units: ns pF pJ nW)
+proc need {key} {
+    global res
+    if {![info exists res($key)]} { die "missing result '$key'" }
+    return $res($key)
+}
+# leakage: RES leak i1 i0 q1 q0   (key "leak <i1> <i0>" because of the generic key builder)
+set lk [lsort [array names res "leak *"]]
+if {[llength $lk] != 1} { die "missing leakage result" }
+lassign $res([lindex $lk 0]) i1 i0 q1 q0
+if {$q1 < 0.9*$V || $q0 > 0.1*$V} { die "leakage run: Q did not reach the expected states (q1=$q1 q0=$q0)" }
+set leak1 [expr {-$i1 * $V}]   ;# W
+set leak0 [expr {-$i0 * $V}]
+set pleak [expr {($leak0 + $leak1) / 2}]
+
+set dk [lsort [array names res "dcap *"]]
+lassign $res([lindex $dk 0]) qr qf
+set dcap_r [expr {-$qr / $V}]
+set dcap_f [expr {$qf / $V}]
+
+set ni [llength $opt(-slews)]; set nj [llength $opt(-loads)]
+foreach t {cr cf tr tf er ef} { set tab($t) {} }
+set ecr {}; set ecf {}; set ccr {}; set ccf {}
+for {set i 0} {$i < $ni} {incr i} {
+    foreach t {cr cf tr tf er ef} { set row($t) {} }
+    for {set j 0} {$j < $nj} {incr j} {
+        set v [need "cq $i $j"]
+        lassign [lrange $v 2 end] tcr tqr tar tbr tcf tqf taf tbf er ef ec_r ec_f qc_r qc_f qend
+        foreach x [list $tcr $tqr $tar $tbr $tcf $tqf $taf $tbf] {
+            if {$x <= 0} { die "CLK->Q run slew index $i load index $j: a crossing was not found ($v)" }
+        }
+        if {$qend > 0.1*$V} { die "CLK->Q run $i $j: Q did not stay low for the D-held edge (qend=$qend)" }
+        set c [expr {[lindex $opt(-loads) $j] * 1e-12}]
+        lassign $win($i,$j) wq wcf
+        lappend row(cr) [expr {($tqr - $tcr) * 1e9}]
+        lappend row(cf) [expr {($tqf - $tcf) * 1e9}]
+        lappend row(tr) [expr {($tbr - $tar) * 1e9}]
+        lappend row(tf) [expr {($taf - $tbf) * 1e9}]
+        # energies in J: -V * integral(i(vdd)) minus leakage; rising Q also minus C V^2
+        lappend row(er) [expr {(-$V * $er - $pleak * $wq - $c * $V * $V) * 1e12}]
+        lappend row(ef) [expr {(-$V * $ef - $pleak * $wq) * 1e12}]
+        if {$j == 0} {
+            lappend ecr [expr {(-$V * $ec_r - $pleak * $wq) * 1e12}]
+            lappend ecf [expr {(-$V * $ec_f - $pleak * $wcf) * 1e12}]
+            lappend ccr [expr {-$qc_r / $V * 1e12}]
+            lappend ccf [expr {$qc_f / $V * 1e12}]
+        }
+    }
+    foreach t {cr cf tr tf er ef} { lappend tab($t) $row($t) }
+}
+# CLK capacitance: at the CLK slew closest to 0.05 ns
+set best 0; set bd 1e9
+for {set i 0} {$i < $ni} {incr i} {
+    set dd [expr {abs([lindex $opt(-slews) $i] - 0.05)}]
+    if {$dd < $bd} { set bd $dd; set best $i }
+}
+set ccap_r [lindex $ccr $best]; set ccap_f [lindex $ccf $best]
+
+set nci [llength $opt(-cslews)]; set ncj [llength $opt(-dslews)]
+foreach t {setup_rise setup_fall hold_rise hold_fall} {
+    set tab($t) {}
+    for {set i 0} {$i < $nci} {incr i} {
+        set crow {}
+        for {set j 0} {$j < $ncj} {incr j} {
+            lappend crow [expr {[lindex [need "$t $i $j"] 2] * 1e9}]
+        }
+        lappend tab($t) $crow
+    }
+}
+set mpw {}
+foreach t {mpw_high_rise mpw_high_fall mpw_low_rise mpw_low_fall} {
+    set k [array names res "$t *"]
+    if {[llength $k] != 1} { die "missing $t" }
+    set mpwv($t) [expr {[lindex $res([lindex $k 0]) 0] * 1e9}]
+}
+set mpw_high [expr {max($mpwv(mpw_high_rise), $mpwv(mpw_high_fall))}]
+set mpw_low  [expr {max($mpwv(mpw_low_rise), $mpwv(mpw_low_fall))}]
+
+# ---------------------------------------------------------------- write .dat (atomic)
+proc f {x} { return [format %.6g $x] }
+proc fl {l} { set o {}; foreach x $l { lappend o [f $x] }; return "{[join $o { }]}" }
+proc ft {t} { set o {}; foreach r $t { lappend o [fl $r] }; return "{[join $o { }]}" }
+set out {}
+append out "# char.tcl results; units: time ns, cap pF, energy pJ, power nW\n"
+append out "cell $cell\ncorner $opt(-corner)\nprocess $section\ntemperature [f $temp]\nvoltage [f $V]\n"
+append out "thresholds {delay 50 slew_lower 20 slew_upper 80 slew_derate 1}\n"
+append out "slews [fl $opt(-slews)]\nloads [fl $opt(-loads)]\n"
+append out "cslews [fl $opt(-cslews)]\ndslews [fl $opt(-dslews)]\n"
+append out "constraint_load [f $cl_mid]\nmpw_clk_slew [f $mpw_cs]\n"
+append out "cap_clk_rise [f $ccap_r]\ncap_clk_fall [f $ccap_f]\n"
+append out "cap_d_rise [f [expr {$dcap_r * 1e12}]]\ncap_d_fall [f [expr {$dcap_f * 1e12}]]\n"
+append out "cell_rise [ft $tab(cr)]\ncell_fall [ft $tab(cf)]\n"
+append out "rise_transition [ft $tab(tr)]\nfall_transition [ft $tab(tf)]\n"
+append out "energy_q_rise [ft $tab(er)]\nenergy_q_fall [ft $tab(ef)]\n"
+append out "energy_clk_rise [fl $ecr]\nenergy_clk_fall [fl $ecf]\n"
+foreach t {setup_rise setup_fall hold_rise hold_fall} { append out "$t [ft $tab($t)]\n" }
+append out "mpw_high [f $mpw_high]\nmpw_low [f $mpw_low]\n"
+append out "leakage_q1 [f [expr {$leak1 * 1e9}]]\nleakage_q0 [f [expr {$leak0 * 1e9}]]\n"
+set elapsed [expr {([clock milliseconds] - $t_start) / 1000.0}]
+
+set outf [file normalize $opt(-out)]
+file mkdir [file dirname $outf]
+set tmp "$outf.tmp[pid]"
+set fh [open $tmp w]; puts -nonewline $fh $out; close $fh
+file rename -force $tmp $outf
+puts [format "char.tcl: wrote %s (%.1f s)" $opt(-out) $elapsed]
+puts [format "  CLK->Q mid (slew %s ns, load %s pF): rise %.4f ns fall %.4f ns; CLK cap %.5f pF; D cap %.5f pF" \
+    [lindex $opt(-slews) [expr {$ni/2}]] [lindex $opt(-loads) [expr {$nj/2}]] \
+    [lindex $tab(cr) [expr {$ni/2}] [expr {$nj/2}]] [lindex $tab(cf) [expr {$ni/2}] [expr {$nj/2}]] \
+    [expr {($ccap_r + $ccap_f)/2}] [expr {($dcap_r + $dcap_f)/2*1e12}]]
+puts [format "  setup r/f %.4f/%.4f ns, hold r/f %.4f/%.4f ns (at cslew %s, dslew %s); mpw high %.4f low %.4f ns; leakage Q1 %.4f Q0 %.4f nW" \
+    [lindex $tab(setup_rise) 0 0] [lindex $tab(setup_fall) 0 0] [lindex $tab(hold_rise) 0 0] [lindex $tab(hold_fall) 0 0] \
+    [lindex $opt(-cslews) 0] [lindex $opt(-dslews) 0] $mpw_high $mpw_low [expr {$leak1*1e9}] [expr {$leak0*1e9}]]

@@ -1,0 +1,56 @@
+# Build one cell from its script in Magic: draw, save .mag, write GDS, LEF,
+# and the extracted netlists (LVS without parasitics; RC with parasitics).
+# Environment: CELL (cell name), REPO (repository root), OUT (build dir).
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/layout.tcl
+proc fail {msg} { puts stderr "layout: $msg"; quit -noprompt; exit 1 }
+foreach v {CELL REPO OUT} {
+    if {![info exists ::env($v)]} { puts stderr "layout: $v not set"; exit 2 }
+}
+set cell $::env(CELL); set repo $::env(REPO); set out $::env(OUT)
+set script [file join $repo cells $cell $cell.tcl]
+if {![file readable $script]} { puts stderr "layout: no layout script for cell '$cell' ($script)"; exit 2 }
+file mkdir $out
+cd $out
+foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
+
+drc off
+# The standard-cell device types are locked (normally they only come from
+# GDS under areaid.standardc); unlock them so the cell script paints them.
+tech unlock scnfet
+tech unlock scpfethvt
+units internal
+snap internal
+if {[catch {source [file join $repo tech rastel.tcl]} m]} { puts stderr "layout: tech/rastel.tcl: $m"; exit 1 }
+load $cell -silent
+select top cell
+if {[catch {source $script; rastel::cell::draw} m]} {
+    puts stderr "layout: $cell.tcl failed: $m"; puts stderr $::errorInfo; exit 1
+}
+select top cell
+save $cell
+gds write $cell.gds
+
+# LEF: pins and obstructions as Magic writes them.
+lef write $cell.lef
+
+# LVS netlist: devices only.
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
+
+# Netlist with parasitics: R and C.
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice format ngspice
+ext2spice -o $cell.pex.spice
+puts "layout: $cell built in $out"
+quit -noprompt

@@ -1,0 +1,37 @@
+#!/bin/sh
+# flow/vlog_test.sh <cell>
+# Compiles cells/<cell>/<cell>.v with tests/cases/tb_<cell>.v in Icarus Verilog and runs it
+# in three configurations:
+#   plain    : iverilog -g2012 -gspecify                    (path delays + behavioural checks)
+#   power    : iverilog -g2012 -gspecify -DUSE_POWER_PINS   (power-pin port order, power check)
+#   nospec   : iverilog -g2012                              (no specify block; Icarus ignores it)
+# Exit 0 only if every run prints "PASS tb_<cell>" and vvp exits 0; exit 1 otherwise, 2 on usage error.
+# Icarus 13 note: -gspecify enables specify path delays; $setuphold/$width are parsed but
+# never executed by Icarus, which is why the model also carries behavioural checks.
+set -u
+[ $# -eq 1 ] || { echo "usage: $0 <cell>" >&2; exit 2; }
+cell=$1
+root=$(cd "$(dirname "$0")/.." && pwd)
+model=$root/cells/$cell/$cell.v
+tb=$root/tests/cases/tb_$cell.v
+[ -f "$model" ] || { echo "ERROR: no model $model" >&2; exit 2; }
+[ -f "$tb" ]    || { echo "ERROR: no testbench $tb" >&2; exit 2; }
+out=$root/build/vlog_test/$cell
+mkdir -p "$out"
+status=0
+run() {
+    name=$1; shift
+    if ! iverilog -g2012 "$@" -s "tb_$cell" -o "$out/$name.vvp" "$model" "$tb" >"$out/$name.compile.log" 2>&1; then
+        echo "FAIL vlog_test $cell $name: compile error (see $out/$name.compile.log)"; cat "$out/$name.compile.log"; status=1; return
+    fi
+    vvp -n "$out/$name.vvp" >"$out/$name.log" 2>&1; rc=$?
+    if [ $rc -eq 0 ] && grep -q "^PASS tb_$cell" "$out/$name.log"; then
+        echo "PASS vlog_test $cell $name: $(grep "^PASS" "$out/$name.log")"
+    else
+        echo "FAIL vlog_test $cell $name (vvp rc=$rc, log $out/$name.log)"; grep -E "FAIL|ERROR|error" "$out/$name.log" | head -20; status=1
+    fi
+}
+run plain  -gspecify
+run power  -gspecify -DUSE_POWER_PINS
+run nospec
+exit $status

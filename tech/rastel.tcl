@@ -1,0 +1,259 @@
+# Rastel shared layout procedures: design rules, hd template, pin grid and
+# the drawing primitives every cell script uses.  Sourced by Magic (drawing)
+# and by tclsh (grid queries).  All values in microns; Magic is driven in
+# internal units (magscale 1 2: 1 unit = 0.005 um).
+namespace eval rastel {
+    variable rules [dict create \
+        poly.1a   0.15  \
+        poly.2    0.21  \
+        poly.4    0.075 \
+        poly.7    0.25  \
+        poly.8    0.13  \
+        difftap.3 0.27  \
+        difftap.8 0.18  \
+        difftap.9 0.34  \
+        licon.1   0.17  \
+        licon.2   0.17  \
+        licon.5a  0.04  \
+        licon.5c  0.06  \
+        licon.8   0.05  \
+        licon.8a  0.08  \
+        licon.11  0.055 \
+        licon.14  0.19  \
+        licon.9   0.11  \
+        psdm.5a   0.125 \
+        npc.2     0.27  \
+        li.1      0.17  \
+        li.3      0.17  \
+        li.5      0.08  \
+        ct.1      0.17  \
+        ct.2      0.19  \
+        m1.1      0.14  \
+        m1.2      0.14  \
+        m1.4      0.03  \
+        m1.5      0.06  \
+    ]
+    # poly.1a   poly width
+    # poly.2    poly spacing
+    # poly.4    poly spacing to diffusion
+    # poly.7    diffusion extension beyond gate
+    # poly.8    poly endcap beyond diffusion
+    # difftap.3 diffusion spacing (half of it is kept from the cell edge)
+    # difftap.8 nwell enclosure of pdiff
+    # difftap.9 ndiff spacing to nwell
+    # licon.1   contact size
+    # licon.2   contact spacing
+    # licon.5a  diffusion enclosure of contact
+    # licon.5c  diffusion enclosure of contact, one direction
+    # licon.8   poly enclosure of poly contact
+    # licon.8a  poly enclosure of poly contact, one direction
+    # licon.11  diffusion contact to gate
+    # licon.14  poly contact to diffusion
+    # licon.9   poly contact to psdm
+    # psdm.5a   psdm enclosure of pdiff (with licon.9: poly contact to pdiff)
+    # npc.2     nitride poly cut spacing
+    # li.1      li1 width
+    # li.3      li1 spacing
+    # li.5      li1 enclosure of contact, one direction
+    # ct.1      mcon size
+    # ct.2      mcon spacing
+    # m1.1      met1 width
+    # m1.2      met1 spacing
+    # m1.4      met1 enclosure of mcon
+    # m1.5      met1 enclosure of mcon, one direction
+
+    # hd template, read from the kit so that it is never retyped.
+    variable tlef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd \
+                       techlef sky130_fd_sc_hd__nom.tlef]
+    variable site_w; variable cell_h; variable li_pitch; variable li_offset
+    variable m1_pitch; variable m1_offset
+
+    # hd bands as fractions of nothing: these are the kit's hd cell template
+    # (well and implant edges must coincide with hd cells to abut them).
+    variable band [dict create \
+        nwell_lo 1.305 nwell_ext 0.19 \
+        nsdm_lo -0.19 nsdm_hi 1.015 \
+        psdm_lo 1.355 psdm_hi 2.91 \
+        hvtp_lo 1.25 \
+        rail_m1_half 0.24 rail_li_half 0.085 \
+    ]
+}
+
+proc rastel::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} { error "rastel: unknown rule '$name'" }
+    return [dict get $rules $name]
+}
+
+proc rastel::bandv {name} {
+    variable band
+    if {![dict exists $band $name]} { error "rastel: unknown template band '$name'" }
+    return [dict get $band $name]
+}
+
+# Read the site and the li1/met1 track grid from the kit tech LEF.
+proc rastel::lef_block {txt kind name} {
+    set a [string first "$kind $name\n" $txt]
+    if {$a < 0} { error "rastel: $kind $name not found in the kit tech LEF" }
+    set b [string first "END $name" $txt $a]
+    return [string range $txt $a $b]
+}
+proc rastel::load_template {} {
+    variable tlef; variable site_w; variable cell_h
+    variable li_pitch; variable li_offset; variable m1_pitch; variable m1_offset
+    if {![file readable $tlef]} { error "rastel: kit tech LEF not found: $tlef (is PDK_ROOT set?)" }
+    set f [open $tlef]; set txt [read $f]; close $f
+    set num {([0-9]+(?:\.[0-9]+)?)}
+    if {![regexp "SIZE\\s+$num\\s+BY\\s+$num\\s*;" [lef_block $txt SITE unithd] -> site_w cell_h]} {
+        error "rastel: SITE unithd has no SIZE"
+    }
+    set li [lef_block $txt LAYER li1]
+    if {![regexp "PITCH\\s+$num\\s+$num\\s*;" $li -> px py] ||
+        ![regexp "OFFSET\\s+$num\\s+$num\\s*;" $li -> ox oy]} {
+        error "rastel: li1 PITCH/OFFSET not found"
+    }
+    set li_pitch [list $px $py]; set li_offset [list $ox $oy]
+    set m1 [lef_block $txt LAYER met1]
+    if {![regexp "PITCH\\s+$num\\s*;" $m1 -> m1_pitch] ||
+        ![regexp "OFFSET\\s+$num\\s*;" $m1 -> m1_offset]} {
+        error "rastel: met1 PITCH/OFFSET not found"
+    }
+}
+rastel::load_template
+
+# Pin grid: li1 track centres.
+proc rastel::track_x {k} { variable li_pitch; variable li_offset
+    return [expr {[lindex $li_offset 0] + $k * [lindex $li_pitch 0]}] }
+proc rastel::track_y {j} { variable li_pitch; variable li_offset
+    return [expr {[lindex $li_offset 1] + $j * [lindex $li_pitch 1]}] }
+# Nearest track index to x / y.
+proc rastel::track_kx {x} { variable li_pitch; variable li_offset
+    return [expr {int(round(($x - [lindex $li_offset 0]) / [lindex $li_pitch 0]))}] }
+proc rastel::track_ky {y} { variable li_pitch; variable li_offset
+    return [expr {int(round(($y - [lindex $li_offset 1]) / [lindex $li_pitch 1]))}] }
+# First track index at or right of x.
+proc rastel::track_ceil {x} { variable li_pitch; variable li_offset
+    return [expr {int(ceil(($x - [lindex $li_offset 0]) / [lindex $li_pitch 0] - 1e-9))}] }
+proc rastel::on_grid {x y} {
+    set ex [expr {abs($x - [track_x [track_kx $x]])}]
+    set ey [expr {abs($y - [track_y [track_ky $y]])}]
+    return [expr {$ex < 1e-6 && $ey < 1e-6}]
+}
+# Cell width rounded up to whole sites.
+proc rastel::sites_width {xmin} { variable site_w
+    return [expr {ceil($xmin / $site_w - 1e-9) * $site_w}] }
+
+# ---- drawing (Magic only) -------------------------------------------------
+proc rastel::i {um} { return [expr {int(round($um * 200.0))}] }
+
+proc rastel::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} { error "rastel: empty $layer rect $x1 $y1 $x2 $y2" }
+    box [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+# Centred square of size s.
+proc rastel::sq {layer xc yc s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$xc-$h}] [expr {$yc-$h}] [expr {$xc+$h}] [expr {$yc+$h}]
+}
+# Diffusion contact (type ndc or pdc) with its li1 landing; the li1 is
+# extended by li.5 vertically (dir v) or horizontally (dir h).
+proc rastel::dcont {type xc yc {dir v}} {
+    set c [rule licon.1]; set e [rule li.5]; set h [expr {$c/2.0}]
+    sq $type $xc $yc $c
+    if {$dir eq "v"} {
+        rect li [expr {$xc-$h}] [expr {$yc-$h-$e}] [expr {$xc+$h}] [expr {$yc+$h+$e}]
+    } else {
+        rect li [expr {$xc-$h-$e}] [expr {$yc-$h}] [expr {$xc+$h+$e}] [expr {$yc+$h}]
+    }
+}
+# Poly contact: poly pad licon.8 across x, licon.8a along y; li1 pad li.5
+# along y, so pads stay one li1 width wide and fit between li1 columns.
+proc rastel::pcont {xc yc} {
+    set c [rule licon.1]; set h [expr {$c/2.0}]
+    set px [expr {$h + [rule licon.8]}]; set py [expr {$h + [rule licon.8a]}]
+    set ly [expr {$h + [rule li.5]}]
+    rect poly [expr {$xc-$px}] [expr {$yc-$py}] [expr {$xc+$px}] [expr {$yc+$py}]
+    sq pc $xc $yc $c
+    rect li [expr {$xc-$h}] [expr {$yc-$ly}] [expr {$xc+$h}] [expr {$yc+$ly}]
+}
+# mcon with met1 pad: m1.5 along x, m1.4 along y (met1 tracks run along x).
+proc rastel::mcont {xc yc} {
+    set c [rule ct.1]; set h [expr {$c/2.0}]
+    set mx [expr {$h + [rule m1.5]}]; set my [expr {$h + [rule m1.4]}]
+    sq mcon $xc $yc $c
+    rect li [expr {$xc-$h}] [expr {$yc-$h}] [expr {$xc+$h}] [expr {$yc+$h}]
+    rect m1 [expr {$xc-$mx}] [expr {$yc-$my}] [expr {$xc+$mx}] [expr {$yc+$my}]
+}
+# Horizontal met1 wire between two mcon centres (pads included).
+proc rastel::m1wire {x1 x2 y} {
+    set h [expr {[rule ct.1]/2.0}]
+    set mx [expr {$h + [rule m1.5]}]; set my [expr {$h + [rule m1.4]}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    rect m1 [expr {$x1-$mx}] [expr {$y-$my}] [expr {$x2+$mx}] [expr {$y+$my}]
+}
+# li1 wire of minimum width: vertical (x, y1..y2) or horizontal (y, x1..x2).
+proc rastel::livert {x y1 y2} {
+    set h [expr {[rule li.1]/2.0}]
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect li [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
+}
+proc rastel::lihorz {y x1 x2} {
+    set h [expr {[rule li.1]/2.0}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    rect li $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
+}
+# Signal pin: a li1 square of li.1 on a track centre, labelled and made a port.
+proc rastel::pin {name x y idx dir} {
+    if {![on_grid $x $y]} { error "rastel: pin $name at ($x,$y) is not on a li1 track centre" }
+    set h [expr {[rule li.1]/2.0}]
+    rect li [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    box [i [expr {$x-$h}]] [i [expr {$y-$h}]] [i [expr {$x+$h}]] [i [expr {$y+$h}]]
+    label $name FreeSans 16 0 0 0 c li
+    port_here $idx $dir signal
+}
+# Make the label just placed in the current box a port.
+proc rastel::port_here {idx class use {shape ""}} {
+    select area label
+    port make $idx
+    port class $class
+    port use $use
+    if {$shape ne ""} { port shape $shape }
+    select clear
+}
+# Power pins and supply rails (met1 rails of the hd template, li1 rail under
+# them, mcons on every li1 track), wells, substrate label and LEF properties.
+proc rastel::frame {w idx_vgnd idx_vnb idx_vpb idx_vpwr} {
+    variable cell_h
+    set rm [bandv rail_m1_half]; set rl [bandv rail_li_half]
+    set ext [bandv nwell_ext]
+    foreach {y name idx use} [list 0 VGND $idx_vgnd ground $cell_h VPWR $idx_vpwr power] {
+        rect m1 0 [expr {$y-$rm}] $w [expr {$y+$rm}]
+        rect li 0 [expr {$y-$rl}] $w [expr {$y+$rl}]
+        for {set k 0} {[track_x $k] < $w} {incr k} {
+            sq mcon [track_x $k] $y [rule ct.1]
+        }
+        box [i 0] [i [expr {$y-$rm}]] [i $w] [i [expr {$y+$rm}]]
+        label $name FreeSans 16 0 0 0 c metal1
+        port_here $idx bidirectional $use abutment
+    }
+    set nlo [bandv nwell_lo]; set nhi [expr {$cell_h + $ext}]
+    rect nwell [expr {-$ext}] $nlo [expr {$w+$ext}] $nhi
+    box [i 0] [i $nlo] [i $w] [i $cell_h]
+    label VPB FreeSans 16 0 0 0 c nwell
+    port_here $idx_vpb bidirectional power
+    rect pwell 0 0 $w $nlo
+    box [i 0] [i 0] [i $w] [i $nlo]
+    label VNB FreeSans 16 0 0 0 c pwell
+    port_here $idx_vnb bidirectional ground
+    # Implant and hvtp bands edge to edge, as in hd cells (Magic would
+    # otherwise derive them per device and leave slivers at the cell edge).
+    set W [i $w]
+    property MASKHINTS_NSDM "0 [i [bandv nsdm_lo]] $W [i [bandv nsdm_hi]]"
+    property MASKHINTS_PSDM "0 [i [bandv psdm_lo]] $W [i [bandv psdm_hi]]"
+    property MASKHINTS_HVTP "0 [i [bandv hvtp_lo]] $W [i $cell_h]"
+    property FIXED_BBOX "0 0 $W [i $cell_h]"
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+}
