@@ -8,8 +8,10 @@
 #   CELL   top cell name inside GDS (required)
 #   GDS    GDS file holding CELL (required)
 #   OUT    output directory (default <repo>/build/<cell>/drc)
-#   MAXGAP largest allowed distance between neighbouring taps in um (default 28,
-#          as ORFS tapcell -distance 14; the drc(full) LU reach is 15 um per side)
+#   MAXGAP largest distance between neighbouring taps in um (default and upper
+#          bound 28, as ORFS tapcell -distance 14; the drc(full) LU reach is
+#          15 um per side). It may only be lowered: a larger value is refused,
+#          so the variable cannot loosen the sign-off.
 #
 # Builds two layouts from the cell plus kit sky130_fd_sc_hd cells (kit mag views):
 #   <cell>_tapped : tapvpwrvgnd_1 | cell | tapvpwrvgnd_1
@@ -46,6 +48,9 @@ if {[catch {
                        : [file join $repo build $cell drc]}]
     file mkdir $out
     set maxgap_um [expr {[info exists env(MAXGAP)] ? $env(MAXGAP) : 28}]
+    if {![string is double -strict $maxgap_um] || $maxgap_um > 28 || $maxgap_um <= 0} {
+        fail "MAXGAP must be a number in (0, 28] um, got '$maxgap_um'"
+    }
 
     set tap  sky130_fd_sc_hd__tapvpwrvgnd_1
     set left sky130_fd_sc_hd__inv_1

@@ -1,0 +1,145 @@
+# Rastel: build the library (make) and sign it off (make check).
+#   make                 layouts, LEF, Liberty per corner, datasheets -> lef/ lib/ docs/
+#   make check           rebuild everything from source under build/ and run every check
+#   make CELLS="a b"     restrict to some cells
+# Parallel: make -j$(nproc) ...  (one Magic run per cell, one ngspice session
+# per cell and corner).
+SHELL      := /bin/sh
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+REPO       := $(CURDIR)
+
+ALL_CELLS  := $(sort $(notdir $(wildcard cells/rastel__*)))
+CELLS      ?= $(ALL_CELLS)
+# Liberty corners: name = <models>_<temperature>_<supply>
+CORNERS    := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+SIMCORNERS := tt ss
+
+# ---- input validation: one clear message, before anything is written -------
+unknown := $(filter-out $(ALL_CELLS),$(CELLS))
+ifneq ($(unknown),)
+$(error unknown cell(s): $(unknown); known cells: $(ALL_CELLS))
+endif
+missing_src := $(strip $(foreach c,$(CELLS),$(foreach x,tcl cdl v,$(if $(wildcard cells/$(c)/$(c).$(x)),,cells/$(c)/$(c).$(x)))))
+ifneq ($(missing_src),)
+$(error missing cell source(s): $(missing_src))
+endif
+TOOLS := magic netgen ngspice klayout sta iverilog vvp tclsh
+missing_tools := $(strip $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
+ifneq ($(missing_tools),)
+$(error missing tool(s): $(missing_tools) (see README, set-up))
+endif
+ifeq ($(wildcard $(MAGICRC)),)
+$(error sky130A not found under PDK_ROOT=$(PDK_ROOT) (no $(MAGICRC)))
+endif
+
+# ---- layout, LEF and extraction (one Magic run per cell) --------------------
+LAYOUT_DEPS := tech/rastel.tcl flow/layout.tcl
+build/%/layout.done: cells/$$*/$$*.tcl $(LAYOUT_DEPS)
+	@mkdir -p build/$*
+	@rm -f $@ build/$*/$*.gds build/$*/$*.lef build/$*/$*.lvs.spice build/$*/$*.pex.spice
+	@flow/timed.sh layout $* build/$*/layout.log -- env CELL=$* REPO=$(REPO) OUT=$(REPO)/build/$* \
+	    $(MAGIC) flow/layout.tcl \
+	 || { rm -f build/$*/$*.gds build/$*/$*.lef build/$*/$*.lvs.spice build/$*/$*.pex.spice; \
+	      echo "layout of $* failed:"; grep -E 'layout:|rror' build/$*/layout.log | tail -n 5; exit 1; }
+	@for f in gds lef lvs.spice pex.spice; do test -s build/$*/$*.$$f || \
+	    { echo "layout of $* wrote no $*.$$f"; exit 1; }; done
+	@touch $@
+
+# ---- characterisation: one ngspice session per cell and corner -------------
+define CHAR_RULE
+build/char/$(1)/$(2).dat: build/$(1)/layout.done char/char.tcl
+	@mkdir -p build/char/$(1)
+	@flow/timed.sh char_$(2) $(1) - -- tclsh char/char.tcl -cell $(1) \
+	    -netlist build/$(1)/$(1).pex.spice -corner $(2) -out $$@
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
+
+# ---- Liberty per corner (all cells) -----------------------------------------
+build/lib/rastel__%.lib: $(foreach c,$(CELLS),build/char/$(c)/%.dat build/$(c)/layout.done) char/liberty.tcl
+	@mkdir -p build/lib
+	@flow/timed.sh liberty $* - -- tclsh char/liberty.tcl -corner $* -out $@ \
+	    $(foreach c,$(CELLS),build/char/$(c)/$*.dat)
+
+# ---- datasheets --------------------------------------------------------------
+build/docs/%.md: build/%/layout.done $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) char/datasheet.tcl flow/render.py
+	@mkdir -p build/docs
+	@klayout -zz -r flow/render.py -rd gds=$(REPO)/build/$*/$*.gds -rd out=$(REPO)/build/docs/$*.png -rd width=900
+	@tclsh char/datasheet.tcl -cell $* -lef build/$*/$*.lef -png $*.png -out $@ \
+	    $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib)
+
+# ---- install the committed views (atomic: copy then rename) ------------------
+INSTALLED := $(foreach c,$(CELLS),lef/$(c).lef docs/$(c).md docs/$(c).png) \
+             $(foreach k,$(CORNERS),lib/rastel__$(k).lib)
+lef/%.lef: build/%/layout.done
+	@mkdir -p lef && cp build/$*/$*.lef $@.tmp && mv $@.tmp $@
+lib/%.lib: build/lib/%.lib
+	@mkdir -p lib && cp $< $@.tmp && mv $@.tmp $@
+docs/%.md: build/docs/%.md
+	@mkdir -p docs && cp $< $@.tmp && mv $@.tmp $@
+docs/%.png: build/docs/%.md
+	@mkdir -p docs && cp build/docs/$*.png $@.tmp && mv $@.tmp $@
+
+.PHONY: all check results summary clean
+all: $(INSTALLED)
+	@echo "library built: $(words $(CELLS)) cell(s), corners $(CORNERS)"
+
+# ---- checks -------------------------------------------------------------------
+# Each check writes build/results/<cell>/<check>.result; a check that could
+# not run (failed prerequisite) is counted as failed by the summary.
+CELL_CHECKS := layout drc_magic drc_klayout_tapped drc_klayout_array lvs devcheck \
+               xor_kit $(foreach s,$(SIMCORNERS),simcheck_$(s)) vlog arccheck lef_equal
+LIB_CHECKS  := $(foreach k,$(CORNERS),sta_$(k) lib_equal_$(k))
+RUN := flow/run_check.sh
+
+R = build/results
+$(R)/%/layout.result: build/%/layout.done
+	@$(RUN) layout $* -- test -s build/$*/$*.gds
+$(R)/%/drc_magic.result: build/%/layout.done flow/drc_magic.tcl
+	@$(RUN) drc_magic $* -- env CELL=$* GDS=$(REPO)/build/$*/$*.gds OUT=$(REPO)/build/$*/drc \
+	    $(MAGIC) flow/drc_magic.tcl
+$(R)/%/drc_klayout_tapped.result: $(R)/%/drc_magic.result flow/drc_klayout.sh
+	@$(RUN) drc_klayout_tapped $* -- flow/drc_klayout.sh build/$*/drc/$*_tapped.gds $*_tapped build/$*/drc
+$(R)/%/drc_klayout_array.result: $(R)/%/drc_magic.result flow/drc_klayout.sh
+	@$(RUN) drc_klayout_array $* -- flow/drc_klayout.sh build/$*/drc/$*_array.gds $*_array build/$*/drc
+$(R)/%/lvs.result: build/%/layout.done flow/lvs.sh
+	@$(RUN) lvs $* -- flow/lvs.sh $* build/$*/$*.lvs.spice cells/$*/$*.cdl
+$(R)/%/devcheck.result: build/%/layout.done flow/devcheck.tcl
+	@$(RUN) devcheck $* -- tclsh flow/devcheck.tcl build/$*/$*.pex.spice $*
+$(R)/%/xor_kit.result: build/%/layout.done flow/xor_kit.py
+	@$(RUN) xor_kit $* -- klayout -b -r flow/xor_kit.py -rd gds=$(REPO)/build/$*/$*.gds -rd cell=$*
+$(R)/%/simcheck_tt.result: build/%/layout.done flow/simcheck.tcl
+	@$(RUN) simcheck_tt $* -- tclsh flow/simcheck.tcl -cell $* -netlist build/$*/$*.pex.spice \
+	    -corner tt -out build/simcheck/$*/tt
+$(R)/%/simcheck_ss.result: build/%/layout.done flow/simcheck.tcl
+	@$(RUN) simcheck_ss $* -- tclsh flow/simcheck.tcl -cell $* -netlist build/$*/$*.pex.spice \
+	    -corner ss -out build/simcheck/$*/ss
+$(R)/%/vlog.result: cells/$$*/$$*.v flow/vlog_test.sh
+	@$(RUN) vlog $* -- flow/vlog_test.sh $*
+$(R)/%/arccheck.result: build/%/layout.done char/arccheck.tcl
+	@$(RUN) arccheck $* -- tclsh char/arccheck.tcl -cell $* -netlist build/$*/$*.pex.spice \
+	    -lib lib/rastel__tt_025C_1v80.lib -corner tt_025C_1v80
+$(R)/%/lef_equal.result: build/%/layout.done
+	@$(RUN) lef_equal $* -- cmp lef/$*.lef build/$*/$*.lef
+$(R)/lib/sta_%.result: build/lib/rastel__%.lib flow/sta_check.sh
+	@$(RUN) sta_$* lib -- flow/sta_check.sh build/lib/rastel__$*.lib
+$(R)/lib/lib_equal_%.result: build/lib/rastel__%.lib
+	@$(RUN) lib_equal_$* lib -- cmp lib/rastel__$*.lib build/lib/rastel__$*.lib
+
+RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CELL_CHECKS),$(R)/$(c)/$(k).result)) \
+           $(foreach k,$(LIB_CHECKS),$(R)/lib/$(k).result)
+results: $(RESULTS)
+
+check:
+	@rm -rf build/results build/times
+	@$(MAKE) -k --no-print-directory results || true
+	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)"
+
+clean:
+	rm -rf build

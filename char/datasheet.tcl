@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# One-page datasheet of a cell, from its LEF and the per-corner Liberty files
+# that our own ngspice runs produced.
+#   tclsh char/datasheet.tcl -cell C -lef build/C/C.lef -png C.png -out build/docs/C.md LIB...
+# Every number printed comes from those files; nothing is typed in here.
+proc die {msg} { puts stderr "datasheet.tcl: ERROR: $msg"; exit 1 }
+
+array set opt {-cell "" -lef "" -png "" -out ""}
+set libs {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {[info exists opt($a)]} { set opt($a) [lindex $argv [incr i]] } else { lappend libs $a }
+}
+foreach k {-cell -lef -out} { if {$opt($k) eq ""} { die "missing $k" } }
+if {![llength $libs]} { die "no Liberty files given" }
+set cell $opt(-cell)
+set repo [file dirname [file dirname [file normalize [info script]]]]
+
+proc slurp {f} { if {![file readable $f]} { die "cannot read $f" }
+    set h [open $f]; set t [read $h]; close $h; return $t }
+
+# --- LEF: size and pins ---------------------------------------------------------
+set lef [slurp $opt(-lef)]
+if {![regexp "MACRO $cell\\M(.*?)END $cell\\M" $lef -> macro]} { die "$cell not in $opt(-lef)" }
+regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $macro -> W H
+set pins {}
+foreach {- p} [regexp -all -inline {PIN (\S+)} $macro] { lappend pins $p }
+
+# --- Liberty: the cell group of one file ---------------------------------------
+# Returns the text between "cell (<cell>) {" and its matching brace.
+proc cellgroup {txt cell} {
+    set a [string first "cell (\"$cell\")" $txt]
+    if {$a < 0} { set a [string first "cell ($cell)" $txt] }
+    if {$a < 0} { return "" }
+    set depth 0; set n [string length $txt]
+    for {set i [string first "\{" $txt $a]} {$i < $n} {incr i} {
+        set ch [string index $txt $i]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} break }
+    }
+    return [string range $txt $a $i]
+}
+proc group_after {txt key} {
+    set a [string first $key $txt]; if {$a < 0} { return "" }
+    set depth 0; set n [string length $txt]
+    for {set i [string first "\{" $txt $a]} {$i < $n} {incr i} {
+        set ch [string index $txt $i]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} break }
+    }
+    return [string range $txt $a $i]
+}
+proc nums {s} { return [regexp -all -inline {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?} $s] }
+# Table "values" of a group as rows, and its two indices.
+proc table {grp name} {
+    set g [group_after $grp "$name ("]
+    if {$g eq ""} { return {} }
+    regexp {index_1\s*\(\s*"([^"]*)"} $g -> i1
+    regexp {index_2\s*\(\s*"([^"]*)"} $g -> i2
+    regexp {values\s*\((.*?)\)\s*;} $g -> v
+    set rows {}
+    foreach r [regexp -all -inline {"[^"]*"} $v] { lappend rows [nums $r] }
+    return [list [nums $i1] [expr {[info exists i2] ? [nums $i2] : {}}] $rows]
+}
+proc mid {l} { return [lindex $l [expr {[llength $l] / 2}]] }
+proc pinattr {grp pin attr} {
+    set p [group_after $grp "pin (\"$pin\")"]
+    if {$p eq ""} { set p [group_after $grp "pin ($pin)"] }
+    if {[regexp "\\m$attr\\s*:\\s*(\[-+0-9.eE\]+)" $p -> v]} { return $v }
+    return ""
+}
+
+set rows {}
+foreach lib $libs {
+    set txt [slurp $lib]
+    if {![regexp {library\s*\(\s*"?([^")]+)"?\s*\)} $txt -> libname]} { die "no library group in $lib" }
+    set corner [regsub {^rastel__} $libname ""]
+    set g [cellgroup $txt $cell]
+    if {$g eq ""} { die "$cell not in $lib" }
+    regexp {time_unit\s*:\s*"([^"]+)"} $txt -> tu
+    regexp {capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*(\w+)\s*\)} $txt -> cu cun
+    set qpin [group_after $g "pin (\"Q\")"]
+    if {$qpin eq ""} { set qpin [group_after $g "pin (Q)"] }
+    lassign [table $qpin cell_rise] s1 l1 cr
+    lassign [table $qpin cell_fall] - - cf
+    if {![llength $cr]} { die "no cell_rise table for $cell in $lib" }
+    set si [expr {[llength $s1] / 2}]; set li [expr {[llength $l1] / 2}]
+    set dpin [group_after $g "pin (\"D\")"]
+    if {$dpin eq ""} { set dpin [group_after $g "pin (D)"] }
+    set su ""; set ho ""
+    foreach {kind var} {setup_rising su hold_rising ho} {
+        set a [string first "timing_type : $kind" $dpin]
+        if {$a < 0} { set a [string first "timing_type : \"$kind\"" $dpin] }
+        if {$a >= 0} {
+            set b [string last "timing ()" $dpin $a]
+            set tg [group_after [string range $dpin $b end] "timing ()"]
+            set t1 [table $tg rise_constraint]; set t2 [table $tg fall_constraint]
+            set vals {}
+            foreach t [list $t1 $t2] { if {[llength $t]} { lappend vals [mid [mid [lindex $t 2]]] } }
+            if {[llength $vals]} { set $var [tcl::mathfunc::max {*}$vals] }
+        }
+    }
+    set area ""; regexp {\marea\s*:\s*([0-9.eE+-]+)} $g -> area
+    set leak {}
+    foreach {- v} [regexp -all -inline {leakage_power\s*\(\s*\)\s*\{[^\}]*?value\s*:\s*([0-9.eE+-]+)} $g] { lappend leak $v }
+    lappend rows [dict create corner $corner tu $tu cu "$cu $cun" \
+        cclk [pinattr $g CLK capacitance] cd [pinattr $g D capacitance] \
+        slew [lindex $s1 $si] load [lindex $l1 $li] \
+        tr [lindex $cr $si $li] tf [lindex $cf $si $li] su $su ho $ho area $area \
+        leak [expr {[llength $leak] ? [tcl::mathfunc::max {*}$leak] : ""}]]
+}
+
+# --- the page -----------------------------------------------------------------
+set notes [file join $repo cells $cell notes.md]
+set func ""
+if {[file readable $notes]} {
+    foreach line [split [slurp $notes] \n] {
+        if {[string match "#*" $line]} continue
+        if {[string trim $line] eq ""} { if {$func ne ""} break; continue }
+        append func "$line "
+    }
+}
+set o [list "# $cell" "" [string trim $func] "" \
+    "Generated by char/datasheet.tcl from lef/$cell.lef and lib/rastel__<corner>.lib;" \
+    "every figure comes from our ngspice runs on the Magic-extracted netlist with parasitics (char/char.tcl)." ""]
+lappend o "| | |" "|---|---|" \
+    "| size | [format %.2f $W] um x [format %.2f $H] um = [format %.2f [expr {$W*$H}]] um2 ([expr {round($W/0.46)}] unithd sites) |" \
+    "| pins | [join $pins {, }] |" \
+    "| function | Q = D captured on the rising edge of CLK |" ""
+if {$opt(-png) ne ""} { lappend o "![layout of $cell]($opt(-png))" "" }
+set r0 [lindex $rows 0]
+lappend o "Key figures per corner (CLK->Q at CLK slew [dict get $r0 slew] [dict get $r0 tu] units and Q load [dict get $r0 load] x [dict get $r0 cu], the middle point of the Liberty tables; setup and hold at the middle slews, worst of rising and falling D; leakage the worst state):" ""
+lappend o "| corner | CLK cap | D cap | CLK->Q rise | CLK->Q fall | setup | hold | leakage |" \
+          "|---|---|---|---|---|---|---|---|"
+foreach r $rows {
+    lappend o "| [dict get $r corner] | [dict get $r cclk] | [dict get $r cd] | [dict get $r tr] | [dict get $r tf] | [dict get $r su] | [dict get $r ho] | [dict get $r leak] |"
+}
+lappend o "" "Units: capacitance [dict get $r0 cu], time [dict get $r0 tu], leakage in the library's leakage_power_unit." ""
+set tmp $opt(-out).tmp
+set f [open $tmp w]; puts $f [join $o \n]; close $f
+file rename -force $tmp $opt(-out)

@@ -1,0 +1,72 @@
+# Rastel
+
+Synchronisers and metastability-hardened flip-flops for SKY130, in the
+sky130_fd_sc_hd template (2.72 um rows, 0.46 um unithd site, li1 pins on the
+hd track grid). Every view is built from source here: layout by our own Magic
+Tcl scripts, Liberty by our own ngspice runs.
+
+## Set-up and use (fresh machine)
+
+The machine needs magic, netgen, ngspice, klayout, sta (OpenSTA), iverilog,
+tclsh and make on PATH and the sky130A kit in `$PDK_ROOT` (default
+`/opt/pdk`); the `chip` machine kind has all of them. Nothing else is
+installed: the project uses no Python package beyond KLayout's own Python.
+
+```sh
+make -j$(nproc)          # build the library: build/, then lef/ lib/ docs/
+make -j$(nproc) check    # rebuild from source and run every check
+```
+
+`make check` prints one line per check and cell (`PASS drc_magic
+rastel__dff_1`, `FAIL lvs ...: reason`), writes the wall time of every build
+stage and check to `build/timing.txt`, and ends with `N passed, N failed`.
+`.ci/run` runs exactly that. `make CELLS=rastel__dff_1 ...` restricts a run to
+some cells. An unknown cell, a missing tool, a missing kit or a failing cell
+script stops `make` with one message; views in `lef/` and `lib/` are only
+replaced by a complete file (copy, then rename).
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `tech/rastel.tcl` | design rules (kit rule names), hd template bands, pin grid read from the kit tech LEF, drawing procedures |
+| `cells/<cell>/` | `<cell>.tcl` layout script, `<cell>.cdl` hand schematic, `<cell>.v` model, `notes.md` |
+| `flow/` | layout driver, DRC (Magic `drc(full)`, kit KLayout deck), LVS (netgen), device-rule check, XOR against hd cells, ngspice-vs-Icarus check, OpenSTA check, check runner |
+| `char/` | ngspice deck generator and runner (`char.tcl`), Liberty writer, arc re-simulation, datasheet writer |
+| `lef/`, `lib/`, `docs/` | committed views: Magic LEF per cell, one Liberty per corner, datasheets |
+| `tests/cases/` | test inputs we wrote (Verilog testbenches, STA netlist) |
+| `tests/fixtures/` | files taken from elsewhere (none yet) |
+| `build/` | everything generated (GDS, extraction, decks, waveforms, reports); never committed |
+
+## Cells
+
+| cell | function | status |
+|---|---|---|
+| `rastel__dff_1` | static positive-edge D flip-flop | spine cell: all views, all checks |
+
+## The checks (`make check`)
+
+Per cell: `layout` (rebuilt from its script), `drc_magic` (Magic `drc(full)`
+on the cell between two hd tap cells and on a two-row abutment array with hd
+cells on both sides, a flipped row sharing the rail and a mirrored copy),
+`drc_klayout_tapped` / `drc_klayout_array` (kit deck `sky130A_mr.drc` with
+feol, beol and offgrid on; a report that lacks the deck's rule categories
+fails), `lvs` (netgen against the hand CDL: "match uniquely" and no property
+errors), `devcheck` (device types and widths of the extracted netlist),
+`xor_kit` (no hd cell of the same width equal on diff, poly, li1 and met1,
+also mirrored), `simcheck_tt` / `simcheck_ss` (ngspice on the RC-extracted
+netlist against Icarus on the Verilog model, same vectors), `vlog` (self-checking
+Icarus testbench of the model), `arccheck` (one CLK->Q arc re-simulated
+within 10 % of the committed Liberty), `lef_equal` (committed LEF equals the
+regenerated one). Per corner: `sta_<corner>` (OpenSTA reads the Liberty with
+no warning and times a netlist using every cell), `lib_equal_<corner>`
+(committed Liberty equals the regenerated one).
+
+## Notes on tools
+
+- Icarus Verilog 13 does not run `$setuphold`/`$width` (it warns "Timing
+  checks are not supported"); the models keep the specify checks for other
+  simulators and add equivalent behavioural checks that drive the same
+  notifier, so violations show as X in Icarus.
+- ngspice loads `libs.tech/combined/sky130.lib.spice` (several times faster to
+  load than `libs.tech/ngspice`).
