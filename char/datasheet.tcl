@@ -125,7 +125,7 @@ lappend o "| | |" "|---|---|" \
     "| size | [format %.2f $W] um x [format %.2f $H] um = [format %.2f [expr {$W*$H}]] um2 ([expr {round($W/0.46)}] unithd sites) |" \
     "| pins | [join $pins {, }] |" \
     "| function | Q = D captured on the rising edge of CLK |" ""
-if {$opt(-png) ne ""} { lappend o "![layout of $cell]($opt(-png))" "" }
+if {$opt(-png) ne ""} { lappend o "!\[layout of $cell\]($opt(-png))" "" }
 set r0 [lindex $rows 0]
 lappend o "Key figures per corner (CLK->Q at CLK slew [dict get $r0 slew] [dict get $r0 tu] units and Q load [dict get $r0 load] x [dict get $r0 cu], the middle point of the Liberty tables; setup and hold at the middle slews, worst of rising and falling D; leakage the worst state):" ""
 lappend o "| corner | CLK cap | D cap | CLK->Q rise | CLK->Q fall | setup | hold | leakage |" \

@@ -257,3 +257,109 @@ proc rastel::frame {w idx_vgnd idx_vnb idx_vpb idx_vpwr} {
     property LEFsite unithd
     property LEFsymmetry "X Y"
 }
+
+# ---- row geometry shared by all cells -----------------------------------------
+# Heights and spacings every Rastel cell is drawn on; derived from the rules
+# above except the two diffusion edges, which are template choices.
+namespace eval rastel {
+    variable geo [dict create]
+}
+proc rastel::derive_geometry {} {
+    variable geo; variable cell_h
+    set c [rule licon.1]; set L [rule poly.1a]
+    # template: diffusion kept 0.235 um from the rail centres, so that the
+    # contact li1 pads clear the li1 rails by more than li.3
+    set ndy0 0.235
+    set pdy1 [expr {$cell_h - 0.235}]
+    set wmin 0.42                      ;# minimum width (narrower extracts as special_nfet)
+    set ndy1 [expr {$ndy0 + $wmin}]
+    set pdy0 [expr {$pdy1 - $wmin}]
+    set m1h  [expr {$c/2.0 + [rule m1.4]}]
+    set m1p  [expr {2*$m1h + [rule m1.2]}]
+    set t0   [expr {[bandv rail_m1_half] + [rule m1.2] + $m1h}]
+    set pad_w [expr {$c + 2*[rule licon.8]}]
+    set pad_h [expr {$c + 2*[rule licon.8a]}]
+    set cg   [expr {$c/2.0 + [rule licon.11]}]
+    dict set geo c      $c
+    dict set geo L      $L
+    dict set geo wmin   $wmin
+    dict set geo ndy0   $ndy0
+    dict set geo ndy1   $ndy1
+    dict set geo pdy0   $pdy0
+    dict set geo pdy1   $pdy1
+    dict set geo ncy    [expr {($ndy0 + $ndy1) / 2.0}]   ;# diffusion contact rows
+    dict set geo pcy    [expr {($pdy0 + $pdy1) / 2.0}]
+    # poly contacts of split gates: lowest (licon.14 to ndiff) and highest
+    # (licon.9 + psdm.5a to pdiff)
+    dict set geo pcn    [expr {$ndy1 + [rule licon.14] + $c/2.0}]
+    dict set geo pcp    [expr {$pdy0 - [rule licon.9] - [rule psdm.5a] - $c/2.0}]
+    dict set geo pad_w  $pad_w
+    dict set geo pad_h  $pad_h
+    dict set geo cg     $cg                              ;# contact centre to gate edge
+    dict set geo d_rail [expr {$cg + $L/2.0}]            ;# gate centre to a rail column
+    dict set geo d_sig  [expr {[rule li.1] + [rule li.3]}] ;# li1 riser beside a li1 strip
+    dict set geo d_end  [expr {$c/2.0 + [rule licon.5c]}] ;# contact centre to diffusion end
+    dict set geo d_gap  [rule difftap.3]
+    dict set geo d_ser  [expr {$pad_w + [rule poly.2]}]  ;# series gates, pads side by side
+    dict set geo d_step [expr {$L + [rule poly.4] + [rule poly.7]}] ;# diffusion step between gates
+    # five met1 tracks across the middle band, m1.2 apart, the first m1.2
+    # above the met1 rail
+    for {set k 0} {$k < 5} {incr k} { dict set geo T$k [expr {$t0 + $k*$m1p}] }
+}
+rastel::derive_geometry
+proc rastel::g {name} {
+    variable geo
+    if {![dict exists $geo $name]} { error "rastel: unknown geometry value '$name'" }
+    return [dict get $geo $name]
+}
+
+# Diffusion strips of a chain from x0 to x1; widths default to the minimum.
+proc rastel::strip {x0 x1 {wn ""} {wp ""}} {
+    if {$wn eq ""} { set wn [g wmin] }; if {$wp eq ""} { set wp [g wmin] }
+    rect ndiff $x0 [g ndy0] $x1 [expr {[g ndy0] + $wn}]
+    rect pdiff $x0 [expr {[g pdy1] - $wp}] $x1 [g pdy1]
+}
+# A full gate (poly endcap to endcap) and its channels.
+proc rastel::gate {xc {wn ""} {wp ""} {L ""}} {
+    if {$L eq ""} { set L [g L] }
+    set e [rule poly.8]; set h [expr {$L/2.0}]
+    rect poly [expr {$xc-$h}] [expr {[g ndy0]-$e}] [expr {$xc+$h}] [expr {[g pdy1]+$e}]
+    channels $xc $wn $wp $L
+}
+# A split gate: n half up to its contact pad, p half down to its own.
+proc rastel::splitgate {xc {wn ""} {wp ""}} {
+    set e [rule poly.8]; set h [expr {[g L]/2.0}]
+    rect poly [expr {$xc-$h}] [expr {[g ndy0]-$e}] [expr {$xc+$h}] [g pcn]
+    rect poly [expr {$xc-$h}] [g pcp] [expr {$xc+$h}] [expr {[g pdy1]+$e}]
+    pcont $xc [g pcn]
+    pcont $xc [g pcp]
+    channels $xc $wn $wp [g L]
+}
+# Magic makes a generic fet where poly crosses diffusion; replace it by the
+# standard-cell device types (nfet; hvt pfet for the pull-ups).
+proc rastel::channels {xc wn wp L} {
+    if {$wn eq ""} { set wn [g wmin] }; if {$wp eq ""} { set wp [g wmin] }
+    set h [expr {$L/2.0}]
+    foreach {ty y0 y1} [list scnfet [g ndy0] [expr {[g ndy0] + $wn}] \
+                             scpfethvt [expr {[g pdy1] - $wp}] [g pdy1]] {
+        box [i [expr {$xc-$h}]] [i $y0] [i [expr {$xc+$h}]] [i $y1]
+        erase nfet; erase pfet
+        paint $ty
+    }
+}
+# Signal column: n and p contacts joined by a vertical li1 strip.
+proc rastel::sigcol {x} {
+    set c [g c]; set e [rule li.5]
+    dcont ndc $x [g ncy] v
+    dcont pdc $x [g pcy] v
+    livert $x [expr {[g ncy] - $c/2.0 - $e}] [expr {[g pcy] + $c/2.0 + $e}]
+}
+# Rail column: contacts with li1 pads widened along x, run into the li1 rails.
+proc rastel::railcol {x} {
+    variable cell_h
+    set c [g c]; set h [expr {$c/2.0 + [rule li.5]}]
+    dcont ndc $x [g ncy] h
+    dcont pdc $x [g pcy] h
+    rect li [expr {$x-$h}] 0 [expr {$x+$h}] [expr {[g ncy] + $c/2.0}]
+    rect li [expr {$x-$h}] [expr {[g pcy] - $c/2.0}] [expr {$x+$h}] $cell_h
+}
