@@ -8,9 +8,12 @@ SHELL      := /bin/sh
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
+.SECONDARY:
 
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
+# one thread per ngspice: make -j runs one session per cell and corner
+export OMP_NUM_THREADS := 1
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 REPO       := $(CURDIR)
@@ -86,7 +89,7 @@ docs/%.md: build/docs/%.md
 docs/%.png: build/docs/%.md
 	@mkdir -p docs && cp build/docs/$*.png $@.tmp && mv $@.tmp $@
 
-.PHONY: all check results summary clean
+.PHONY: all check results summary clean compare
 all: $(INSTALLED)
 	@echo "library built: $(words $(CELLS)) cell(s), corners $(CORNERS)"
 
@@ -140,6 +143,11 @@ check:
 	@rm -rf build/results build/times
 	@$(MAKE) -k --no-print-directory results || true
 	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)"
+
+# Measurement beside the hd counterparts (docs/compare.md; see its method).
+COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2)
+compare: $(foreach c,$(COMPARED),build/$(c)/layout.done) char/compare.tcl flow/extract_kit.tcl
+	@flow/timed.sh compare all - -- tclsh char/compare.tcl -pairs "$(COMPARED)" -jobs 2 -out docs/compare.md
 
 clean:
 	rm -rf build

@@ -10,13 +10,18 @@
 #   -slews  {ns..}   CLK slews for the CLK->Q / power tables (20-80 %)
 #   -loads  {pF..}   Q loads
 #   -cslews {ns..}   CLK slews for setup/hold, -dslews {ns..} D slews for setup/hold
+#   -tol PS          bisection resolution for setup/hold/min pulse width (default 4 ps)
+#   -latency N       rising CLK edges from D to Q (default 1: a flip-flop). N = 2 for a 2-stage
+#                    synchroniser (rastel__sync2_1): D captured at edge k reaches Q at edge k+N-1.
+#                    With N > 1 (see "Latency" below) every run gets the extra edges it needs; with
+#                    the default the generated deck is exactly what it was before this option.
 # Exit: 0 ok; 1 bad usage / simulation failure / missing measurement (the .dat is then not written).
 #
 # Conventions (written into the .dat and used by char/liberty.tcl):
 #   delays at 50 % VDD, slews 20-80 % (slew_derate 1), ramps are linear so ramp(0-100 %) = slew / 0.6.
 #   setup/hold: bisection on the D(50 %) to CLK(50 %) offset; a point passes when Q reaches the
 #   expected value with CLK->Q <= 1.10 x the CLK->Q of a relaxed reference (offset = search upper
-#   bound) AND Q is at the expected rail (10 %/90 %) at the end of the run. Resolution 4 ps, the
+#   bound) AND Q is at the expected rail (10 %/90 %) at the end of the run. Resolution -tol (4 ps), the
 #   passing side of the final interval is reported (conservative).
 #   min pulse width: same criterion on the CLK high / low width (50 %-50 %), CLK slew = first -cslews value.
 #   internal energy: energy from VPWR over the CLK edge window, minus leakage x window, minus
@@ -24,7 +29,19 @@
 #   CLK pin power: same with D held so Q does not change (rise/fall of CLK, Q = 0).
 #   pin capacitance: charge drawn from the pin source over a 0.05 ns-slew edge / VDD, average of rise
 #   and fall; D is measured with CLK low (master transparent: the larger, conservative value).
-#   leakage: mean VPWR current x VDD, CLK low and D = Q, after 8 ns settling.
+#   leakage: mean VPWR current x VDD over 4.9-5 us, CLK low and D = Q (slow internal nodes settle).
+#
+# Latency N > 1 (-latency): Q changes N-1 edges after the edge that captured D.
+#   CLK->Q / power: N-1 extra CLK edges; the arcs are measured on the edges at which Q changes
+#     (E1 rise, E2 fall; E3 = D held for N edges, Q stays 0). The Q-arc energy then also contains
+#     the first stage capturing the next D value (D changes every cycle in this run).
+#   setup/hold: D is constrained against the FIRST edge (c1), as for a flop, and observed at Q on
+#     the edge N-1 later (CLK high and low 1.0 ns x (1.8/V)^2 each in between); the CLK->Q delay of
+#     that later edge must stay <= 1.10 x the relaxed reference. For a synchroniser this is the
+#     setup/hold for which stage 1 settles within that interval (no metastability time is counted).
+#   min pulse width: N-1 normal pulses before the pulse under test (so Q and every stage hold the
+#     old value) and N-1 normal edges after it; Q is observed at the last edge.
+#   leakage: N CLK pulses before the quiet interval, so Q = D.
 
 set t_start [clock milliseconds]
 
@@ -37,6 +54,8 @@ array set opt {
     -loads {0.0005 0.002 0.006 0.017 0.05}
     -cslews {0.01 0.2 1.5}
     -dslews {0.01 0.2 1.5}
+    -tol 4
+    -latency 1
 }
 if {[llength $argv] % 2} { die "odd argument list; usage: -cell C -netlist N -corner K -out F" }
 foreach {k v} $argv {
@@ -47,6 +66,10 @@ foreach k {-cell -netlist -corner -out} {
     if {$opt($k) eq ""} { die "missing $k" }
 }
 set cell $opt(-cell)
+if {![string is integer -strict $opt(-latency)] || $opt(-latency) < 1 || $opt(-latency) > 4} {
+    die "-latency must be an integer 1..4 (rising CLK edges from D to Q)"
+}
+set Lx [expr {$opt(-latency) - 1}]   ;# extra edges over a flip-flop
 set netlist [file normalize $opt(-netlist)]
 if {![file readable $netlist]} { die "netlist $netlist not readable" }
 if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT not set" }
@@ -72,6 +95,9 @@ if {$workdir eq ""} { set workdir [file join $repo build char $cell $opt(-corner
 file mkdir $workdir
 set workdir [file normalize $workdir]
 file copy -force $spinit [file join $workdir .spiceinit]
+# ngspice's OpenMP build runs 2 threads per session unless told: make -j
+# already runs one session per core
+set fh_ [open [file join $workdir .spiceinit] a]; puts $fh_ "set num_threads=1"; close $fh_
 
 # ---------------------------------------------------------------- helpers
 proc g {x} { return [format %.6g $x] }
@@ -85,32 +111,64 @@ set v20 [expr {0.2 * $V}]
 set v80 [expr {0.8 * $V}]
 set v10 [expr {0.1 * $V}]
 set v90 [expr {0.9 * $V}]
-set tstep 5e-12
+# Largest time step (ngspice takes min(tstep, span/50) as its step limit).
+# Measured on the RC-extracted rastel__dff_2 at tt, Q fall transition at
+# 6 fF: 50.9 ps with a 20 ps step, 47.0 ps with 10 ps, 46.0 ps with 5 ps,
+# 45.6 ps with 1 ps. 10 ps (3 % on this fastest edge) halves the run time
+# of 5 ps; the arc re-simulation (char/arccheck.tcl, 2 ps) holds it to 10 %.
+set tstep 10e-12
 set ctl {}
 proc emit {args} { global ctl; append ctl [join $args " "] "\n" }
+# A transient with one retry: ngspice occasionally aborts with "Timestep too small" at a PWL
+# breakpoint (seen at ss 100C); the same run with a 2 ps step then completes. A second abort is an
+# ERROR (fatal). Returns the control text.
+proc tran_text {tstep tstop {retry 2e-12}} {
+    set t "tran [g $tstep] [g $tstop]\n"
+    append t "let tend = time\[length(time)-1\]\n"
+    append t "if tend lt [g [expr {$tstop * 0.99999}]]\n"
+    append t "  echo \"NOTE tran aborted at \$&tend, retried with step [g $retry]\"\n"
+    append t "  destroy all\n"
+    append t "  tran [g $retry] [g $tstop]\n"
+    append t "  let tend = time\[length(time)-1\]\n"
+    append t "  if tend lt [g [expr {$tstop * 0.99999}]]\n"
+    append t "    echo \"ERROR tran aborted twice (at \$&tend of [g $tstop])\"\n"
+    append t "  end\n"
+    append t "end"
+    return $t
+}
 
-# ---------------------------------------------------------------- 1. leakage (Q=1 then Q=0)
-# CLK edge at 0.2 ns with D=1 -> Q=1; window 8.5-9.5 ns (CLK=0, D=1); D falls at 10 ns; edge at 11 ns -> Q=0;
-# window 19.5-20.5 ns (CLK=0, D=0).
+# ---------------------------------------------------------------- 1. leakage (Q=1, Q=0)
+# One CLK pulse at 0.2 ns captures D (held for the whole run); CLK low, D = Q afterwards.
+# Internal stack nodes of the clocked slave keeper settle over microseconds (in tt the Q=0 supply
+# current is 0.90 nA at 9 ns, 34 pA at 1 us, 29.1 pA at 5 us, 28.6 pA at 20 us), so the mean
+# current is taken over 4.9-5.0 us (large steps: the circuit is quiet).
 set r [expr {0.05e-9 / 0.6}]
 emit "echo \"PROGRESS leakage\""
-emit "alter @vc\[pwl\] = \[ [pwl [list 0 0 0.2e-9 0 [expr {0.2e-9+$r}] $V 0.8e-9 $V [expr {0.8e-9+$r}] 0 11e-9 0 [expr {11e-9+$r}] $V 11.6e-9 $V [expr {11.6e-9+$r}] 0]] \]"
-emit "alter @vd\[pwl\] = \[ [pwl [list 0 $V 10e-9 $V 10.05e-9 0]] \]"
+# (latency N: N such pulses, 1.2 ns apart)
+set lpts [list 0 0]
+for {set k 0} {$k <= $Lx} {incr k} {
+    set t0 [expr {0.2e-9 + $k * 1.2e-9}]
+    lappend lpts $t0 0 [expr {$t0+$r}] $V [expr {$t0 + 0.6e-9}] $V [expr {$t0 + 0.6e-9 + $r}] 0
+}
+emit "alter @vc\[pwl\] = \[ [pwl $lpts] \]"
 emit "alter cl = 1e-15"
-emit "tran 20p 20.5n"
-emit "meas tran i1 AVG i(vdd) FROM=8.5n TO=9.5n"
-emit "meas tran i0 AVG i(vdd) FROM=19.5n TO=20.5n"
-emit "meas tran q1 FIND v(q) AT=9.5n"
-emit "meas tran q0 FIND v(q) AT=20.5n"
-emit "echo \"RES leak \$&i1 \$&i0 \$&q1 \$&q0\""
-emit "destroy all"
+foreach {st dv} [list 1 $V 0 0] {
+    emit "alter @vd\[pwl\] = \[ 0 [g $dv] 1e-3 [g $dv] \]"
+    emit [tran_text 1e-9 5e-6 0.2e-9]
+    emit "meas tran i$st AVG i(vdd) FROM=4.9u TO=5u"
+    emit "meas tran q$st FIND v(q) AT=5u"
+    emit "set i$st = \"\$&i$st\""
+    emit "set q$st = \"\$&q$st\""
+    emit "destroy all"
+}
+emit "echo \"RES leak \$i1 \$i0 \$q1 \$q0\""
 
 # ---------------------------------------------------------------- 2. D pin capacitance (CLK low)
 set r [expr {0.05e-9 / 0.6}]
 emit "echo \"PROGRESS dcap\""
 emit "alter @vc\[pwl\] = \[ 0 0 1e-9 0 \]"
 emit "alter @vd\[pwl\] = \[ [pwl [list 0 0 1e-9 0 [expr {1e-9+$r}] $V 3e-9 $V [expr {3e-9+$r}] 0]] \]"
-emit "tran 2p 5n"
+emit [tran_text 2e-12 5e-9]
 emit "meas tran qr INTEG i(vd) FROM=0.95n TO=2.95n"
 emit "meas tran qf INTEG i(vd) FROM=2.95n TO=4.95n"
 emit "echo \"RES dcap \$&qr \$&qf\""
@@ -130,21 +188,22 @@ foreach s $opt(-slews) {
         set h [expr {(2.0 + 40.0 * $c) * 1e-9 * (1.8 / $V) * (1.8 / $V)}]
         set P [expr {2.0 * ($r + $h)}]
         set pts [list 0 0]
-        for {set k 0} {$k < 4} {incr k} {
+        for {set k 0} {$k < 4 + $Lx} {incr k} {
             set t0 [expr {$a + $k * $P}]
             lappend pts $t0 0 [expr {$t0 + $r}] $V [expr {$t0 + $r + $h}] $V [expr {$t0 + 2*$r + $h}] 0
         }
-        set tstop [expr {$a + 4 * $P}]
+        set tstop [expr {$a + (4 + $Lx) * $P}]
         set tdr [expr {$a + 2*$r + 1.5*$h}]
         set tdf [expr {$tdr + $P}]
         set dpts [list 0 0 $tdr 0 [expr {$tdr + 20e-12}] $V $tdf $V [expr {$tdf + 20e-12}] 0]
-        set e1 [expr {$a + $P}]; set e2 [expr {$a + 2*$P}]; set e3 [expr {$a + 3*$P}]
+        # latency N: D still changes before the edges 1 and 2; Q changes N-1 edges later
+        set e1 [expr {$a + (1+$Lx)*$P}]; set e2 [expr {$a + (2+$Lx)*$P}]; set e3 [expr {$a + (3+$Lx)*$P}]
         set w0 50e-12
         emit "echo \"PROGRESS clk2q slew=$s load=$c\""
         emit "alter @vc\[pwl\] = \[ [pwl $pts] \]"
         emit "alter @vd\[pwl\] = \[ [pwl $dpts] \]"
         emit "alter cl = [g $cv]"
-        emit "tran [g $tstep] [g $tstop]"
+        emit [tran_text $tstep $tstop]
         foreach {nm ev} [list r $e1 f $e2] {
             set dir [expr {$nm eq "r" ? "RISE" : "FALL"}]
             emit "let tc$nm = -1"
@@ -175,8 +234,11 @@ foreach s $opt(-slews) {
 # Generic bisection over a variable $o (ngspice variable); the body must set vectors 'pass' and 'd'.
 set olo -1.5e-9
 set ohi 2.5e-9
-set tol 4e-12
-proc bisect {tag lo hi body} {
+set tol [expr {$opt(-tol) * 1e-12}]
+if {!($tol > 0)} { die "-tol must be > 0 (ps)" }
+# lo_ok: a pass at the lower bound is accepted (the result is then the lower bound, conservative);
+# otherwise it is an error (the search window does not bracket the answer).
+proc bisect {tag lo hi body {lo_ok 0}} {
     global tol
     emit "set ref = 1"
     emit "set o = [g $hi]"
@@ -188,13 +250,25 @@ proc bisect {tag lo hi body} {
     emit "destroy all"
     emit "set o = [g $lo]"
     emit $body
-    emit "if pass"
-    emit "  echo \"ERROR $tag: lower bound [g $lo] passes (d=\$&d)\""
-    emit "end"
-    emit "destroy all"
     emit "set lo = [g $lo]"
     emit "set hi = [g $hi]"
+    emit "if pass"
+    emit "  set lopass = 1"
+    emit "else"
+    emit "  set lopass = 0"
+    emit "end"
+    emit "destroy all"
     emit "let dif = \$hi - \$lo"
+    emit "let lp = \$lopass"
+    emit "if lp"
+    if {$lo_ok} {
+        emit "  echo \"NOTE $tag: lower bound [g $lo] passes, reported as the result\""
+        emit "  set hi = \$lo"
+        emit "  let dif = 0"
+    } else {
+        emit "  echo \"ERROR $tag: lower bound [g $lo] passes\""
+    }
+    emit "end"
     emit "while dif gt [g $tol]"
     emit "  let o = (\$lo + \$hi)/2"
     emit "  set o = \"\$&o\""
@@ -212,7 +286,7 @@ proc bisect {tag lo hi body} {
 
 # Body for a setup/hold run. kind: setup|hold, dir: rise|fall (the D transition being constrained)
 proc constraint_body {kind dir cs ds} {
-    global V vh v10 v90 ohi tstep
+    global V vh v10 v90 ohi tstep Lx
     set rc [expr {$cs * 1e-9 / 0.6}]
     set rd [expr {$ds * 1e-9 / 0.6}]
     set a 0.2e-9
@@ -220,6 +294,19 @@ proc constraint_body {kind dir cs ds} {
     set c1 [expr {$b + $rc / 2}]
     set tstop [expr {$c1 + $ohi + $rd + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
     set cpts [list 0 0 $a 0 [expr {$a+$rc}] $V [expr {$a+$rc+0.6e-9}] $V [expr {$a+2*$rc+0.6e-9}] 0 $b 0 [expr {$b+$rc}] $V]
+    # Q is observed at the edge starting at tqb (50 % at cq): c1, or N-1 edges later
+    set tqb $b; set cq $c1
+    if {$Lx > 0} {
+        set hh [expr {1.0e-9 * (1.8/$V) * (1.8/$V)}]
+        set t [expr {$b + $rc}]
+        for {set k 0} {$k < $Lx} {incr k} {
+            lappend cpts [expr {$t+$hh}] $V [expr {$t+$hh+$rc}] 0 [expr {$t+2*$hh+$rc}] 0 [expr {$t+2*$hh+2*$rc}] $V
+            set tqb [expr {$t+2*$hh+$rc}]
+            set t [expr {$t+2*$hh+2*$rc}]
+        }
+        set cq [expr {$tqb + $rc / 2}]
+        set tstop [expr {max($tstop, $cq + $rc + 1.5e-9 * (1.8/$V) * (1.8/$V))}]
+    }
     # D event: rising for dir=rise. Setup: Q goes to the new value; hold: Q takes the OLD value.
     set dnew [expr {$dir eq "rise" ? $V : 0}]
     set dold [expr {$dir eq "rise" ? 0 : $V}]
@@ -243,11 +330,11 @@ proc constraint_body {kind dir cs ds} {
         set qfinal $dold
     }
     append out "alter @vc\[pwl\] = \[ [pwl $cpts] \]\n"
-    append out "tran [g $tstep] [g $tstop]\n"
+    append out "[tran_text $tstep $tstop]\n"
     append out "let tq = -1\n"
-    append out "meas tran tq WHEN v(q)=[g $vh] $qdir=1 TD=[g $b]\n"
+    append out "meas tran tq WHEN v(q)=[g $vh] $qdir=1 TD=[g $tqb]\n"
     append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
-    append out "let d = tq - [g $c1]\n"
+    append out "let d = tq - [g $cq]\n"
     if {$qfinal > 0} { set fin "qe gt [g $v90]" } else { set fin "qe lt [g $v10]" }
     append out "let pass = (tq gt 0) and (d le 1.1*\$ref) and ($fin)"
     return $out
@@ -274,32 +361,57 @@ foreach kind {setup hold} {
 # ---------------------------------------------------------------- 5. min pulse width
 # high: E0 captures dold, D -> dnew in the low phase, E1 rises, CLK high for w (50-50), then low till the end.
 # low:  E0 captures dold, CLK stays high, D -> dnew, CLK low for w, E1 rises and stays high.
-proc mpw_body {kind dir cs} {
-    global V vh v10 v90 tstep
+proc mpw_body {kind dir cs {whi 1.5e-9}} {
+    global V vh v10 v90 tstep Lx
     set rc [expr {$cs * 1e-9 / 0.6}]
     set dnew [expr {$dir eq "rise" ? $V : 0}]
     set dold [expr {$dir eq "rise" ? 0 : $V}]
     set a 0.2e-9
     set out {}
     set tail [expr {2.0e-9 * (1.8/$V) * (1.8/$V)}]
+    # latency N: N-1 normal pulses first (everything shifted by sh), N-1 normal edges after the
+    # pulse under test (its width is at most whi, the bisection's upper bound)
+    set sh [expr {$Lx * (2*$rc + 1.2e-9)}]
+    set pre {}
+    for {set k 0} {$k < $Lx} {incr k} {
+        set t0 [expr {$a + $k * (2*$rc + 1.2e-9)}]
+        lappend pre $t0 0 [expr {$t0+$rc}] $V [expr {$t0+$rc+0.6e-9}] $V [expr {$t0+2*$rc+0.6e-9}] 0
+    }
+    set hh [expr {1.0e-9 * (1.8/$V) * (1.8/$V)}]
     if {$kind eq "high"} {
-        set b 2.0e-9
-        set c1 [expr {$b + $rc/2}]
+        set b [expr {3.5e-9 + $sh}]
         # fall starts at b + w (50-50 width w with equal ramps)
+        # (D times as literals with the default latency: the deck is then unchanged)
+        if {$Lx} { set d1 [g [expr {1.0e-9+$sh}]]; set d2 [g [expr {1.02e-9+$sh}]] } else { set d1 1.0e-9; set d2 1.02e-9 }
         append out "let tf = [g $b] + \$o\nlet tf2 = tf + [g $rc]\nset tf = \"\$&tf\"\nset tf2 = \"\$&tf2\"\n"
-        append out "alter @vc\[pwl\] = \[ [pwl [list 0 0 $a 0 [expr {$a+$rc}] $V [expr {$a+$rc+0.6e-9}] $V [expr {$a+2*$rc+0.6e-9}] 0 $b 0 [expr {$b+$rc}] $V]] \$tf [g $V] \$tf2 0 \]\n"
-        append out "alter @vd\[pwl\] = \[ 0 [g $dold] 1.4e-9 [g $dold] 1.42e-9 [g $dnew] \]\n"
+        set post {}
+        set t [expr {$b + $whi + $rc + $hh}]
+        for {set k 0} {$k < $Lx} {incr k} {
+            if {$k > 0} { lappend post [expr {$t+$rc+$hh}] $V [expr {$t+2*$rc+$hh}] 0; set t [expr {$t+2*$rc+2*$hh}] }
+            lappend post $t 0 [expr {$t+$rc}] $V
+            set b $t
+        }
+        append out "alter @vc\[pwl\] = \[ [pwl [concat [list 0 0] $pre [list [expr {$a+$sh}] 0 [expr {$a+$sh+$rc}] $V [expr {$a+$sh+$rc+0.6e-9}] $V [expr {$a+$sh+2*$rc+0.6e-9}] 0 [expr {3.5e-9+$sh}] 0 [expr {3.5e-9+$sh+$rc}] $V]]] \$tf [g $V] \$tf2 0 [pwl $post]\]\n"
+        append out "alter @vd\[pwl\] = \[ 0 [g $dold] $d1 [g $dold] $d2 [g $dnew] \]\n"
         set tstop [expr {$b + 2.0e-9 + $tail}]
     } else {
         # CLK high from a (E0) ... falls at tf0, rises (E1) at tf0 + w
-        set tf0 2.0e-9
+        set tf0 [expr {2.0e-9 + $sh}]
+        if {$Lx} { set d1 [g [expr {1.2e-9+$sh}]]; set d2 [g [expr {1.22e-9+$sh}]] } else { set d1 1.2e-9; set d2 1.22e-9 }
         append out "let b = [g $tf0] + \$o\nlet b2 = b + [g $rc]\nset b = \"\$&b\"\nset b2 = \"\$&b2\"\n"
-        append out "alter @vc\[pwl\] = \[ [pwl [list 0 0 $a 0 [expr {$a+$rc}] $V $tf0 $V [expr {$tf0+$rc}] 0]] \$b 0 \$b2 [g $V] \]\n"
-        append out "alter @vd\[pwl\] = \[ 0 [g $dold] 1.2e-9 [g $dold] 1.22e-9 [g $dnew] \]\n"
-        set b 2.0e-9
-        set tstop [expr {$tf0 + 2.0e-9 + $tail}]
+        set post {}
+        set b $tf0
+        set t [expr {$tf0 + $whi + $rc}]
+        for {set k 0} {$k < $Lx} {incr k} {
+            lappend post [expr {$t+$hh}] $V [expr {$t+$hh+$rc}] 0 [expr {$t+2*$hh+$rc}] 0 [expr {$t+2*$hh+2*$rc}] $V
+            set b [expr {$t+2*$hh+$rc}]
+            set t [expr {$t+2*$hh+2*$rc}]
+        }
+        append out "alter @vc\[pwl\] = \[ [pwl [concat [list 0 0] $pre [list [expr {$a+$sh}] 0 [expr {$a+$sh+$rc}] $V $tf0 $V [expr {$tf0+$rc}] 0]]] \$b 0 \$b2 [g $V] [pwl $post]\]\n"
+        append out "alter @vd\[pwl\] = \[ 0 [g $dold] $d1 [g $dold] $d2 [g $dnew] \]\n"
+        set tstop [expr {$b + 2.0e-9 + $tail}]
     }
-    append out "tran [g $tstep] [g $tstop]\n"
+    append out "[tran_text $tstep $tstop]\n"
     set qdir [expr {$dir eq "rise" ? "RISE" : "FALL"}]
     append out "let tq = -1\nlet tc = -1\n"
     append out "meas tran tc WHEN v(clk)=[g $vh] RISE=1 TD=[g [expr {$b - 0.01e-9}]]\n"
@@ -314,7 +426,7 @@ set mpw_cs [lindex $opt(-cslews) 0]
 foreach kind {high low} {
     foreach dir {rise fall} {
         emit "echo \"PROGRESS mpw_$kind $dir\""
-        bisect "mpw_${kind}_$dir" [expr {max(0.03e-9, $mpw_cs * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpw_body $kind $dir $mpw_cs]
+        bisect "mpw_${kind}_$dir" [expr {max(0.03e-9, $mpw_cs * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpw_body $kind $dir $mpw_cs] 1
     }
 }
 emit "echo \"DONE\""
@@ -358,6 +470,8 @@ while {[gets $pipe line] >= 0} {
         lappend restags $tag
     } elseif {[regexp {^ERROR } $line] || ([regexp -nocase {error} $line] && ![regexp {measure} $line]) || [regexp {no such vector|not available} $line]} {
         lappend errors $line
+    } elseif {[regexp {^NOTE } $line]} {
+        puts "  $line"
     } elseif {$line eq "DONE"} {
         set done 1
     }
@@ -459,6 +573,7 @@ append out "thresholds {delay 50 slew_lower 20 slew_upper 80 slew_derate 1}\n"
 append out "slews [fl $opt(-slews)]\nloads [fl $opt(-loads)]\n"
 append out "cslews [fl $opt(-cslews)]\ndslews [fl $opt(-dslews)]\n"
 append out "constraint_load [f $cl_mid]\nmpw_clk_slew [f $mpw_cs]\n"
+if {$Lx} { append out "latency [expr {$Lx + 1}]\n" }   ;# only written for -latency > 1
 append out "cap_clk_rise [f $ccap_r]\ncap_clk_fall [f $ccap_f]\n"
 append out "cap_d_rise [f [expr {$dcap_r * 1e12}]]\ncap_d_fall [f [expr {$dcap_f * 1e12}]]\n"
 append out "cell_rise [ft $tab(cr)]\ncell_fall [ft $tab(cf)]\n"

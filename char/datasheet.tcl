@@ -127,13 +127,18 @@ lappend o "| | |" "|---|---|" \
     "| function | Q = D captured on the rising edge of CLK |" ""
 if {$opt(-png) ne ""} { lappend o "!\[layout of $cell\]($opt(-png))" "" }
 set r0 [lindex $rows 0]
-lappend o "Key figures per corner (CLK->Q at CLK slew [dict get $r0 slew] [dict get $r0 tu] units and Q load [dict get $r0 load] x [dict get $r0 cu], the middle point of the Liberty tables; setup and hold at the middle slews, worst of rising and falling D; leakage the worst state):" ""
-lappend o "| corner | CLK cap | D cap | CLK->Q rise | CLK->Q fall | setup | hold | leakage |" \
+# Our Liberty files are written in ns, pF and nW; print ps, fF and pW.
+if {[dict get $r0 tu] ne "1ns" || [string tolower [dict get $r0 cu]] ni {"1.000000 pf" "1 pf"}} {
+    die "unexpected Liberty units: time [dict get $r0 tu], capacitance [dict get $r0 cu]"
+}
+proc k {v {fmt %.0f}} { if {$v eq ""} { return "-" }; return [format $fmt [expr {$v * 1000.0}]] }
+lappend o "Key figures per corner: CLK->Q at CLK slew [k [dict get $r0 slew]] ps and Q load [k [dict get $r0 load] %.1f] fF (the middle point of the Liberty tables); setup and hold at the middle slews, worst of rising and falling D; leakage the worst state." ""
+lappend o "| corner | CLK cap (fF) | D cap (fF) | CLK->Q rise (ps) | CLK->Q fall (ps) | setup (ps) | hold (ps) | leakage (pW) |" \
           "|---|---|---|---|---|---|---|---|"
 foreach r $rows {
-    lappend o "| [dict get $r corner] | [dict get $r cclk] | [dict get $r cd] | [dict get $r tr] | [dict get $r tf] | [dict get $r su] | [dict get $r ho] | [dict get $r leak] |"
+    lappend o "| [dict get $r corner] | [k [dict get $r cclk] %.2f] | [k [dict get $r cd] %.2f] | [k [dict get $r tr]] | [k [dict get $r tf]] | [k [dict get $r su]] | [k [dict get $r ho]] | [k [dict get $r leak] %.1f] |"
 }
-lappend o "" "Units: capacitance [dict get $r0 cu], time [dict get $r0 tu], leakage in the library's leakage_power_unit." ""
+lappend o ""
 set tmp $opt(-out).tmp
 set f [open $tmp w]; puts $f [join $o \n]; close $f
 file rename -force $tmp $opt(-out)

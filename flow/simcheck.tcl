@@ -37,10 +37,22 @@
 #   async_high : mostly 0, asserted (1) for short random stretches
 #   output     : loaded with cload and compared
 # Optional keys: min_transitions (each output must rise and fall at least this often).
+#   first_sample (default 1): first compared sample; a cell whose output needs N rising edges to
+#   be defined (latency N, e.g. a 2-stage synchroniser) sets N, so the model's X before that is
+#   not compared.
 set CELLS {
     rastel__dff_1 {
         pins {CLK clock D data Q output}
         min_transitions 8
+    }
+    rastel__dff_2 {
+        pins {CLK clock D data Q output}
+        min_transitions 8
+    }
+    rastel__sync2_1 {
+        pins {CLK clock D data Q output}
+        min_transitions 8
+        first_sample 2
     }
 }
 # Example for later cells (not active until the cell exists):
@@ -84,6 +96,8 @@ set period [dict get $cdef period]
 set tcell  [dict get $CELLS $cell]
 set pinkind [dict get $tcell pins]
 set mintr  [expr {[dict exists $tcell min_transitions] ? [dict get $tcell min_transitions] : 5}]
+set k0     [expr {[dict exists $tcell first_sample] ? [dict get $tcell first_sample] : 1}]
+if {![string is integer -strict $k0] || $k0 < 1 || $k0 > 3} { die "first_sample of $cell must be 1..3" }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set model [file join $root cells $cell $cell.v]
@@ -386,6 +400,8 @@ puts $fh ".end"
 close $fh
 
 file copy -force $spinit [file join $out .spiceinit]
+# one thread per session (ngspice's OpenMP build defaults to 2)
+set fh_ [open [file join $out .spiceinit] a]; puts $fh_ "set num_threads=1"; close $fh_
 set t0 [clock milliseconds]
 set here [pwd]
 cd $out
@@ -405,7 +421,7 @@ set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
 set report [open [file join $out compare_$corner.txt] w]
 puts $report "# cycle pin icarus spice_V spice_bit"
 set first {}
-for {set k 1} {$k <= $ntot} {incr k} {
+for {set k $k0} {$k <= $ntot} {incr k} {
     foreach p $outputs {
         set n [string tolower $p]
         set vv [dict get $vsamp $k $p]

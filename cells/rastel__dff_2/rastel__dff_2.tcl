@@ -1,0 +1,156 @@
+# rastel__dff_2 layout: static positive-edge D flip-flop, double output drive
+# (see notes.md). Groups A and B as in rastel__dff_1; group C (slave inverter
+# and output) is new: it continues strip B without a diffusion gap.
+# Drawn by this script from the rules and row geometry of tech/rastel.tcl;
+# run through flow/layout.tcl, which opens a fresh cell and saves it.
+#
+# Floor plan (x left to right; c = diffusion contact column, G = gate):
+#   A: [c0 ckb] G1 CLK [c1 rail] G2 ckb [c2 ck]
+#   B: [cr rail] G0 D [c3 Dn] G3 TG1 [c4 m] G5 keeper (n ck / p ckb)
+#        (series node) G11 mb [c5 rail] G4 m [c6 mb] G6 TG2 [c7 s]
+#        G8 keeper (n ckb / p ck) (series node) G10 sb [c8 rail]
+#   C (same strip): G9 sb [c11 Q] G12 sb [c12 rail] G7 s [c9 sb]
+#        (G9, G12: the two output fingers, on wider diffusion, joined by a
+#        poly bar across the Q column; G7: slave inverter, pfet wp7)
+# Signal columns join their n and p contacts by a vertical li1 strip; gates
+# reach their nets by a poly contact and a li1 riser; the clock pair runs on
+# horizontal met1 tracks across the middle band.
+namespace eval rastel::cell {
+    namespace path ::rastel
+    set wn9 0.65                        ;# output inverter nfet width (per finger)
+    set wp9 0.84                        ;# output inverter pfet width (per finger)
+    set wp7 0.63                        ;# slave inverter pfet width (drives sb)
+
+    set d_rail [g d_rail]; set d_sig [g d_sig]; set d_end [g d_end]
+    set d_gap [g d_gap]; set d_ser [g d_ser]
+    # A: CLK gate on a li1 track, so that its contact pad is the pin.
+    set G1  [track_x 1]
+    set c0  [expr {$G1 - $d_sig}]
+    set c1  [expr {$G1 + $d_rail}]
+    set G2  [expr {$c1 + $d_rail}]
+    set c2  [expr {$G2 + $d_sig}]
+    set xa0 [expr {$c0 - $d_end}]; set xa1 [expr {$c2 + $d_end}]
+    # B: input inverter past the diffusion gap, then master and slave.
+    set G0  [expr {$xa1 + $d_gap + $d_end + $d_rail}]
+    set cr  [expr {$G0 - $d_rail}]
+    set c3  [expr {$G0 + $d_sig}]
+    set G3  [expr {$c3 + $d_sig}]
+    set c4  [expr {$G3 + $d_sig}]
+    set G5  [expr {$c4 + $d_sig}]
+    set G11 [expr {$G5 + $d_ser}]
+    set c5  [expr {$G11 + $d_rail}]
+    set G4  [expr {$c5 + $d_rail}]
+    set c6  [expr {$G4 + $d_sig}]
+    set G6  [expr {$c6 + $d_sig}]
+    set c7  [expr {$G6 + $d_sig}]
+    set G8  [expr {$c7 + $d_sig}]
+    set G10 [expr {$G8 + $d_ser}]
+    set c8  [expr {$G10 + $d_rail}]
+    # C: on strip B after its last rail column c8: the two output fingers
+    # G9, G12 (wider diffusion from poly.7 left of G9, poly.4 from G10) share
+    # the Q column c11; G12 carries the sb contact and drives G9 by a poly
+    # bar across c11; then the slave inverter G7 (pfet narrower than the
+    # output's, so its gate keeps poly.4 from the step after G12; its
+    # contact pad and G12's, side by side, need d_ser) and its sb column c9
+    # at the cell end.
+    set G9  [expr {$G10 + max(2*$d_rail, [g d_step])}]
+    set xstep1 [expr {$G9 - [g L]/2.0 - [rule poly.7]}]
+    set c11 [expr {$G9 + $d_rail}]
+    set G12 [expr {$c11 + $d_sig}]
+    set c12 [expr {$G12 + $d_rail}]
+    set G7  [expr {$G12 + max(2*$d_rail, [g d_step], $d_ser)}]
+    set xstep2 [expr {$G12 + [g L]/2.0 + [rule poly.7]}]
+    set c9  [expr {$G7 + $d_sig}]
+    set xb0 [expr {$cr - $d_end}]; set xb1 [expr {$c9 + $d_end}]
+    set W   [sites_width [expr {$xb1 + $d_gap/2.0}]]
+}
+
+proc rastel::cell::draw {} {
+    namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 wp7 wp7 \
+        xstep1 xstep1 xstep2 xstep2 xa0 xa0 xa1 xa1 xb0 xb0 xb1 xb1
+    foreach v {cr c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c11 c12
+               G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12} { namespace upvar ::rastel::cell $v $v }
+    foreach k {0 1 2 3 4} { set T($k) [g T$k] }
+    set c [g c]; set hc [expr {$c/2.0}]; set pcn [g pcn]; set pcp [g pcp]
+
+    frame $W 3 4 5 6
+    strip $xa0 $xa1
+    strip $xb0 $xb1
+    strip $xstep1 $xstep2 $wn9 $wp9
+    strip $xstep2 $xb1 [g wmin] $wp7
+
+    foreach x [list $G0 $G1 $G2 $G4 $G10 $G11] { gate $x }
+    gate $G7 [g wmin] $wp7
+    gate $G9 $wn9 $wp9
+    gate $G12 $wn9 $wp9
+    foreach x [list $G3 $G5 $G6 $G8] { splitgate $x }
+    foreach x [list $c0 $c2 $c3 $c4 $c6 $c7 $c9 $c11] { sigcol $x }
+    foreach x [list $cr $c1 $c5 $c8 $c12] { railcol $x }
+
+    # --- nets ---------------------------------------------------------------
+    # CLK: G1 contact low, on a pin track row; its li1 pad is the pin.
+    set clky [track_y [track_ky $pcn]]
+    pcont $G1 $pcn
+    # ckb: c0 -> G2 (track 2; G2 contact staggered above G1's by poly.2),
+    # low track 0 to G3n and G8n, high track 4 to G5p and G6p
+    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
+    pcont $G2 $g2y
+    livert $G2 [expr {$T(2)-$hc}] $g2y
+    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
+    mcont $c0 $T(0); m1wire $c0 $G8 $T(0)
+    foreach x [list $G3 $G8] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
+    mcont $c0 $T(4); m1wire $c0 $G6 $T(4)
+    foreach x [list $G5 $G6] { livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4) }
+    # ck: c2 -> G5n and G6n (track 1), c2 -> G3p and G8p (track 3)
+    mcont $c2 $T(1); m1wire $c2 $G6 $T(1)
+    foreach x [list $G5 $G6] { livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1) }
+    mcont $c2 $T(3); m1wire $c2 $G8 $T(3)
+    foreach x [list $G3 $G8] { livert $x [expr {$T(3)-$hc}] $pcp; mcont $x $T(3) }
+    # m: c4 -> G4 on met1 track 2 (li1 there would cross the keeper's pads)
+    pcont $G4 $T(2)
+    mcont $c4 $T(2); mcont $G4 $T(2); m1wire $c4 $G4 $T(2)
+    # mb: c6 -> G11 on li1 above G4's pad; G11 and G4 pads face each other
+    # across c5, so keep poly.2 corner to corner
+    set pdx [expr {$G4 - $G11 - [g pad_w]}]
+    set pdy [expr {$pdx >= [rule poly.2] ? 0.0 : sqrt([rule poly.2]**2 - $pdx**2)}]
+    set mby [expr {max($T(2) + $hc + [rule li.5] + [rule li.3] + [rule li.1]/2.0,
+                       $T(2) + [g pad_h] + $pdy)}]
+    set mby [expr {ceil($mby * 200.0) / 200.0}]
+    pcont $G11 $mby
+    lihorz $mby $G11 $c6
+    # sb: c9 -> G12 and G10 on met1 track 1 (track 1 is free right of G6);
+    # the contacts of G10 and G12 as low as licon.14 to the wider ndiff
+    # allows (G10's is next to the diffusion step), with li1 risers down to
+    # track 1; G12 -> G9 by a poly bar across the Q column (poly under li1,
+    # no contact there).
+    set g12y [expr {[g ndy0] + $wn9 + [rule licon.14] + $hc}]
+    set g12y [expr {ceil($g12y * 200.0) / 200.0}]
+    set g12max [expr {[g pdy1] - $wp9 - [rule licon.9] - [rule psdm.5a] - $hc}]
+    if {$g12y > $g12max + 1e-9} { error "rastel__dff_2: no room for G12's contact ($g12y > $g12max)" }
+    foreach x [list $G10 $G12] {
+        pcont $x $g12y
+        livert $x [expr {$T(1)-$hc}] $g12y
+    }
+    foreach x [list $G10 $G12 $c9] { mcont $x $T(1) }
+    m1wire $G10 $c9 $T(1)
+    set hL [expr {[g L]/2.0}]
+    rect poly $G9 [expr {$g12y-$hL}] $G12 [expr {$g12y+$hL}]
+    # s: c7 -> G7 on met1 track 2 (free right of G4)
+    pcont $G7 $T(2)
+    mcont $c7 $T(2); mcont $G7 $T(2); m1wire $c7 $G7 $T(2)
+
+    # --- pins (inputs, VGND VNB VPB VPWR, outputs) ----------------------------
+    pin CLK $G1 $clky 1 input
+    # D: G0's contact riser, joined on li1 to the nearest track
+    set dy [track_y 4]
+    set dx [track_x [track_kx $G0]]
+    pcont $G0 $pcp
+    livert $G0 [expr {$dy - $hc}] $pcp
+    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
+    pin D $dx $dy 2 input
+    # Q: on a track row clear of G12's contact pad
+    set qy [track_y 5]
+    set qx [track_x [track_kx $c11]]
+    lihorz $qy [expr {min($c11,$qx) - $hc}] [expr {max($c11,$qx) + $hc}]
+    pin Q $qx $qy 7 output
+}

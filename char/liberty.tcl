@@ -1,0 +1,316 @@
+#!/usr/bin/env tclsh
+# char/liberty.tcl -- write one Liberty library for one corner from char/char.tcl .dat files.
+#
+# Usage:
+#   tclsh char/liberty.tcl -corner tt_025C_1v80 -out lib/rastel__tt_025C_1v80.lib \
+#        [-area CELL=UM2 ...] [-lef FILE ...] build/char/*/tt_025C_1v80.dat
+# Cell area (um^2), in this order: -area CELL=VALUE (may be repeated); else SIZE W BY H of the MACRO
+# in a -lef file (may be repeated); else build/<cell>/<cell>.lef, then lef/<cell>.lef under the repo root.
+# The output is deterministic (cells sorted by name, fixed number formats, no dates/paths) and
+# written atomically (temp file in the output folder, then rename).
+# Exit: 0 ok, 1 error (nothing written).
+
+proc die {msg} { puts stderr "liberty.tcl: ERROR: $msg"; exit 1 }
+set repo [file dirname [file dirname [file normalize [info script]]]]
+
+set corner ""; set out ""; set dats {}; set areas [dict create]; set lefs {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        -corner { set corner [lindex $argv [incr i]] }
+        -out    { set out [lindex $argv [incr i]] }
+        -area   { set kv [lindex $argv [incr i]]
+                  if {![regexp {^([^=]+)=([0-9.eE+-]+)$} $kv -> c v]} { die "-area wants CELL=VALUE, got '$kv'" }
+                  dict set areas $c $v }
+        -lef    { lappend lefs [lindex $argv [incr i]] }
+        default { if {[string match -* $a]} { die "unknown option $a" }; lappend dats $a }
+    }
+}
+if {$corner eq "" || $out eq ""} { die "usage: -corner K -out FILE DAT..." }
+if {![llength $dats]} { die "no .dat files given" }
+
+proc slurp {f} {
+    if {![file readable $f]} { die "cannot read $f" }
+    set h [open $f]; set t [read $h]; close $h; return $t
+}
+
+# ---------------------------------------------------------------- read .dat files
+set need {cell corner process temperature voltage thresholds slews loads cslews dslews cap_clk_rise cap_clk_fall
+          cap_d_rise cap_d_fall cell_rise cell_fall rise_transition fall_transition energy_q_rise energy_q_fall
+          energy_clk_rise energy_clk_fall setup_rise setup_fall hold_rise hold_fall mpw_high mpw_low
+          leakage_q1 leakage_q0}
+set cells [dict create]
+foreach f $dats {
+    set d [dict create]
+    foreach line [split [slurp $f] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {![regexp {^(\S+)\s+(.*)$} $line -> k v]} { die "$f: bad line '$line'" }
+        if {[catch {llength $v} n] || $n != 1} { die "$f: bad value for $k" }
+        dict set d $k [lindex $v 0]
+    }
+    foreach k $need { if {![dict exists $d $k]} { die "$f: missing '$k'" } }
+    if {[dict get $d corner] ne $corner} { die "$f is for corner [dict get $d corner], not $corner" }
+    set c [dict get $d cell]
+    if {[dict exists $cells $c]} { die "cell $c given twice" }
+    # table shapes
+    set ni [llength [dict get $d slews]]; set nj [llength [dict get $d loads]]
+    foreach t {cell_rise cell_fall rise_transition fall_transition energy_q_rise energy_q_fall} {
+        set tb [dict get $d $t]
+        if {[llength $tb] != $ni} { die "$f: $t has [llength $tb] rows, want $ni" }
+        foreach r $tb { if {[llength $r] != $nj} { die "$f: $t row has [llength $r] values, want $nj" } }
+    }
+    foreach t {energy_clk_rise energy_clk_fall} {
+        if {[llength [dict get $d $t]] != $ni} { die "$f: $t has wrong length" }
+    }
+    set ci [llength [dict get $d cslews]]; set cj [llength [dict get $d dslews]]
+    foreach t {setup_rise setup_fall hold_rise hold_fall} {
+        set tb [dict get $d $t]
+        if {[llength $tb] != $ci} { die "$f: $t has wrong row count" }
+        foreach r $tb { if {[llength $r] != $cj} { die "$f: $t row has wrong length" } }
+    }
+    dict set cells $c $d
+}
+set names [lsort [dict keys $cells]]
+# all cells must share the corner conditions
+set d0 [dict get $cells [lindex $names 0]]
+foreach k {process temperature voltage thresholds} {
+    foreach c $names {
+        if {[dict get $cells $c $k] ne [dict get $d0 $k]} { die "cell $c differs in $k from [lindex $names 0]" }
+    }
+}
+set V [dict get $d0 voltage]
+set T [dict get $d0 temperature]
+set th [dict get $d0 thresholds]
+
+# ---------------------------------------------------------------- areas
+proc lef_area {file cell} {
+    set t [slurp $file]
+    if {![regexp "MACRO\\s+$cell\\M(.*?)END\\s+$cell\\M" $t -> m]} { return "" }
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $m -> w h]} { die "$file: no SIZE for $cell" }
+    return [expr {$w * $h}]
+}
+foreach c $names {
+    if {[dict exists $areas $c]} continue
+    set a ""
+    foreach lf $lefs { if {$a eq ""} { set a [lef_area $lf $c] } }
+    if {$a eq ""} {
+        foreach lf [list [file join $repo build $c $c.lef] [file join $repo lef $c.lef]] {
+            if {$a eq "" && [file readable $lf]} { set a [lef_area $lf $c] }
+        }
+    }
+    if {$a eq ""} { die "no area for $c: give -area $c=UM2 or -lef FILE" }
+    dict set areas $c $a
+}
+
+# ---------------------------------------------------------------- formatting
+proc fmt {x} {
+    set s [format %.6f $x]
+    if {$s eq "-0.000000"} { set s "0.000000" }
+    return $s
+}
+proc qlist {l} { set o {}; foreach x $l { lappend o [fmt $x] }; return "\"[join $o {, }]\"" }
+set L {}
+proc w {ind text} { global L; append L [string repeat "  " $ind] $text "\n" }
+proc table {ind name tmpl i1 i2 rows} {
+    w $ind "$name (\"$tmpl\") {"
+    w [expr {$ind+1}] "index_1 ([qlist $i1]);"
+    if {$i2 ne ""} {
+        w [expr {$ind+1}] "index_2 ([qlist $i2]);"
+        set rs {}
+        foreach r $rows { lappend rs [qlist $r] }
+        w [expr {$ind+1}] "values ([join $rs ", \\\n[string repeat "  " [expr {$ind+2}]]"]);"
+    } else {
+        w [expr {$ind+1}] "values ([qlist $rows]);"
+    }
+    w $ind "}"
+}
+
+# templates, named by shape, deduplicated by index values in cell order
+set templates {}
+proc template {kind vars i1 {i2 ""}} {
+    global templates
+    set key [list $kind $vars $i1 $i2]
+    set base "${kind}_[llength $i1]"
+    if {$i2 ne ""} { append base "x[llength $i2]" }
+    set n 0
+    foreach {k name} $templates {
+        if {$k eq $key} { return $name }
+        if {$name eq $base || [string match ${base}_* $name]} { incr n }
+    }
+    set name $base
+    if {$n} { append name "_[expr {$n+1}]" }
+    lappend templates $key $name
+    return $name
+}
+foreach c $names {
+    set d [dict get $cells $c]
+    dict set tn $c delay [template delay_template {input_net_transition total_output_net_capacitance} [dict get $d slews] [dict get $d loads]]
+    dict set tn $c energy [template energy_template {input_transition_time total_output_net_capacitance} [dict get $d slews] [dict get $d loads]]
+    dict set tn $c clkenergy [template energy_template {input_transition_time} [dict get $d slews]]
+    dict set tn $c constraint [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d cslews] [dict get $d dslews]]
+}
+
+# ---------------------------------------------------------------- header
+set lname "rastel__$corner"
+set maxtran 1.5
+foreach c $names { set maxtran [expr {max($maxtran, [lindex [dict get $cells $c slews] end])}] }
+w 0 "/* Rastel standard cells, corner $corner: generated by char/liberty.tcl from ngspice runs of char/char.tcl. */"
+w 0 "library (\"$lname\") {"
+w 1 "delay_model : \"table_lookup\";"
+w 1 "technology (\"cmos\");"
+w 1 "revision : 1.0;"
+w 1 "time_unit : \"1ns\";"
+w 1 "voltage_unit : \"1V\";"
+w 1 "current_unit : \"1mA\";"
+w 1 "pulling_resistance_unit : \"1kohm\";"
+w 1 "leakage_power_unit : \"1nW\";"
+w 1 "capacitive_load_unit (1.000000, pf);"
+w 1 "nom_process : 1.000000;"
+w 1 "nom_temperature : [fmt $T];"
+w 1 "nom_voltage : [fmt $V];"
+w 1 "operating_conditions (\"$corner\") {"
+w 2 "process : 1.000000;"
+w 2 "temperature : [fmt $T];"
+w 2 "voltage : [fmt $V];"
+w 2 "tree_type : \"balanced_tree\";"
+w 1 "}"
+w 1 "default_operating_conditions : \"$corner\";"
+w 1 "voltage_map (\"VPWR\", [fmt $V]);"
+w 1 "voltage_map (\"VPB\", [fmt $V]);"
+w 1 "voltage_map (\"VGND\", 0.000000);"
+w 1 "voltage_map (\"VNB\", 0.000000);"
+set dl [dict get $th delay]; set sl [dict get $th slew_lower]; set su [dict get $th slew_upper]
+foreach e {rise fall} {
+    w 1 "input_threshold_pct_$e : [fmt $dl];"
+    w 1 "output_threshold_pct_$e : [fmt $dl];"
+    w 1 "slew_lower_threshold_pct_$e : [fmt $sl];"
+    w 1 "slew_upper_threshold_pct_$e : [fmt $su];"
+}
+w 1 "slew_derate_from_library : [fmt [dict get $th slew_derate]];"
+w 1 "default_max_transition : [fmt $maxtran];"
+w 1 "default_fanout_load : 1.000000;"
+w 1 "default_input_pin_cap : 0.000000;"
+w 1 "default_output_pin_cap : 0.000000;"
+w 1 "default_inout_pin_cap : 0.000000;"
+w 1 "default_cell_leakage_power : 0.000000;"
+w 1 "default_leakage_power_density : 0.000000;"
+foreach {key name} $templates {
+    lassign $key kind vars i1 i2
+    set grp [expr {[string match energy* $kind] ? "power_lut_template" : "lu_table_template"}]
+    w 1 "$grp (\"$name\") {"
+    set k 1
+    foreach v $vars { w 2 "variable_$k : \"$v\";"; incr k }
+    w 2 "index_1 ([qlist $i1]);"
+    if {$i2 ne ""} { w 2 "index_2 ([qlist $i2]);" }
+    w 1 "}"
+}
+
+# ---------------------------------------------------------------- cells
+foreach c $names {
+    set d [dict get $cells $c]
+    set sl [dict get $d slews]; set ld [dict get $d loads]
+    set l1 [dict get $d leakage_q1]; set l0 [dict get $d leakage_q0]
+    w 1 "cell (\"$c\") {"
+    w 2 "area : [fmt [dict get $areas $c]];"
+    w 2 "cell_footprint : \"dff\";"
+    w 2 "cell_leakage_power : [fmt [expr {($l0 + $l1) / 2.0}]];"
+    foreach {val when} [list $l1 Q $l0 !Q] {
+        w 2 "leakage_power () {"
+        w 3 "value : [fmt $val];"
+        w 3 "when : \"$when\";"
+        w 3 "related_pg_pin : \"VPWR\";"
+        w 2 "}"
+    }
+    foreach {p t} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        w 2 "pg_pin (\"$p\") {"
+        w 3 "pg_type : \"$t\";"
+        if {$t in {pwell nwell}} { w 3 "physical_connection : \"device_layer\";" }
+        w 3 "voltage_name : \"$p\";"
+        w 2 "}"
+    }
+    w 2 "ff (\"IQ\", \"IQN\") {"
+    w 3 "clocked_on : \"CLK\";"
+    w 3 "next_state : \"D\";"
+    w 2 "}"
+    # CLK
+    set cr [dict get $d cap_clk_rise]; set cf [dict get $d cap_clk_fall]
+    w 2 "pin (\"CLK\") {"
+    w 3 "direction : \"input\";"
+    w 3 "clock : \"true\";"
+    w 3 "related_ground_pin : \"VGND\";"
+    w 3 "related_power_pin : \"VPWR\";"
+    w 3 "capacitance : [fmt [expr {($cr + $cf) / 2.0}]];"
+    w 3 "rise_capacitance : [fmt $cr];"
+    w 3 "fall_capacitance : [fmt $cf];"
+    w 3 "max_transition : [fmt [lindex $sl end]];"
+    w 3 "min_pulse_width_high : [fmt [dict get $d mpw_high]];"
+    w 3 "min_pulse_width_low : [fmt [dict get $d mpw_low]];"
+    w 3 "internal_power () {"
+    w 4 "related_pg_pin : \"VPWR\";"
+    table 4 rise_power [dict get $tn $c clkenergy] $sl "" [dict get $d energy_clk_rise]
+    table 4 fall_power [dict get $tn $c clkenergy] $sl "" [dict get $d energy_clk_fall]
+    w 3 "}"
+    w 2 "}"
+    # D
+    set cr [dict get $d cap_d_rise]; set cf [dict get $d cap_d_fall]
+    w 2 "pin (\"D\") {"
+    w 3 "direction : \"input\";"
+    w 3 "related_ground_pin : \"VGND\";"
+    w 3 "related_power_pin : \"VPWR\";"
+    w 3 "capacitance : [fmt [expr {($cr + $cf) / 2.0}]];"
+    w 3 "rise_capacitance : [fmt $cr];"
+    w 3 "fall_capacitance : [fmt $cf];"
+    w 3 "max_transition : [fmt [lindex [dict get $d dslews] end]];"
+    set ct [dict get $tn $c constraint]
+    foreach {tt rise fall} {setup_rising setup_rise setup_fall hold_rising hold_rise hold_fall} {
+        w 3 "timing () {"
+        w 4 "related_pin : \"CLK\";"
+        w 4 "timing_type : \"$tt\";"
+        table 4 rise_constraint $ct [dict get $d cslews] [dict get $d dslews] [dict get $d $rise]
+        table 4 fall_constraint $ct [dict get $d cslews] [dict get $d dslews] [dict get $d $fall]
+        w 3 "}"
+    }
+    w 2 "}"
+    # Q
+    w 2 "pin (\"Q\") {"
+    w 3 "direction : \"output\";"
+    w 3 "function : \"IQ\";"
+    w 3 "related_ground_pin : \"VGND\";"
+    w 3 "related_power_pin : \"VPWR\";"
+    w 3 "max_capacitance : [fmt [lindex $ld end]];"
+    w 3 "max_transition : [fmt $maxtran];"
+    w 3 "timing () {"
+    w 4 "related_pin : \"CLK\";"
+    w 4 "timing_type : \"rising_edge\";"
+    set dt [dict get $tn $c delay]
+    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+        table 4 $t $dt $sl $ld [dict get $d $t]
+    }
+    w 3 "}"
+    w 3 "internal_power () {"
+    w 4 "related_pin : \"CLK\";"
+    w 4 "related_pg_pin : \"VPWR\";"
+    table 4 rise_power [dict get $tn $c energy] $sl $ld [dict get $d energy_q_rise]
+    table 4 fall_power [dict get $tn $c energy] $sl $ld [dict get $d energy_q_fall]
+    w 3 "}"
+    w 2 "}"
+    w 1 "}"
+}
+w 0 "}"
+
+# ---------------------------------------------------------------- atomic write
+set outf [file normalize $out]
+set dir [file dirname $outf]
+file mkdir $dir
+set tmp [file join $dir ".[file tail $outf].tmp[pid]"]
+if {[catch {
+    set h [open $tmp w]
+    fconfigure $h -translation lf
+    puts -nonewline $h $L
+    close $h
+    file rename -force $tmp $outf
+} err]} {
+    catch {file delete $tmp}
+    die "writing $out: $err"
+}
+puts "liberty.tcl: wrote $out ([llength $names] cell(s): [join $names { }])"

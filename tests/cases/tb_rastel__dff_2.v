@@ -1,0 +1,120 @@
+// Self-checking Icarus testbench for cells/rastel__dff_2/rastel__dff_2.v.
+// Run through flow/vlog_test.sh rastel__dff_2. Ends with "PASS tb_rastel__dff_2"
+// ($finish, vvp exit 0) or "FAIL ..." lines and $fatal (vvp exit 1).
+// The DUT is connected by position, so the kit pin order (CLK D [VGND VNB VPB VPWR] Q)
+// is checked as well.
+`timescale 1ns/1ps
+module tb_rastel__dff_2;
+    localparam real PER = 10.0;          // clock period (ns)
+    localparam integer NRAND = 200;      // random cycles
+
+    reg  CLK = 1'b0;
+    reg  D   = 1'b0;
+    wire Q;
+    integer errors = 0, rises = 0, falls = 0, i;
+    integer seed = 32'h5eed_0d1f;
+    reg exp_q, prev_q;
+
+`ifdef USE_POWER_PINS
+    reg  vpwr_r = 1'b1;
+    wire VPWR = vpwr_r, VGND = 1'b0;
+    rastel__dff_2 dut (CLK, D, VGND, VGND, VPWR, VPWR, Q);
+`else
+    rastel__dff_2 dut (CLK, D, Q);
+`endif
+
+    task check(input reg expv, input [8*40-1:0] what);
+        if (Q !== expv) begin
+            errors = errors + 1;
+            $display("FAIL %0s at t=%0t: Q=%b expected %b", what, $realtime, Q, expv);
+        end
+    endtask
+
+    // one clean clock cycle: CLK low -> (D set mid low phase) -> rise -> check -> fall
+    task cycle(input reg dval);
+        begin
+            #(PER/4) D = dval;
+            #(PER/4) CLK = 1'b1;
+            exp_q = dval;
+            #(1.0) check(exp_q, "capture");
+            #(PER/2 - 1.0) CLK = 1'b0;
+            #(0.5) check(exp_q, "hold during low phase");
+        end
+    endtask
+
+    initial begin
+        // ---- random D with a clock --------------------------------------------
+        prev_q = 1'bx;
+        for (i = 0; i < NRAND; i = i + 1) begin
+            cycle($random(seed) & 1);
+            if (prev_q === 1'b0 && Q === 1'b1) rises = rises + 1;
+            if (prev_q === 1'b1 && Q === 1'b0) falls = falls + 1;
+            prev_q = Q;
+        end
+        if (rises < 20 || falls < 20) begin
+            errors = errors + 1;
+            $display("FAIL random stimulus too weak: %0d rises %0d falls", rises, falls);
+        end
+
+        // ---- setup violation: D changes 20 ps before the rising edge -> X ------
+        cycle(1'b0);
+        #(PER/2 - 0.02) D = 1'b1;
+        #(0.02) CLK = 1'b1;
+        #(1.0) check(1'bx, "setup violation (D rise)");
+        #(PER/2 - 1.0) CLK = 1'b0;
+        cycle(1'b1);
+        check(1'b1, "recovery after setup violation");
+        #(PER/2 - 0.05) D = 1'b0;                      // falling D, 50 ps setup
+        #(0.05) CLK = 1'b1;
+        #(1.0) check(1'bx, "setup violation (D fall)");
+        #(PER/2 - 1.0) CLK = 1'b0;
+        cycle(1'b1);
+
+        // ---- a legal but close setup (1 ns) must NOT give X ---------------------
+        #(PER/2 - 1.0) D = 1'b0;
+        #(1.0) CLK = 1'b1;
+        #(1.0) check(1'b0, "legal setup 1 ns");
+        #(PER/2 - 1.0) CLK = 1'b0;
+
+        // ---- hold violation: D changes 10 ps after the rising edge -> X ---------
+        cycle(1'b1);
+        #(PER/2) CLK = 1'b1;
+        #(0.01) D = 1'b0;
+        #(1.0) check(1'bx, "hold violation");
+        #(PER/2 - 1.01) CLK = 1'b0;
+        cycle(1'b0);
+        check(1'b0, "recovery after hold violation");
+
+        // ---- too-short clock high pulse (50 ps) -> X ----------------------------
+        cycle(1'b1);
+        #(PER/4) D = 1'b0;
+        #(PER/4) CLK = 1'b1;
+        #(0.05) CLK = 1'b0;
+        #(1.0) check(1'bx, "short CLK high pulse");
+        cycle(1'b1);
+        check(1'b1, "recovery after short high pulse");
+
+        // ---- too-short clock low pulse (50 ps) -> X -----------------------------
+        #(PER/2) CLK = 1'b1;                           // D stays 1
+        #(PER/2) CLK = 1'b0;
+        #(0.05) CLK = 1'b1;
+        #(1.0) check(1'bx, "short CLK low pulse");
+        #(PER/2) CLK = 1'b0;
+        cycle(1'b0);
+        check(1'b0, "recovery after short low pulse");
+
+`ifdef USE_POWER_PINS
+        // ---- power: VPWR low -> X, restored -> state again ----------------------
+        cycle(1'b1);
+        vpwr_r = 1'b0; #1 check(1'bx, "VPWR off");
+        vpwr_r = 1'b1; #1 check(1'b1, "VPWR restored");
+`endif
+
+        if (errors == 0) begin
+            $display("PASS tb_rastel__dff_2 (%0d random cycles, %0d Q rises, %0d Q falls)",
+                     NRAND, rises, falls);
+            $finish;
+        end else
+            $fatal(1, "FAIL tb_rastel__dff_2: %0d errors", errors);
+    end
+endmodule

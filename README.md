@@ -42,7 +42,14 @@ replaced by a complete file (copy, then rename).
 
 | cell | function | status |
 |---|---|---|
-| `rastel__dff_1` | static positive-edge D flip-flop | spine cell: all views, all checks |
+| `rastel__dff_1` | static positive-edge D flip-flop, 19 sites | all views, all checks |
+| `rastel__dff_2` | as dff_1, output stage doubled, 19 sites | all views, all checks |
+
+`make compare` measures our cells beside their hd counterparts (kit cells
+extracted by Magic from the kit's own layout, same benches) and writes
+`docs/compare.md`: area, CLK pin capacitance, clk-to-Q, setup/hold, energy per
+cycle (D held 0/1, D toggling) split into switching, short-circuit and
+leakage, and E x D, E^2 x D merits.
 
 ## The checks (`make check`)
 
@@ -59,8 +66,14 @@ netlist against Icarus on the Verilog model, same vectors), `vlog` (self-checkin
 Icarus testbench of the model), `arccheck` (one CLK->Q arc re-simulated
 within 10 % of the committed Liberty), `lef_equal` (committed LEF equals the
 regenerated one). Per corner: `sta_<corner>` (OpenSTA reads the Liberty with
-no warning and times a netlist using every cell), `lib_equal_<corner>`
-(committed Liberty equals the regenerated one).
+no warning and times a netlist chaining every cell of the library),
+`lib_equal_<corner>` (committed Liberty equals the regenerated one).
+
+Characterisation (`char/char.tcl`) runs one ngspice session per cell and
+corner on the RC-extracted netlist: CLK->Q delay and transition over 5 CLK
+slews x 5 loads, setup and hold over 3 x 3 slews, minimum pulse widths,
+pin capacitances, internal energy and leakage per state. The method of each
+figure is written at the top of `char/char.tcl` and in the datasheets.
 
 ## Notes on tools
 
@@ -69,4 +82,10 @@ no warning and times a netlist using every cell), `lib_equal_<corner>`
   simulators and add equivalent behavioural checks that drive the same
   notifier, so violations show as X in Icarus.
 - ngspice loads `libs.tech/combined/sky130.lib.spice` (several times faster to
-  load than `libs.tech/ngspice`).
+  load than `libs.tech/ngspice`). The Makefile sets `OMP_NUM_THREADS=1`: the
+  ngspice here is built with OpenMP, and under `make -j` threaded sessions
+  only slowed each other down.
+- Leakage follows the combined models as they are: at ss_100C_1v60 it comes
+  out close to tt_025C_1v80 (a single off nfet leaks 2x more there), far
+  below the kit hd Liberty's ss figures; treat our leakage as the models'
+  subthreshold figure, not a sign-off number.

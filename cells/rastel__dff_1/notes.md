@@ -1,54 +1,52 @@
 # rastel__dff_1: notes
 
-Static positive-edge D flip-flop, pins `CLK D VGND VNB VPB VPWR Q`, 18 sites
-(8.28 um x 2.72 um) of the hd template. 20 transistors.
+Static positive-edge D flip-flop, pins `CLK D VGND VNB VPB VPWR Q`, 19 sites
+(8.74 um x 2.72 um) of the hd template, 24 transistors.
 
 ## Topology and why
 
 The aim is low clock load and low clock energy with the data held. With D
 held, the only nodes that move on a clock edge are the clock nodes
-themselves, so the clock energy is set by how much gate capacitance hangs on
-the clock and how many clock nodes there are.
+themselves, so the clock energy is set by the capacitance of the clock
+nodes: gates hung on them and their wiring.
 
-- **CLK pin sees one minimum inverter** (nfet 0.42/0.15, pfet_hvt 0.42/0.15):
-  the pin capacitance is two minimum gates, as in hd's dfxtp_1, but with
-  minimum widths.
-- **Local clock pair ckb/ck** drives only 8 gates: two transmission gates
-  (TG1 master input, TG2 master-to-slave), the clocked slave feedback (2
-  gates) and the second clock inverter. A conventional master-slave with
-  clocked feedback in both latches has 10.
-- **Master keeper is ratioed, not clocked** ("jam" latch): mb drives m back
-  through a weak inverter (L = 1 um), which D overwrites through TG1. This
-  removes two clocked gates from ck/ckb. It works because D is driven by a
-  real gate through a low-resistance TG; the keeper is 6.7x weaker than a
-  minimum device.
-- **Slave keeper is clocked** (tristate, enabled while CLK is low). A ratioed
-  slave keeper would have to be overwritten by the master inverter through
-  TG2, two weak devices in series: in ngspice on the hand CDL at tt, a
-  keeper of L = 1 um held the slave at 0.58 V and the flop failed to write a
-  1, and even L = 2 um left little margin. So the slave pays two clocked
-  gates for robustness.
-- **No input inverter**: D meets TG1's diffusion directly (D pin has diffusion
-  antenna area only). This saves two devices and a node that would switch
-  with the data.
-- **Output inverter** (nfet 0.65, pfet_hvt 0.84) taken from the slave storage
-  node s, so the load on Q never disturbs the stored state; the slave forward
-  inverter shares the same wide diffusion.
-- All pull-ups are pfet_01v8_hvt, all pull-downs nfet_01v8 at W >= 0.42 um
-  (Magic names sc devices narrower than 0.42 um `special_nfet_01v8`). No lvt
-  or plain pfet: there is no regenerative latch pair to speed up in this
-  cell (hardened flops come in Release 2).
+- **CLK pin sees one minimum inverter** (nfet 0.42/0.15, pfet_hvt 0.42/0.15).
+- **One local clock pair** ckb/ck drives the two transmission gates (TG1 at
+  the master input, TG2 between master and slave) and the two clocked
+  keepers: 8 gates plus the second clock inverter, all minimum size.
+- **Master-slave with transmission gates and clocked (tristate) keepers.**
+  A ratioed ("jam") keeper was tried first to take clocked gates off ck/ckb,
+  and dropped on ngspice evidence (hand CDL, tt, 1.6 V, 100 C):
+  - slave: a keeper of L = 1 um held the slave node at 0.58 V against the
+    master inverter writing through TG2, so the flop never wrote a 1;
+  - master: with a minimum input inverter driving through TG1, the keeper
+    (L = 1 um) held m at 0.58 V too. A ratioed latch needs either a strong
+    writer or a long keeper; both cost more than two minimum clocked gates.
+- **Input inverter** (minimum): the D pin sees two minimum gates (1.7 fF,
+  measured) instead of the master node and its keeper through TG1 (11 fF
+  without it, measured on the first version).
+- **Output inverter** (nfet 0.65, pfet_hvt 0.84) on sb, the slave's inverted
+  node, so the slave storage node s carries only minimum gates.
+- All pull-ups pfet_01v8_hvt, all pull-downs nfet_01v8 at W >= 0.42 um
+  (Magic names standard-cell nfets narrower than 0.42 um `special_nfet_01v8`).
+  No lvt or plain pfet: there is no regenerative pair to speed up here
+  (hardened flops come in Release 2).
+
+Measured beside hd's dfxtp_1 (docs/compare.md, same benches, both extracted
+with RC): CLK pin capacitance 0.84x; energy per cycle with D held 1.16x
+(missed: 88 % of it is ck/ckb, 10.5 fF against hd's 9.1 fF, most of it the
+four met1 clock tracks across the cell); clk-to-Q 1.25x; area 1.19x.
 
 ## Layout
 
-- Three diffusion strips: clock buffer | master + TG2 + slave keeper | slave
-  and output inverters (the last strip is wider, so no diffusion step sits
-  next to a gate).
+- Three diffusion strips: clock buffer | input inverter, master, TG2 and
+  slave keeper | slave inverter and output inverter (the output devices are
+  wider; the diffusion step sits poly.4 from G7 and poly.7 from G9).
 - Signal diffusion columns join n and p by a vertical li1 strip; every gate
   reaches its net by a poly contact and a li1 riser; the clock pair (ck, ckb)
   runs on four horizontal met1 tracks across the middle band (ckb and ck each
-  need one track near the nfets and one near the pfets, because the three
-  split gates TG1, TG2 and the slave tristate take ckb on one side and ck on
+  need one track near the nfets and one near the pfets, because the four
+  split gates TG1, TG2 and the two keepers take ckb on one side and ck on
   the other).
 - Pins CLK, D and Q are li1 at li1 track centres (x = 0.23 + 0.46 k,
   y = 0.17 + 0.34 j, read from the kit tech LEF); the layout script refuses a
