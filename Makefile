@@ -56,11 +56,14 @@ build/%/layout.done: cells/$$*/$$*.tcl $(LAYOUT_DEPS)
 	@touch $@
 
 # ---- characterisation: one ngspice session per cell and corner -------------
+# cells/<cell>/char.args, when present, holds extra char.tcl options for the
+# cell (e.g. -latency 2 for a two-stage synchroniser).
 define CHAR_RULE
-build/char/$(1)/$(2).dat: build/$(1)/layout.done char/char.tcl
+build/char/$(1)/$(2).dat: build/$(1)/layout.done char/char.tcl $(wildcard cells/$(1)/char.args)
 	@mkdir -p build/char/$(1)
 	@flow/timed.sh char_$(2) $(1) - -- tclsh char/char.tcl -cell $(1) \
-	    -netlist build/$(1)/$(1).pex.spice -corner $(2) -out $$@
+	    -netlist build/$(1)/$(1).pex.spice -corner $(2) -out $$@ \
+	    $(strip $(shell cat cells/$(1)/char.args 2>/dev/null))
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
 
@@ -97,7 +100,7 @@ all: $(INSTALLED)
 # Each check writes build/results/<cell>/<check>.result; a check that could
 # not run (failed prerequisite) is counted as failed by the summary.
 CELL_CHECKS := layout drc_magic drc_klayout_tapped drc_klayout_array lvs devcheck \
-               xor_kit $(foreach s,$(SIMCORNERS),simcheck_$(s)) vlog arccheck lef_equal
+               xor_kit $(foreach s,$(SIMCORNERS),simcheck_$(s)) vlog arccheck lef_equal lefpins
 LIB_CHECKS  := $(foreach k,$(CORNERS),sta_$(k) lib_equal_$(k))
 RUN := flow/run_check.sh
 
@@ -127,9 +130,13 @@ $(R)/%/vlog.result: cells/$$*/$$*.v flow/vlog_test.sh
 	@$(RUN) vlog $* -- flow/vlog_test.sh $*
 $(R)/%/arccheck.result: build/%/layout.done char/arccheck.tcl
 	@$(RUN) arccheck $* -- tclsh char/arccheck.tcl -cell $* -netlist build/$*/$*.pex.spice \
-	    -lib lib/rastel__tt_025C_1v80.lib -corner tt_025C_1v80
+	    -lib lib/rastel__tt_025C_1v80.lib -corner tt_025C_1v80 \
+	    $(shell sed -n 's/.*\(-latency [0-9]*\).*/\1/p' cells/$*/char.args 2>/dev/null)
 $(R)/%/lef_equal.result: build/%/layout.done
 	@$(RUN) lef_equal $* -- cmp lef/$*.lef build/$*/$*.lef
+$(R)/%/lefpins.result: build/%/layout.done flow/lefpins.py
+	@$(RUN) lefpins $* -- klayout -b -r flow/lefpins.py -rd lef=$(REPO)/build/$*/$*.lef \
+	    -rd gds=$(REPO)/build/$*/$*.gds -rd cell=$*
 $(R)/lib/sta_%.result: build/lib/rastel__%.lib flow/sta_check.sh
 	@$(RUN) sta_$* lib -- flow/sta_check.sh build/lib/rastel__$*.lib
 $(R)/lib/lib_equal_%.result: build/lib/rastel__%.lib
@@ -137,7 +144,16 @@ $(R)/lib/lib_equal_%.result: build/lib/rastel__%.lib
 
 RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CELL_CHECKS),$(R)/$(c)/$(k).result)) \
            $(foreach k,$(LIB_CHECKS),$(R)/lib/$(k).result)
-results: $(RESULTS)
+# Planted faults (flow/faults.tcl): damaged copies under build/faults must
+# fail the same checks; one result line per damage and cell.
+FAULT_JOBS ?= 2
+$(R)/faults/.done: $(foreach c,$(CELLS),build/$(c)/layout.done) \
+    $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) \
+    flow/faults.tcl flow/faults_gds.py flow/extract_gds.tcl flow/lefpins.py
+	@flow/timed.sh faults all - -- tclsh flow/faults.tcl -cells "$(CELLS)" -jobs $(FAULT_JOBS) || true
+	@touch $@
+
+results: $(RESULTS) $(R)/faults/.done
 
 check:
 	@rm -rf build/results build/times

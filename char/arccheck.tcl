@@ -4,6 +4,7 @@
 # Usage:
 #   tclsh char/arccheck.tcl -cell rastel__dff_1 -netlist build/rastel__dff_1/rastel__dff_1.pex.spice \
 #        -lib lib/rastel__tt_025C_1v80.lib -corner tt_025C_1v80 [-tol 0.10] [-i N -j M] [-workdir DIR]
+#        [-latency N]   (rising CLK edges from D to Q, as in char/char.tcl; 2 for a synchroniser)
 # Reads the cell's Q pin rising_edge timing group (related_pin CLK) from the Liberty file, takes the
 # table point (index_1 = CLK slew, index_2 = Q load) at the middle of the tables unless -i/-j are
 # given, simulates that point in a fresh ngspice run (own deck, own stimulus: linear CLK ramp of
@@ -14,13 +15,17 @@
 
 proc die {msg} { puts stderr "arccheck.tcl: ERROR: $msg"; puts "FAIL arccheck: $msg"; exit 1 }
 set repo [file dirname [file dirname [file normalize [info script]]]]
-array set opt {-cell "" -netlist "" -lib "" -corner "" -tol 0.10 -i "" -j "" -workdir ""}
+array set opt {-cell "" -netlist "" -lib "" -corner "" -tol 0.10 -i "" -j "" -workdir "" -latency 1}
 if {[llength $argv] % 2} { die "odd argument list" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k" }
     set opt($k) $v
 }
 foreach k {-cell -netlist -lib -corner} { if {$opt($k) eq ""} { die "missing $k" } }
+if {![string is integer -strict $opt(-latency)] || $opt(-latency) < 1 || $opt(-latency) > 4} {
+    die "-latency must be an integer 1..4"
+}
+set Lx [expr {$opt(-latency) - 1}]   ;# extra edges before Q follows D
 set cell $opt(-cell)
 proc slurp {f} { if {![file readable $f]} { die "cannot read $f" }; set h [open $f]; set t [read $h]; close $h; return $t }
 if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT not set" }
@@ -143,15 +148,15 @@ set h [expr {(2.0 + 40.0 * $load / 1e-12) * 1e-9 * (1.8/$V) * (1.8/$V)}]
 set a 0.3e-9
 set P [expr {2.0 * ($r + $h)}]
 set cp [list 0 0]
-for {set k 0} {$k < 3} {incr k} {
+for {set k 0} {$k < 3 + $Lx} {incr k} {
     set t0 [expr {$a + $k * $P}]
     lappend cp $t0 0 [expr {$t0+$r}] $V [expr {$t0+$r+$h}] $V [expr {$t0+2*$r+$h}] 0
 }
 set tdr [expr {$a + 2*$r + 1.5*$h}]
 set tdf [expr {$tdr + $P}]
 set dp [list 0 0 $tdr 0 [expr {$tdr+30e-12}] $V $tdf $V [expr {$tdf+30e-12}] 0]
-set tstop [expr {$a + 3*$P}]
-set e1 [expr {$a + $P}]; set e2 [expr {$a + 2*$P}]
+set tstop [expr {$a + (3 + $Lx)*$P}]
+set e1 [expr {$a + (1 + $Lx)*$P}]; set e2 [expr {$a + (2 + $Lx)*$P}]
 set vlo [expr {$lo / 100.0 * $V}]; set vhi [expr {$hi / 100.0 * $V}]; set vm [expr {0.5 * $V}]
 set pl {}; foreach x $cp { lappend pl [g $x] }
 set dl {}; foreach x $dp { lappend dl [g $x] }

@@ -15,6 +15,12 @@
 #                    synchroniser (rastel__sync2_1): D captured at edge k reaches Q at edge k+N-1.
 #                    With N > 1 (see "Latency" below) every run gets the extra edges it needs; with
 #                    the default the generated deck is exactly what it was before this option.
+#   -reset PIN       the cell has an asynchronous active-low reset (clear) input PIN, third in the
+#                    pin order (CLK D PIN VGND VNB VPB VPWR Q, as the kit's dfrtp). PIN is tied high
+#                    (source VR at VDD) in every measurement above; see "Reset" below for the extra
+#                    runs. Without -reset the generated deck is exactly what it was before this option.
+#   -rslews {ns..}   RESET_B slews for recovery/removal (default {0.01 0.6}); -recslews {ns..} the
+#                    CLK slews for recovery/removal (default {0.01 0.6}). Only used with -reset.
 # Exit: 0 ok; 1 bad usage / simulation failure / missing measurement (the .dat is then not written).
 #
 # Conventions (written into the .dat and used by char/liberty.tcl):
@@ -42,6 +48,21 @@
 #   min pulse width: N-1 normal pulses before the pulse under test (so Q and every stage hold the
 #     old value) and N-1 normal edges after it; Q is observed at the last edge.
 #   leakage: N CLK pulses before the quiet interval, so Q = D.
+#
+# Reset (-reset PIN, active low; PIN is called RESET_B here):
+#   RESET_B pin capacitance: charge from its source over a 0.05 ns-slew rise and fall / VDD, CLK low,
+#     D = 0, Q already 0 (a first reset pulse), average of rise and fall as for D.
+#   RESET_B->Q: Q = 1 captured, CLK low, RESET_B falls; delay RESET_B(50 %) to Q(50 %) fall and the Q
+#     fall transition (80-20 %), table RESET_B slew (-slews) x Q load (-loads). Measured with CLK low
+#     only: in both clock phases the path is the same gate (slave forward NAND -> output inverter).
+#   recovery (RESET_B rise before the CLK rise), bisection on the RESET_B(50 %) to CLK(50 %) offset:
+#     a point passes when Q rises to the captured D = 1 with CLK->Q <= 1.10 x the relaxed reference
+#     and ends at the rail, as for setup. Table CLK slew (-recslews) x RESET_B slew (-rslews).
+#   removal (RESET_B rise after the CLK rise): a point passes when Q stays below 10 % VDD until the
+#     end of the run (the reset still wins over the edge), same grid.
+#   min pulse width low of RESET_B: Q = 1, a RESET_B low pulse of width w (50 %-50 %, slew = first
+#     -rslews value); passes when Q ends below 10 % VDD; bisection with CLK low and with CLK high, the
+#     larger width is reported.
 
 set t_start [clock milliseconds]
 
@@ -56,6 +77,9 @@ array set opt {
     -dslews {0.01 0.2 1.5}
     -tol 4
     -latency 1
+    -reset ""
+    -rslews {0.01 0.6}
+    -recslews {0.01 0.6}
 }
 if {[llength $argv] % 2} { die "odd argument list; usage: -cell C -netlist N -corner K -out F" }
 foreach {k v} $argv {
@@ -81,7 +105,18 @@ foreach f [list $modellib $spinit] { if {![file readable $f]} { die "$f not read
 set fh [open $netlist]; set ntext [read $fh]; close $fh
 if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $ntext -> pins]} { die "no .subckt $cell in $netlist" }
 set pins [string toupper [regsub -all {\s+} [string trim $pins] " "]]
-if {[lrange $pins 0 6] ne {CLK D VGND VNB VPB VPWR Q}} { die "pin order of $cell is '$pins', expected CLK D VGND VNB VPB VPWR Q" }
+set RP [string toupper $opt(-reset)]
+if {$RP eq ""} {
+    if {[lrange $pins 0 6] ne {CLK D VGND VNB VPB VPWR Q}} { die "pin order of $cell is '$pins', expected CLK D VGND VNB VPB VPWR Q" }
+} else {
+    if {![regexp {^[A-Z][A-Z0-9_]*$} $RP] || $RP in {CLK D Q VGND VNB VPB VPWR}} { die "bad -reset pin name '$opt(-reset)'" }
+    if {[lrange $pins 0 7] ne [list CLK D $RP VGND VNB VPB VPWR Q]} { die "pin order of $cell is '$pins', expected CLK D $RP VGND VNB VPB VPWR Q" }
+    if {$opt(-latency) != 1} { die "-reset is only supported with -latency 1" }
+    foreach k {-rslews -recslews} {
+        if {![llength $opt($k)]} { die "$k is empty" }
+        foreach x $opt($k) { if {![string is double -strict $x] || $x <= 0} { die "$k: bad slew '$x'" } }
+    }
+}
 
 # corner name: <proc>_<temp>C_<v>v<vv>, e.g. tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
 if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $opt(-corner) -> section neg tabs vi vf]} {
@@ -144,11 +179,13 @@ proc tran_text {tstep tstop {retry 2e-12}} {
 # current is taken over 4.9-5.0 us (large steps: the circuit is quiet).
 set r [expr {0.05e-9 / 0.6}]
 emit "echo \"PROGRESS leakage\""
-# (latency N: N such pulses, 1.2 ns apart)
+# (latency N: N pulses of 1.2 ns, 2.4 ns apart: at ss_100C_1v60 a
+# synchroniser's minimum low pulse exceeds the 0.6 ns of a flop's pulse)
 set lpts [list 0 0]
+set lw [expr {$Lx ? 1.2e-9 : 0.6e-9}]
 for {set k 0} {$k <= $Lx} {incr k} {
-    set t0 [expr {0.2e-9 + $k * 1.2e-9}]
-    lappend lpts $t0 0 [expr {$t0+$r}] $V [expr {$t0 + 0.6e-9}] $V [expr {$t0 + 0.6e-9 + $r}] 0
+    set t0 [expr {0.2e-9 + $k * 2 * $lw}]
+    lappend lpts $t0 0 [expr {$t0+$r}] $V [expr {$t0 + $lw}] $V [expr {$t0 + $lw + $r}] 0
 }
 emit "alter @vc\[pwl\] = \[ [pwl $lpts] \]"
 emit "alter cl = 1e-15"
@@ -429,6 +466,126 @@ foreach kind {high low} {
         bisect "mpw_${kind}_$dir" [expr {max(0.03e-9, $mpw_cs * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpw_body $kind $dir $mpw_cs] 1
     }
 }
+
+# ---------------------------------------------------------------- 6. asynchronous reset (-reset only)
+# RESET_B is driven by source VR (node RB); every run above keeps it at VDD.
+proc recrem_body {kind cs rs} {
+    global V vh v10 v90 ohi olo tstep
+    set rc [expr {$cs * 1e-9 / 0.6}]
+    set rr [expr {$rs * 1e-9 / 0.6}]
+    # CLK rises once (50 % at c1) and stays high; D = 1 throughout; RESET_B low from the start
+    set b [expr {0.2e-9 + $ohi + $rr + 1.0e-9}]
+    set c1 [expr {$b + $rc / 2}]
+    set tail [expr {1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    set out {}
+    append out "alter @vc\[pwl\] = \[ [pwl [list 0 0 $b 0 [expr {$b+$rc}] $V]] \]\n"
+    append out "alter @vd\[pwl\] = \[ 0 [g $V] 1e-3 [g $V] \]\n"
+    if {$kind eq "recovery"} {
+        # RESET_B(50 %) at c1 - o
+        append out "let ts = [g [expr {$c1 - $rr/2}]] - \$o\n"
+        set tstop [expr {$c1 - $olo + $rr + $tail}]
+    } else {
+        # RESET_B(50 %) at c1 + o
+        append out "let ts = [g [expr {$c1 - $rr/2}]] + \$o\n"
+        set tstop [expr {$c1 + $ohi + $rr + $tail}]
+    }
+    append out "let te = ts + [g $rr]\n"
+    append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"
+    append out "alter @vr\[pwl\] = \[ 0 0 \$ts 0 \$te [g $V] \]\n"
+    append out "[tran_text $tstep $tstop]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    if {$kind eq "recovery"} {
+        append out "let tq = -1\n"
+        append out "meas tran tq WHEN v(q)=[g $vh] RISE=1 TD=[g $b]\n"
+        append out "let d = tq - [g $c1]\n"
+        append out "let pass = (tq gt 0) and (d le 1.1*\$ref) and (qe gt [g $v90])"
+    } else {
+        append out "meas tran qmax MAX v(q) FROM=[g $b] TO=[g [expr {$tstop - 1e-12}]]\n"
+        append out "let d = 0\n"
+        append out "let pass = (qmax lt [g $v10]) and (qe lt [g $v10])"
+    }
+    return $out
+}
+# RESET_B low pulse of width o (50 %-50 %) after Q = 1 was captured; CLK low (clk 0) or high (clk 1)
+proc mpwr_body {clk rs} {
+    global V vh v10 v90 tstep
+    set rc [expr {0.05e-9 / 0.6}]
+    set rr [expr {$rs * 1e-9 / 0.6}]
+    set cpts [list 0 0 0.2e-9 0 [expr {0.2e-9+$rc}] $V [expr {0.8e-9+$rc}] $V [expr {0.8e-9+2*$rc}] 0]
+    if {$clk} { lappend cpts 1.5e-9 0 [expr {1.5e-9+$rc}] $V }
+    set tp 2.5e-9
+    set tstop [expr {$tp + 1.5e-9 + $rr + 2.0e-9 * (1.8/$V) * (1.8/$V)}]
+    set out {}
+    append out "alter @vc\[pwl\] = \[ [pwl $cpts] \]\n"
+    append out "alter @vd\[pwl\] = \[ 0 [g $V] 1e-3 [g $V] \]\n"
+    append out "let t2 = [g $tp] + \$o\nlet t3 = t2 + [g $rr]\nset t2 = \"\$&t2\"\nset t3 = \"\$&t3\"\n"
+    append out "alter @vr\[pwl\] = \[ [pwl [list 0 $V $tp $V [expr {$tp+$rr}] 0]] \$t2 0 \$t3 [g $V] \]\n"
+    append out "[tran_text $tstep $tstop]\n"
+    append out "meas tran q0 FIND v(q) AT=[g [expr {$tp - 1e-12}]]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    append out "let d = 0\n"
+    append out "let pass = (q0 gt [g $v90]) and (qe lt [g $v10])"
+    return $out
+}
+if {$RP ne ""} {
+    # pin capacitance: CLK low, D = 0; a first pulse resets Q, then rise at 1 ns and fall at 3 ns
+    set r [expr {0.05e-9 / 0.6}]
+    emit "echo \"PROGRESS rcap\""
+    emit "alter @vc\[pwl\] = \[ 0 0 1e-9 0 \]"
+    emit "alter @vd\[pwl\] = \[ 0 0 1e-9 0 \]"
+    emit "alter @vr\[pwl\] = \[ [pwl [list 0 $V 0.2e-9 $V [expr {0.2e-9+$r}] 0 1e-9 0 [expr {1e-9+$r}] $V 3e-9 $V [expr {3e-9+$r}] 0]] \]"
+    emit [tran_text 2e-12 5e-9]
+    emit "meas tran qr INTEG i(vr) FROM=0.95n TO=2.95n"
+    emit "meas tran qf INTEG i(vr) FROM=2.95n TO=4.95n"
+    emit "echo \"RES rcap \$&qr \$&qf\""
+    emit "destroy all"
+    # RESET_B -> Q fall: Q = 1 captured by a CLK pulse, CLK low, RESET_B falls at trb
+    set i 0
+    foreach s $opt(-slews) {
+        set j 0
+        foreach c $opt(-loads) {
+            set rr [expr {$s * 1e-9 / 0.6}]
+            set rc [expr {0.05e-9 / 0.6}]
+            set trb 1.5e-9
+            set tstop [expr {$trb + $rr + (1.0 + 40.0 * $c) * 1e-9 * (1.8/$V) * (1.8/$V)}]
+            emit "echo \"PROGRESS reset_q slew=$s load=$c\""
+            emit "alter @vc\[pwl\] = \[ [pwl [list 0 0 0.2e-9 0 [expr {0.2e-9+$rc}] $V [expr {0.8e-9+$rc}] $V [expr {0.8e-9+2*$rc}] 0]] \]"
+            emit "alter @vd\[pwl\] = \[ 0 [g $V] 1e-3 [g $V] \]"
+            emit "alter @vr\[pwl\] = \[ [pwl [list 0 $V $trb $V [expr {$trb+$rr}] 0]] \]"
+            emit "alter cl = [g [expr {$c * 1e-12}]]"
+            emit [tran_text $tstep $tstop]
+            foreach v {tr tq ta tb} { emit "let $v = -1" }
+            emit "meas tran tr WHEN v(rb)=[g $vh] FALL=1"
+            emit "meas tran tq WHEN v(q)=[g $vh] FALL=1 TD=[g $trb]"
+            emit "meas tran ta WHEN v(q)=[g $v80] FALL=1 TD=[g $trb]"
+            emit "meas tran tb WHEN v(q)=[g $v20] FALL=1 TD=[g $trb]"
+            emit "meas tran q0 FIND v(q) AT=[g [expr {$trb - 1e-12}]]"
+            emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+            emit "echo \"RES rq $i $j \$&tr \$&tq \$&ta \$&tb \$&q0 \$&qend\""
+            emit "destroy all"
+            incr j
+        }
+        incr i
+    }
+    emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+    foreach kind {recovery removal} {
+        set i 0
+        foreach cs $opt(-recslews) {
+            set j 0
+            foreach rs $opt(-rslews) {
+                emit "echo \"PROGRESS ${kind} cslew=$cs rslew=$rs\""
+                bisect "${kind}_rise $i $j" $olo $ohi [recrem_body $kind $cs $rs]
+                incr j
+            }
+            incr i
+        }
+    }
+    set rs0 [lindex $opt(-rslews) 0]
+    foreach clk {0 1} {
+        emit "echo \"PROGRESS mpw_reset clk=$clk\""
+        bisect "mpw_reset_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpwr_body $clk $rs0] 1
+    }
+}
 emit "echo \"DONE\""
 
 # ---------------------------------------------------------------- deck
@@ -442,7 +599,12 @@ puts $fh ".option method=gear"
 puts $fh "VDD VPWR 0 [g $V]"
 puts $fh "VC CLK 0 PWL(0 0 1n 0)"
 puts $fh "VD D 0 PWL(0 0 1n 0)"
-puts $fh "X1 CLK D 0 0 VPWR VPWR Q $cell"
+if {$RP ne ""} {
+    puts $fh "VR RB 0 PWL(0 [g $V] 1n [g $V])"
+    puts $fh "X1 CLK D RB 0 0 VPWR VPWR Q $cell"
+} else {
+    puts $fh "X1 CLK D 0 0 VPWR VPWR Q $cell"
+}
 puts $fh "CL Q 0 1f"
 puts $fh ".control"
 puts -nonewline $fh $ctl
@@ -561,6 +723,44 @@ foreach t {mpw_high_rise mpw_high_fall mpw_low_rise mpw_low_fall} {
 }
 set mpw_high [expr {max($mpwv(mpw_high_rise), $mpwv(mpw_high_fall))}]
 set mpw_low  [expr {max($mpwv(mpw_low_rise), $mpwv(mpw_low_fall))}]
+if {$RP ne ""} {
+    set k [array names res "rcap *"]
+    if {[llength $k] != 1} { die "missing RESET_B capacitance result" }
+    lassign $res([lindex $k 0]) rqr rqf
+    set rcap_r [expr {-$rqr / $V * 1e12}]
+    set rcap_f [expr {$rqf / $V * 1e12}]
+    set tab(reset_fall) {}; set tab(reset_tf) {}
+    for {set i 0} {$i < $ni} {incr i} {
+        set r1 {}; set r2 {}
+        for {set j 0} {$j < $nj} {incr j} {
+            set v [need "rq $i $j"]
+            lassign [lrange $v 2 end] tr tq ta tb q0 qend
+            foreach x [list $tr $tq $ta $tb] {
+                if {$x <= 0} { die "RESET_B->Q run slew index $i load index $j: a crossing was not found ($v)" }
+            }
+            if {$q0 < 0.9*$V} { die "RESET_B->Q run $i $j: Q was not 1 before the reset (q0=$q0)" }
+            if {$qend > 0.1*$V} { die "RESET_B->Q run $i $j: Q did not reach 0 (qend=$qend)" }
+            lappend r1 [expr {($tq - $tr) * 1e9}]
+            lappend r2 [expr {($tb - $ta) * 1e9}]
+        }
+        lappend tab(reset_fall) $r1; lappend tab(reset_tf) $r2
+    }
+    set nri [llength $opt(-recslews)]; set nrj [llength $opt(-rslews)]
+    foreach t {recovery_rise removal_rise} {
+        set tab($t) {}
+        for {set i 0} {$i < $nri} {incr i} {
+            set crow {}
+            for {set j 0} {$j < $nrj} {incr j} { lappend crow [expr {[lindex [need "$t $i $j"] 2] * 1e9}] }
+            lappend tab($t) $crow
+        }
+    }
+    foreach t {mpw_reset_clk0 mpw_reset_clk1} {
+        set k [array names res "$t *"]
+        if {[llength $k] != 1} { die "missing $t" }
+        set mpwv($t) [expr {[lindex $res([lindex $k 0]) 0] * 1e9}]
+    }
+    set mpw_reset [expr {max($mpwv(mpw_reset_clk0), $mpwv(mpw_reset_clk1))}]
+}
 
 # ---------------------------------------------------------------- write .dat (atomic)
 proc f {x} { return [format %.6g $x] }
@@ -583,6 +783,13 @@ append out "energy_clk_rise [fl $ecr]\nenergy_clk_fall [fl $ecf]\n"
 foreach t {setup_rise setup_fall hold_rise hold_fall} { append out "$t [ft $tab($t)]\n" }
 append out "mpw_high [f $mpw_high]\nmpw_low [f $mpw_low]\n"
 append out "leakage_q1 [f [expr {$leak1 * 1e9}]]\nleakage_q0 [f [expr {$leak0 * 1e9}]]\n"
+if {$RP ne ""} {   ;# only written with -reset
+    append out "reset_pin $RP\nrslews [fl $opt(-rslews)]\nrecslews [fl $opt(-recslews)]\n"
+    append out "cap_reset_rise [f $rcap_r]\ncap_reset_fall [f $rcap_f]\n"
+    append out "reset_fall [ft $tab(reset_fall)]\nreset_fall_transition [ft $tab(reset_tf)]\n"
+    append out "recovery_rise [ft $tab(recovery_rise)]\nremoval_rise [ft $tab(removal_rise)]\n"
+    append out "mpw_reset_low [f $mpw_reset]\n"
+}
 set elapsed [expr {([clock milliseconds] - $t_start) / 1000.0}]
 
 set outf [file normalize $opt(-out)]
@@ -598,3 +805,9 @@ puts [format "  CLK->Q mid (slew %s ns, load %s pF): rise %.4f ns fall %.4f ns; 
 puts [format "  setup r/f %.4f/%.4f ns, hold r/f %.4f/%.4f ns (at cslew %s, dslew %s); mpw high %.4f low %.4f ns; leakage Q1 %.4f Q0 %.4f nW" \
     [lindex $tab(setup_rise) 0 0] [lindex $tab(setup_fall) 0 0] [lindex $tab(hold_rise) 0 0] [lindex $tab(hold_fall) 0 0] \
     [lindex $opt(-cslews) 0] [lindex $opt(-dslews) 0] $mpw_high $mpw_low [expr {$leak1*1e9}] [expr {$leak0*1e9}]]
+if {$RP ne ""} {
+    puts [format "  %s: cap %.5f pF; %s->Q fall mid %.4f ns (transition %.4f ns); recovery %.4f ns, removal %.4f ns (first grid point); min pulse low %.4f ns (CLK low %.4f / high %.4f)" \
+        $RP [expr {($rcap_r + $rcap_f)/2}] $RP [lindex $tab(reset_fall) [expr {$ni/2}] [expr {$nj/2}]] \
+        [lindex $tab(reset_tf) [expr {$ni/2}] [expr {$nj/2}]] [lindex $tab(recovery_rise) 0 0] \
+        [lindex $tab(removal_rise) 0 0] $mpw_reset $mpwv(mpw_reset_clk0) $mpwv(mpw_reset_clk1)]
+}

@@ -54,6 +54,10 @@ set CELLS {
         min_transitions 8
         first_sample 2
     }
+    rastel__dffr_1 {
+        pins {CLK clock D data RESET_B async_low Q output}
+        min_transitions 5
+    }
 }
 # Example for later cells (not active until the cell exists):
 #   rastel__dfrtp_1 { pins {CLK clock D data RESET_B async_low Q output} min_transitions 5 }

@@ -16,6 +16,11 @@ for c in $cells; do
     for k in $cell_checks; do line "$R/$c/$k.result" "$k" "$c"; done
 done
 for k in $lib_checks; do line "$R/lib/$k.result" "$k" lib; done
+# planted faults: every row that ran, and each cell's harness self-test
+for f in "$R"/faults/*.result; do [ -e "$f" ] && line "$f" fault faults; done
+for c in $cells; do
+    [ -s "$R/faults/selftest.$c.result" ] || line "$R/faults/selftest.$c.result" fault_selftest "$c"
+done
 # timing report: build stages and checks, wall seconds
 {
     echo "# stage cell seconds [status]  (wall time of each build stage and check)"

@@ -1,0 +1,466 @@
+#!/usr/bin/env tclsh
+# flow/faults.tcl -- planted faults: prove that the sign-off checks can fail.
+#
+# Usage (from anywhere; paths are relative to the repository root):
+#   tclsh flow/faults.tcl [-cells "c1 c2"] [-rows "r1 r2"] [-out build/faults] [-jobs N]
+#     -cells  cells to damage (default: every folder of cells/); each needs its
+#             built views (build/<cell>/<cell>.gds .lef .pex.spice: run make first)
+#     -rows   rows to run (default: all rows below)
+#     -out    work folder for the damaged copies (default build/faults; must be
+#             under build/); the sources and build/<cell>/ are never written
+#     -jobs   damage jobs run in parallel (default 2)
+#
+# Every row makes a damaged COPY (GDS edited with KLayout Python in
+# flow/faults_gds.py, re-extracted with flow/extract_gds.tcl; LEF or Liberty
+# copy edited as text) and runs the SAME check scripts that sign the real cells
+# off, with the same options as the Makefile, on the copy:
+#   row          damage                                              must be caught by
+#   spacing_li1  li1 polygon moved: spacing 0.02 um under li.3        drc_magic drc_klayout_tapped drc_klayout_array
+#   spacing_met1 met1 polygon moved: spacing 0.02 um under m1.2       (same)
+#   spacing_poly poly polygon moved: spacing 0.02 um under poly.2     (same)
+#   contact      the only licon of a gate poly removed                lvs
+#   swap_inputs  the label strings of two input pins swapped          lvs simcheck_tt
+#   cut_inner    li1/met1 wire of an internal net cut                 lvs simcheck_tt
+#   lefpin       a signal pin RECT of the LEF moved off its shape     lefpins
+#   lib_delay    CLK->Q cell_rise of the cell halved (tt Liberty)     arccheck lib_equal
+#   stagecut     net with a non-port label (sync2's inter-stage q1)   lvs simcheck_tt
+#                cut (not applicable to a cell without such a label: prints NA)
+#   flop_dclk    D and CLK labels of a flop exchange places           lvs simcheck_tt
+#   selftest     null damage (unchanged round-trip copy) through ALL the checks above:
+#                every check must pass on it and the harness must report the
+#                null damage as "not caught" (FAIL fault null ...); the selftest
+#                line PASSes only then. It doubles as the baseline: a check that
+#                fails on the undamaged copy makes every "caught" suspect.
+# Which cells a row applies to is read from the library: pins from the CDL
+# .subckt line, inputs from the Verilog model, Liberty cells from
+# lib/rastel__tt_025C_1v80.lib.
+# "Caught" means: the check exits nonzero AND its result line/log names the
+# damage class (DRC: the rule li.3/met1.2/poly.2 or li.3/m1.2/poly.2; lvs:
+# "do not match"/"pin matching"; simcheck: exit 1 with a mismatch, not a tool
+# error; arccheck: "OUT OF TOLERANCE"; lefpins: "not on the labelled"; cmp:
+# "differ"). A check that fails for another reason does not count.
+#
+# Output: one line per row and cell, also written to
+# build/results/faults/<row>.<cell>.result (times in .time, as flow/run_check.sh):
+#   PASS fault <row> <cell>: <what was done>; caught by <checks>
+#   FAIL fault <row> <cell>: <what was done>; not caught by <check>: <its line>
+#   NA fault <row> <cell>: <reason>        (row not applicable; no result file)
+# then "faults: N passed, N failed, N not applicable, wall S s".
+# Exit: 0 all PASS, 1 any FAIL, 2 usage/set-up error.
+
+set repo [file dirname [file dirname [file normalize [info script]]]]
+cd $repo
+set script [file join $repo flow faults.tcl]
+
+proc die {msg} { puts stderr "ERROR faults: $msg"; exit 2 }
+
+# ------------------------------------------------------------------ rows
+set ROWS {
+    selftest     {checks {drc_magic drc_klayout_tapped drc_klayout_array lvs simcheck_tt lefpins arccheck lib_equal}}
+    spacing_li1  {checks {drc_magic drc_klayout_tapped drc_klayout_array} layer li1}
+    spacing_met1 {checks {drc_magic drc_klayout_tapped drc_klayout_array} layer met1}
+    spacing_poly {checks {drc_magic drc_klayout_tapped drc_klayout_array} layer poly}
+    contact      {checks {lvs}}
+    swap_inputs  {checks {lvs simcheck_tt}}
+    cut_inner    {checks {lvs simcheck_tt}}
+    lefpin       {checks {lefpins}}
+    lib_delay    {checks {arccheck lib_equal}}
+    stagecut     {checks {lvs simcheck_tt}}
+    flop_dclk    {checks {lvs simcheck_tt}}
+}
+set LIBCORNER tt_025C_1v80
+# rule names in the check outputs per spacing layer: Magic, KLayout deck
+set DRCRULE {li1 {li.3 li.3} met1 {met1.2 m1.2} poly {poly.2 poly.2}}
+
+# ------------------------------------------------------------------ helpers
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spew {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+
+# pin order of the CDL .subckt line
+proc cdl_pins {cell} {
+    set t [slurp cells/$cell/$cell.cdl]
+    regsub -all {\n\+} $t " " t
+    foreach l [split $t \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $cell} {
+            return [lmap p [lrange $w 2 end] {if {[string first = $p] >= 0} break; set p}]
+        }
+    }
+    die "cells/$cell/$cell.cdl has no .subckt $cell"
+}
+# signal inputs of the Verilog model, in CDL pin order
+proc model_inputs {cell} {
+    set t [slurp cells/$cell/$cell.v]
+    regsub -all {//[^\n]*} $t {} t
+    regsub -all {/\*.*?\*/} $t {} t
+    set ins {}
+    foreach {- names} [regexp -all -inline {\minput\M([^;]*);} $t] {
+        regsub -all {\[[^\]]*\]|\m(wire|reg|logic)\M} $names {} names
+        foreach n [split $names ,] { set n [string trim $n]; if {$n ne ""} { lappend ins $n } }
+    }
+    set res {}
+    foreach p [cdl_pins $cell] {
+        if {$p in $ins && $p ni {VGND VNB VPB VPWR}} { lappend res $p }
+    }
+    return $res
+}
+proc lib_has_cell {lib cell} {
+    if {![file exists $lib]} { return 0 }
+    return [regexp "\\mcell\\s*\\(\\s*\"?$cell\"?\\s*\\)" [slurp $lib]]
+}
+
+# the pin pair a row swaps, or "" when the row does not apply
+proc swap_pair {row cell} {
+    set ins [model_inputs $cell]
+    if {$row eq "flop_dclk"} {
+        if {"CLK" in $ins && "D" in $ins} { return {D CLK} }
+        return ""
+    }
+    if {[llength $ins] < 2} { return "" }
+    # prefer a pair other than D/CLK (flop_dclk covers that) when there is one
+    foreach a $ins {
+        foreach b $ins {
+            if {$a ne $b && !([lsort [list $a $b]] eq {CLK D})} { return [list $a $b] }
+        }
+    }
+    return [lrange $ins 0 1]
+}
+
+proc applies {row cell} {
+    global LIBCORNER
+    switch -- $row {
+        swap_inputs - flop_dclk { return [expr {[swap_pair $row $cell] ne ""}] }
+        lib_delay { return [expr {[lib_has_cell lib/rastel__$LIBCORNER.lib $cell]
+                                  && [lib_has_cell build/lib/rastel__$LIBCORNER.lib $cell]}] }
+        default { return 1 }
+    }
+}
+
+# ------------------------------------------------------------------ one job
+set MAGIC [list magic -dnull -noconsole -rcfile [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/nonexistent"}] sky130A libs.tech magic sky130A.magicrc]]
+
+# run a command, output to log; returns {rc resultline}
+proc run {log envlist args} {
+    global env
+    set saved {}
+    foreach {k v} $envlist {
+        if {[info exists env($k)]} { lappend saved $k $env($k) } else { lappend saved $k {} }
+        set env($k) $v
+    }
+    set rc 0
+    if {[catch {exec {*}$args >& $log} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else { set rc 127; spew $log "$msg\n" }
+    }
+    foreach {k v} $saved { if {$v eq ""} { unset -nocomplain env($k) } else { set env($k) $v } }
+    set txt [expr {[file exists $log] ? [slurp $log] : ""}]
+    set line ""
+    foreach l [split $txt \n] { if {[regexp {^(PASS|FAIL)\M} $l]} { set line $l } }
+    if {$line eq ""} {
+        set ls [lsearch -all -inline -not -exact [split [string trim $txt] \n] ""]
+        set line [lindex $ls end]
+    }
+    return [list $rc $line]
+}
+
+# is the failure of check $c the damage (not some other error)?
+proc caught_reason {row c rc line log} {
+    global DRCRULE ROWS
+    if {$rc == 0} { return 0 }
+    set txt [expr {[file exists $log] ? [slurp $log] : ""}]
+    set layer [expr {[dict exists $ROWS $row layer] ? [dict get $ROWS $row layer] : ""}]
+    switch -- $c {
+        drc_magic {
+            if {$layer eq ""} { return [string match "*drc(full) errors*" $line] }
+            set r [lindex [dict get $DRCRULE $layer] 0]
+            return [expr {[string match "*drc(full) errors*" $line] && [string first "($r)" $txt] >= 0}]
+        }
+        drc_klayout_tapped - drc_klayout_array {
+            if {$layer eq ""} { return [string match "*DRC items:*" $line] }
+            set r [lindex [dict get $DRCRULE $layer] 1]
+            return [expr {[string match "*DRC items:*" $line] && [string first " $r x" $line] >= 0}]
+        }
+        lvs { return [regexp {do not match|failed pin matching} $line] }
+        simcheck_tt { return [expr {$rc == 1 && [string match "FAIL simcheck*" $line]}] }
+        lefpins { return [string match "*not on the labelled*" $line] }
+        arccheck { return [expr {[string first "OUT OF TOLERANCE" $txt] >= 0 && [string match "FAIL arccheck*" $line]}] }
+        lib_equal { return [expr {$rc == 1 && [string match "*differ*" $line]}] }
+    }
+    return 0
+}
+
+proc job {row cell out} {
+    global ROWS MAGIC LIBCORNER
+    set work [file join $out $row $cell]
+    file delete -force $work
+    file mkdir $work
+    set work [file normalize $work]
+    set checks [dict get $ROWS $row checks]
+    set gds0 build/$cell/$cell.gds
+    set lef0 build/$cell/$cell.lef
+    set lib0 lib/rastel__$LIBCORNER.lib
+    set libr build/lib/rastel__$LIBCORNER.lib
+    set gds $gds0; set lef $lef0; set lib $lib0; set pex build/$cell/$cell.pex.spice
+    set py [list klayout -b -r flow/faults_gds.py -rd gds=$gds0 -rd cell=$cell]
+    set what ""
+    # ---- damage
+    set dmg ""
+    switch -- $row {
+        selftest { set dmg [list -rd op=null] }
+        spacing_li1 - spacing_met1 - spacing_poly {
+            set dmg [list -rd op=spacing -rd layer=[dict get $ROWS $row layer]] }
+        contact   { set dmg [list -rd op=contact] }
+        cut_inner { set dmg [list -rd op=cut] }
+        stagecut  { set dmg [list -rd op=cutlabel] }
+        swap_inputs { lassign [swap_pair $row $cell] a b; set dmg [list -rd op=swap -rd a=$a -rd b=$b] }
+        flop_dclk   { lassign [swap_pair $row $cell] a b; set dmg [list -rd op=swapmove -rd a=$a -rd b=$b] }
+    }
+    if {$dmg ne ""} {
+        set gds $work/$cell.gds
+        lassign [run $work/damage.log {} {*}$py {*}$dmg -rd out=$gds] rc line
+        set txt [slurp $work/damage.log]
+        if {$rc == 3 && [regexp -line {^NA (.*)$} $txt -> why]} { return [list NA "$why"] }
+        if {$rc != 0 || ![regexp -line {^DID (.*)$} $txt -> what]} {
+            return [list FAIL "could not apply the damage: [lindex [split [string trim $txt] \n] end]"]
+        }
+    }
+    if {$row in {lefpin selftest}} {
+        set lef $work/$cell.lef
+        if {$row eq "lefpin"} {
+            lassign [run $work/damage.log {} {*}$py -rd op=lefmove -rd lef=$lef0 -rd out=$lef] rc line
+            set txt [slurp $work/damage.log]
+            if {$rc != 0 || ![regexp -line {^DID (.*)$} $txt -> what]} {
+                return [list FAIL "could not apply the damage: [lindex [split [string trim $txt] \n] end]"]
+            }
+        } else { file copy -force $lef0 $lef }
+    }
+    set haslib [lib_has_cell $lib0 $cell]
+    if {$row in {lib_delay selftest} && $haslib} {
+        set lib $work/[file tail $lib0]
+        set t [slurp $lib0]
+        if {$row eq "lib_delay"} {
+            lassign [halve_cell_rise $t $cell] t what
+            if {$t eq ""} { return [list FAIL "could not apply the damage: $what"] }
+        } else { append what ", Liberty $lib0 copied unchanged" }
+        spew $lib $t
+    }
+    if {$row eq "selftest"} {
+        if {!$haslib} { set checks [lsearch -all -inline -not -regexp $checks {^(arccheck|lib_equal)$}] }
+        append what ", LEF copied unchanged"
+    }
+    # ---- re-extract the damaged GDS for the netlist checks
+    if {[lsearch -regexp $checks {^(lvs|simcheck_tt)$}] >= 0} {
+        set ext $work/ext
+        lassign [run $work/extract.log [list CELL $cell GDS $gds OUT $ext PINS [cdl_pins $cell]] \
+                     {*}$MAGIC flow/extract_gds.tcl] rc line
+        if {$rc != 0} { return [list FAIL "$what; re-extraction failed: $line"] }
+        set lvsnet $ext/$cell.lvs.spice
+        set pex $ext/$cell.pex.spice
+    }
+    # ---- the checks, as the Makefile runs them
+    set res {}
+    foreach c $checks {
+        set log $work/$c.log
+        switch -- $c {
+            drc_magic {
+                set r [run $log [list CELL $cell GDS $gds OUT $work/drc] {*}$MAGIC flow/drc_magic.tcl] }
+            drc_klayout_tapped {
+                set r [run $log {} flow/drc_klayout.sh $work/drc/${cell}_tapped.gds ${cell}_tapped $work/drc] }
+            drc_klayout_array {
+                set r [run $log {} flow/drc_klayout.sh $work/drc/${cell}_array.gds ${cell}_array $work/drc] }
+            lvs {
+                set r [run $log [list LVS_OUT $work/lvs] flow/lvs.sh $cell $lvsnet cells/$cell/$cell.cdl] }
+            simcheck_tt {
+                set r [run $log {} tclsh flow/simcheck.tcl -cell $cell -netlist $pex -corner tt -out $work/simcheck] }
+            lefpins {
+                set r [run $log {} klayout -b -r flow/lefpins.py -rd lef=$lef -rd gds=$gds -rd cell=$cell] }
+            arccheck {
+                # the cell's -latency from cells/<cell>/char.args, as the Makefile passes it
+                set lat {}
+                set ca [file join cells $cell char.args]
+                if {[file readable $ca]} {
+                    set fh [open $ca]; set cat [read $fh]; close $fh
+                    regexp -- {-latency\s+\d+} $cat lat
+                }
+                set r [run $log {} tclsh char/arccheck.tcl -cell $cell -netlist $pex -lib $lib \
+                           -corner $LIBCORNER -workdir $work/arccheck {*}$lat] }
+            lib_equal {
+                set r [run $log {} cmp $lib $libr] }
+        }
+        lassign $r rc line
+        lappend res $c $rc $line [caught_reason $row $c $rc $line $log]
+    }
+    return [list DONE $what $res]
+}
+
+# Liberty damage: halve every value of the first cell_rise table of the cell (Q, CLK rising_edge)
+proc halve_cell_rise {t cell} {
+    set lines [split $t \n]
+    set incell 0; set state 0; set n 0
+    set out {}
+    foreach l $lines {
+        if {[regexp {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} $l -> c]} { set incell [expr {$c eq $cell}] }
+        if {$incell && $state == 0 && [regexp {^\s*pin\s*\(\s*"?Q"?\s*\)} $l]} { set state 1 }
+        if {$state == 1 && [regexp {^\s*cell_rise\s*\(} $l]} { set state 2 }
+        if {$state == 2 && [regexp {^\s*values\s*\(} $l]} { set state 3 }
+        if {$state == 3} {
+            set new ""
+            set rest $l
+            while {[regexp -indices {[-+]?[0-9]*\.[0-9]+} $rest m]} {
+                lassign $m a b
+                append new [string range $rest 0 [expr {$a-1}]]
+                append new [format %.6f [expr {[string range $rest $a $b] / 2.0}]]
+                incr n
+                set rest [string range $rest [expr {$b+1}] end]
+            }
+            append new $rest
+            set l $new
+            if {[string first ";" $l] >= 0} { set state 4 }
+        }
+        lappend out $l
+    }
+    if {$n == 0} { return [list "" "no cell_rise values of pin Q found for $cell"] }
+    return [list [join $out \n] "CLK->Q cell_rise table of $cell (pin Q) halved in a copy of the $::LIBCORNER Liberty ($n values)"]
+}
+
+# ------------------------------------------------------------------ verdicts
+# same judgement for every row, the selftest included
+proc judge {row cell what res} {
+    set caught {}; set missed {}
+    foreach {c rc line ok} $res {
+        if {$ok} { lappend caught $c } else {
+            lappend missed "$c ([expr {$rc == 0 ? {passed} : "failed for another reason"}]: $line)"
+        }
+    }
+    if {![llength $res]} { return "FAIL fault $row $cell: $what; no check ran" }
+    if {![llength $missed]} { return "PASS fault $row $cell: $what; caught by [join $caught {, }]" }
+    return "FAIL fault $row $cell: $what; not caught by [join $missed {; }][expr {[llength $caught] ? "; caught by [join $caught {, }]" : ""}]"
+}
+
+proc verdict {row cell r} {
+    lassign $r kind what res
+    if {$kind eq "NA"} { return "NA fault $row $cell: $what" }
+    if {$kind eq "FAIL"} { return "FAIL fault $row $cell: $what" }
+    if {$row ne "selftest"} { return [judge $row $cell $what $res] }
+    # selftest: the null damage must pass every check and be judged FAIL
+    set j [judge null $cell $what $res]
+    set bad {}
+    foreach {c rc line ok} $res { if {$rc != 0} { lappend bad "$c: $line" } }
+    if {[llength $bad]} {
+        return "FAIL fault selftest $cell: the undamaged copy fails [join $bad {; }] (baseline broken: no verdict of this cell can be trusted)"
+    }
+    if {![string match "FAIL fault null $cell:*" $j]} {
+        return "FAIL fault selftest $cell: the harness reported a null damage as caught: $j"
+    }
+    set names {}
+    foreach {c rc line ok} $res { lappend names $c }
+    return "PASS fault selftest $cell: null damage ($what) passed all [llength $names] checks ([join $names {, }]) and the harness reported it as \"[string range $j 0 [expr {[string first : $j]-1}]]: ... not caught\""
+}
+
+# ------------------------------------------------------------------ worker mode
+if {[lindex $argv 0] eq "-job"} {
+    lassign $argv - row cell out
+    set t0 [clock milliseconds]
+    if {[catch {set r [job $row $cell $out]} err]} { set r [list FAIL "harness error: $err"] }
+    set line [verdict $row $cell $r]
+    set s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set rd build/results/faults
+    file mkdir $rd
+    if {![string match NA* $line]} {
+        spew $rd/$row.$cell.result "$line\n"
+        spew $rd/$row.$cell.time "fault_$row $cell [format %.3f $s]\n"
+    } else {
+        spew $rd/$row.$cell.na "$line\n"
+    }
+    puts $line
+    exit 0
+}
+
+# ------------------------------------------------------------------ main
+array set opt [list -cells "" -rows "" -out build/faults -jobs 2]
+if {[llength $argv] % 2} { die "usage: tclsh flow/faults.tcl \[-cells \"...\"\] \[-rows \"...\"\] \[-out build/faults\] \[-jobs N\]" }
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { die "unknown option $k" }
+    set opt($k) $v
+}
+if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { die "-jobs must be a positive integer" }
+if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT not set" }
+if {![file exists [lindex $MAGIC end]]} { die "no [lindex $MAGIC end] (PDK_ROOT=$env(PDK_ROOT))" }
+foreach t {magic netgen ngspice klayout iverilog vvp cmp} {
+    if {[auto_execok $t] eq ""} { die "tool $t not on PATH" }
+}
+set out [file normalize $opt(-out)]
+if {[string first [file normalize build]/ $out/] != 0} { die "-out must be a folder under build/ ($out)" }
+set allcells [lsort [lmap d [glob -nocomplain -type d cells/*] {file tail $d}]]
+set cells [expr {$opt(-cells) eq "" ? $allcells : $opt(-cells)}]
+foreach c $cells {
+    if {$c ni $allcells} { die "unknown cell $c (known: $allcells)" }
+    foreach f [list cells/$c/$c.cdl cells/$c/$c.v build/$c/$c.gds build/$c/$c.lef build/$c/$c.pex.spice] {
+        if {![file exists $f]} { die "$f missing (build the library first: make CELLS=\"$cells\")" }
+    }
+}
+set rows [expr {$opt(-rows) eq "" ? [dict keys $ROWS] : $opt(-rows)}]
+foreach r $rows { if {![dict exists $ROWS $r]} { die "unknown row $r (rows: [dict keys $ROWS])" } }
+
+# job list, long jobs first
+set jobs {}
+set na {}
+foreach r $rows {
+    foreach c $cells {
+        file delete -force build/results/faults/$r.$c.result build/results/faults/$r.$c.time build/results/faults/$r.$c.na
+        if {[applies $r $c]} { lappend jobs [list $r $c] } else {
+            lappend na "NA fault $r $c: the cell lacks what the row needs (pins [model_inputs $c][expr {$r eq {lib_delay} ? ", not in lib/ and build/lib/ rastel__$LIBCORNER.lib" : ""}])"
+        }
+    }
+}
+set weight {selftest 0 spacing_li1 1 spacing_met1 1 spacing_poly 1 swap_inputs 2 cut_inner 2 stagecut 2 flop_dclk 2 lib_delay 3 contact 4 lefpin 5}
+set jobs [lsort -command {apply {{a b} {
+    global weight
+    expr {[dict get $weight [lindex $a 0]] - [dict get $weight [lindex $b 0]]}}}} $jobs]
+
+set t0 [clock milliseconds]
+set running 0
+set lines {}
+proc start_next {} {
+    global jobs running script out
+    if {![llength $jobs]} { return }
+    lassign [lindex $jobs 0] r c
+    set jobs [lrange $jobs 1 end]
+    set fh [open |[list [info nameofexecutable] $script -job $r $c $out 2>@1] r]
+    fconfigure $fh -blocking 0
+    fileevent $fh readable [list job_output $fh $r $c]
+    incr running
+}
+set buf [dict create]
+proc job_output {fh r c} {
+    global running buf lines done
+    dict append buf $fh [read $fh]
+    if {![eof $fh]} { return }
+    fconfigure $fh -blocking 1
+    set rc [catch {close $fh} err]
+    set txt [dict get $buf $fh]
+    set line ""
+    foreach l [split $txt \n] { if {[regexp {^(PASS|FAIL|NA) fault } $l]} { set line $l } }
+    if {$line eq ""} {
+        set line "FAIL fault $r $c: harness error (worker exit: [string trim $err] [string range $txt end-300 end])"
+        file mkdir build/results/faults
+        spew build/results/faults/$r.$c.result "$line\n"
+    }
+    puts $line; flush stdout
+    lappend lines $line
+    incr running -1
+    start_next
+    if {$running == 0} { set done 1 }
+}
+foreach l $na { puts $l; lappend lines $l }
+if {[llength $jobs]} {
+    for {set i 0} {$i < $opt(-jobs)} {incr i} { start_next }
+    vwait done
+}
+set np 0; set nf 0; set nn 0
+foreach l $lines {
+    switch -glob -- $l { PASS* { incr np } FAIL* { incr nf } NA* { incr nn } }
+}
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+puts "faults: $np passed, $nf failed, $nn not applicable, wall [format %.1f $wall] s ([llength $cells] cells, -jobs $opt(-jobs))"
+exit [expr {$nf ? 1 : 0}]
