@@ -74,10 +74,11 @@ build/lib/rastel__%.lib: $(foreach c,$(CELLS),build/char/$(c)/%.dat build/$(c)/l
 	    $(foreach c,$(CELLS),build/char/$(c)/$*.dat)
 
 # ---- datasheets --------------------------------------------------------------
-build/docs/%.md: build/%/layout.done $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) char/datasheet.tcl flow/render.py
+build/docs/%.md: build/%/layout.done $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) char/datasheet.tcl flow/render.py \
+    $(wildcard docs/compare.md) cells/$$*/notes.md
 	@mkdir -p build/docs
 	@klayout -zz -r flow/render.py -rd gds=$(REPO)/build/$*/$*.gds -rd out=$(REPO)/build/docs/$*.png -rd width=900
-	@tclsh char/datasheet.tcl -cell $* -lef build/$*/$*.lef -png $*.png -out $@ \
+	@tclsh char/datasheet.tcl -cell $* -lef build/$*/$*.lef -png $*.png -compare docs/compare.md -out $@ \
 	    $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib)
 
 # ---- install the committed views (atomic: copy then rename) ------------------
@@ -161,7 +162,7 @@ check:
 	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)"
 
 # Measurement beside the hd counterparts (docs/compare.md; see its method).
-COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2)
+COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2 rastel__dffr_1)
 compare: $(foreach c,$(COMPARED),build/$(c)/layout.done) char/compare.tcl flow/extract_kit.tcl
 	@flow/timed.sh compare all - -- tclsh char/compare.tcl -pairs "$(COMPARED)" -jobs 2 -out docs/compare.md
 

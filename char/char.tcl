@@ -546,7 +546,9 @@ if {$RP ne ""} {
         foreach c $opt(-loads) {
             set rr [expr {$s * 1e-9 / 0.6}]
             set rc [expr {0.05e-9 / 0.6}]
-            set trb 1.5e-9
+            # Q must settle at 1 before the reset: allow for the load (at
+            # ff_n40C_1v95 and 50 fF, 1.5 ns left Q at 89 % of VDD)
+            set trb [expr {1.5e-9 + 40.0 * $c * 1e-9}]
             set tstop [expr {$trb + $rr + (1.0 + 40.0 * $c) * 1e-9 * (1.8/$V) * (1.8/$V)}]
             emit "echo \"PROGRESS reset_q slew=$s load=$c\""
             emit "alter @vc\[pwl\] = \[ [pwl [list 0 0 0.2e-9 0 [expr {0.2e-9+$rc}] $V [expr {0.8e-9+$rc}] $V [expr {0.8e-9+2*$rc}] 0]] \]"

@@ -28,12 +28,12 @@ proc die {msg {code 1}} { puts stderr "compare.tcl: ERROR: $msg"; exit $code }
 # cells (value vdd|0). Bench "dff": positive-edge D flip-flop with pins CLK D Q (+ rails).
 # Later lines (not run yet; benches for reset/set pins and for a two-flop kit reference are
 # still to be written):
-#   rastel__dffr_1  sky130_fd_sc_hd__dfrtp_1 dff {RESET_B vdd}
 #   rastel__dffs_1  sky130_fd_sc_hd__dfstp_1 dff {SET_B vdd}
 #   rastel__sync2_1 {2 x sky130_fd_sc_hd__dfxtp_1} needs a chained two-flop reference bench
 set PAIRS {
     {rastel__dff_1 sky130_fd_sc_hd__dfxtp_1 dff {}}
     {rastel__dff_2 sky130_fd_sc_hd__dfxtp_1 dff {}}
+    {rastel__dffr_1 sky130_fd_sc_hd__dfrtp_1 dff {RESET_B vdd}}
 }
 
 set repo [file dirname [file dirname [file normalize [info script]]]]

@@ -9,6 +9,10 @@
 # The output is deterministic (cells sorted by name, fixed number formats, no dates/paths) and
 # written atomically (temp file in the output folder, then rename).
 # Exit: 0 ok, 1 error (nothing written).
+# A .dat with "reset_pin P" (char.tcl -reset P: asynchronous active-low clear) adds pin P (capacitance,
+# min_pulse_width_low, recovery_rising / removal_rising against CLK), a "clear" timing arc P->Q
+# (positive_unate, cell_fall / fall_transition), clear : "!P" in the ff group and footprint "dffr".
+# Cells without reset_pin are written exactly as before.
 
 proc die {msg} { puts stderr "liberty.tcl: ERROR: $msg"; exit 1 }
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -67,6 +71,24 @@ foreach f $dats {
         set tb [dict get $d $t]
         if {[llength $tb] != $ci} { die "$f: $t has wrong row count" }
         foreach r $tb { if {[llength $r] != $cj} { die "$f: $t row has wrong length" } }
+    }
+    if {[dict exists $d reset_pin]} {
+        foreach k {rslews recslews cap_reset_rise cap_reset_fall reset_fall reset_fall_transition
+                   recovery_rise removal_rise mpw_reset_low} {
+            if {![dict exists $d $k]} { die "$f: reset_pin given but '$k' missing" }
+        }
+        if {![regexp {^[A-Z][A-Z0-9_]*$} [dict get $d reset_pin]]} { die "$f: bad reset_pin" }
+        foreach t {reset_fall reset_fall_transition} {
+            set tb [dict get $d $t]
+            if {[llength $tb] != $ni} { die "$f: $t has [llength $tb] rows, want $ni" }
+            foreach r $tb { if {[llength $r] != $nj} { die "$f: $t row has [llength $r] values, want $nj" } }
+        }
+        set ri [llength [dict get $d recslews]]; set rj [llength [dict get $d rslews]]
+        foreach t {recovery_rise removal_rise} {
+            set tb [dict get $d $t]
+            if {[llength $tb] != $ri} { die "$f: $t has wrong row count" }
+            foreach r $tb { if {[llength $r] != $rj} { die "$f: $t row has wrong length" } }
+        }
     }
     dict set cells $c $d
 }
@@ -148,6 +170,9 @@ foreach c $names {
     dict set tn $c energy [template energy_template {input_transition_time total_output_net_capacitance} [dict get $d slews] [dict get $d loads]]
     dict set tn $c clkenergy [template energy_template {input_transition_time} [dict get $d slews]]
     dict set tn $c constraint [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d cslews] [dict get $d dslews]]
+    if {[dict exists $d reset_pin]} {
+        dict set tn $c recrem [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d recslews] [dict get $d rslews]]
+    }
 }
 
 # ---------------------------------------------------------------- header
@@ -210,9 +235,10 @@ foreach c $names {
     set d [dict get $cells $c]
     set sl [dict get $d slews]; set ld [dict get $d loads]
     set l1 [dict get $d leakage_q1]; set l0 [dict get $d leakage_q0]
+    set rp [expr {[dict exists $d reset_pin] ? [dict get $d reset_pin] : ""}]
     w 1 "cell (\"$c\") {"
     w 2 "area : [fmt [dict get $areas $c]];"
-    w 2 "cell_footprint : \"dff\";"
+    w 2 "cell_footprint : \"[expr {$rp eq "" ? "dff" : "dffr"}]\";"
     w 2 "cell_leakage_power : [fmt [expr {($l0 + $l1) / 2.0}]];"
     foreach {val when} [list $l1 Q $l0 !Q] {
         w 2 "leakage_power () {"
@@ -229,6 +255,7 @@ foreach c $names {
         w 2 "}"
     }
     w 2 "ff (\"IQ\", \"IQN\") {"
+    if {$rp ne ""} { w 3 "clear : \"!$rp\";" }
     w 3 "clocked_on : \"CLK\";"
     w 3 "next_state : \"D\";"
     w 2 "}"
@@ -271,6 +298,27 @@ foreach c $names {
         w 3 "}"
     }
     w 2 "}"
+    # asynchronous active-low clear
+    if {$rp ne ""} {
+        set cr [dict get $d cap_reset_rise]; set cf [dict get $d cap_reset_fall]
+        w 2 "pin (\"$rp\") {"
+        w 3 "direction : \"input\";"
+        w 3 "related_ground_pin : \"VGND\";"
+        w 3 "related_power_pin : \"VPWR\";"
+        w 3 "capacitance : [fmt [expr {($cr + $cf) / 2.0}]];"
+        w 3 "rise_capacitance : [fmt $cr];"
+        w 3 "fall_capacitance : [fmt $cf];"
+        w 3 "max_transition : [fmt [lindex $sl end]];"
+        w 3 "min_pulse_width_low : [fmt [dict get $d mpw_reset_low]];"
+        foreach {tt t} {recovery_rising recovery_rise removal_rising removal_rise} {
+            w 3 "timing () {"
+            w 4 "related_pin : \"CLK\";"
+            w 4 "timing_type : \"$tt\";"
+            table 4 rise_constraint [dict get $tn $c recrem] [dict get $d recslews] [dict get $d rslews] [dict get $d $t]
+            w 3 "}"
+        }
+        w 2 "}"
+    }
     # Q
     w 2 "pin (\"Q\") {"
     w 3 "direction : \"output\";"
@@ -293,6 +341,15 @@ foreach c $names {
     table 4 rise_power [dict get $tn $c energy] $sl $ld [dict get $d energy_q_rise]
     table 4 fall_power [dict get $tn $c energy] $sl $ld [dict get $d energy_q_fall]
     w 3 "}"
+    if {$rp ne ""} {
+        w 3 "timing () {"
+        w 4 "related_pin : \"$rp\";"
+        w 4 "timing_sense : \"positive_unate\";"
+        w 4 "timing_type : \"clear\";"
+        table 4 cell_fall $dt $sl $ld [dict get $d reset_fall]
+        table 4 fall_transition $dt $sl $ld [dict get $d reset_fall_transition]
+        w 3 "}"
+    }
     w 2 "}"
     w 1 "}"
 }

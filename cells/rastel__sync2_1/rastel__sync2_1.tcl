@@ -1,0 +1,167 @@
+# rastel__sync2_1 layout: two-stage synchroniser (see notes.md).
+# Drawn by this script from the rules and row geometry of tech/rastel.tcl;
+# run through flow/layout.tcl, which opens a fresh cell and saves it.
+# Follows cells/rastel__dff_1/rastel__dff_1.tcl: strip B of dff_1 (input
+# inverter, master, slave TG and keeper) is drawn twice in one diffusion
+# strip; in the second copy the input inverter's gate is stage 1's slave
+# inverter (s1 -> q1) and its output column is q1, which feeds stage 2's TG1.
+#
+# Floor plan (x left to right; c = diffusion contact column, G = gate):
+#   A: [c0 ckb] G1 CLK [c1 rail] G2 ckb [c2 ck]                (shared clock buffer)
+#   B: [cr rail] G0 D [c3 Dn] G3 TG1 [c4 m1] G5 keeper (n ck / p ckb)
+#        G11 mb1 [c5 rail] G4 m1 [c6 mb1] G6 TG2 [c7 s1]
+#        G8 keeper (n ckb / p ck) G10 q1 [c8 rail]
+#        G0b s1 [c3b q1] G3b TG1 [c4b m2] G5b keeper G11b mb2 [c5b rail] G4b m2
+#        [c6b mb2] G6b TG2 [c7b s2] G8b keeper G10b sb2 [c8b rail]
+#   C: [c9 sb2] G7 s2 [c10 rail] G9 sb2 (output, wider) [c11 Q]
+# Signal columns join their n and p contacts by a vertical li1 strip; gates
+# reach their nets by a poly contact and a li1 riser; the clock pair runs on
+# horizontal met1 tracks across the middle band and reaches both stages.
+# The inter-stage net q1 carries a li1 label (not a port) on its column c3b.
+# No new generic procedure is defined here.
+namespace eval rastel::cell {
+    namespace path ::rastel
+    set wn9 0.65                        ;# output inverter nfet width
+    set wp9 0.84                        ;# output inverter pfet width
+
+    set d_rail [g d_rail]; set d_sig [g d_sig]; set d_end [g d_end]
+    set d_gap [g d_gap]; set d_ser [g d_ser]
+    # A: CLK gate on a li1 track, so that its contact pad is the pin.
+    set G1  [track_x 1]
+    set c0  [expr {$G1 - $d_sig}]
+    set c1  [expr {$G1 + $d_rail}]
+    set G2  [expr {$c1 + $d_rail}]
+    set c2  [expr {$G2 + $d_sig}]
+    set xa0 [expr {$c0 - $d_end}]; set xa1 [expr {$c2 + $d_end}]
+    # B: one stage = rail, input gate, master, slave TG and keeper, rail.
+    # Offsets from the stage's left rail column:
+    set o(G0)  $d_rail
+    set o(c3)  [expr {$o(G0) + $d_sig}]
+    set o(G3)  [expr {$o(c3) + $d_sig}]
+    set o(c4)  [expr {$o(G3) + $d_sig}]
+    set o(G5)  [expr {$o(c4) + $d_sig}]
+    set o(G11) [expr {$o(G5) + $d_ser}]
+    set o(c5)  [expr {$o(G11) + $d_rail}]
+    set o(G4)  [expr {$o(c5) + $d_rail}]
+    set o(c6)  [expr {$o(G4) + $d_sig}]
+    set o(G6)  [expr {$o(c6) + $d_sig}]
+    set o(c7)  [expr {$o(G6) + $d_sig}]
+    set o(G8)  [expr {$o(c7) + $d_sig}]
+    set o(G10) [expr {$o(G8) + $d_ser}]
+    set o(c8)  [expr {$o(G10) + $d_rail}]
+    set cr  [expr {$xa1 + $d_gap + $d_end}]
+    foreach n [array names o] {
+        set $n         [expr {$cr + $o($n)}]
+        set ${n}b      [expr {$cr + $o(c8) + $o($n)}]
+    }
+    set xb0 [expr {$cr - $d_end}]; set xb1 [expr {$c8b + $d_end}]
+    # C: stage 2 slave inverter, then the output inverter on wider diffusion
+    # (as in dff_1).
+    set c9  [expr {$xb1 + $d_gap + $d_end}]
+    set G7  [expr {$c9 + $d_sig}]
+    set G9  [expr {$G7 + max(2*$d_rail, [g d_step], [g d_ser])}]
+    set c10 [expr {($G7 + $G9) / 2.0}]
+    set xstep [expr {$G9 - [g L]/2.0 - [rule poly.7]}]
+    set c11 [expr {$G9 + $d_sig}]
+    set xc0 [expr {$c9 - $d_end}]; set xc1 [expr {$c11 + $d_end}]
+    set W   [sites_width [expr {$xc1 + $d_gap/2.0}]]
+}
+
+proc rastel::cell::draw {} {
+    namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 xstep xstep \
+        xa0 xa0 xa1 xa1 xb0 xb0 xb1 xb1 xc0 xc0 xc1 xc1
+    foreach v {cr c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
+               G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11
+               c3b c4b c5b c6b c7b c8b G0b G3b G4b G5b G6b G8b G10b G11b} {
+        namespace upvar ::rastel::cell $v $v
+    }
+    foreach k {0 1 2 3 4} { set T($k) [g T$k] }
+    set c [g c]; set hc [expr {$c/2.0}]; set pcn [g pcn]; set pcp [g pcp]
+
+    frame $W 3 4 5 6
+    strip $xa0 $xa1
+    strip $xb0 $xb1
+    strip $xc0 $xc1
+    strip $xstep $xc1 $wn9 $wp9
+
+    foreach x [list $G0 $G1 $G2 $G4 $G7 $G10 $G11 $G0b $G4b $G10b $G11b] { gate $x }
+    gate $G9 $wn9 $wp9
+    foreach x [list $G3 $G5 $G6 $G8 $G3b $G5b $G6b $G8b] { splitgate $x }
+    foreach x [list $c0 $c2 $c3 $c4 $c6 $c7 $c3b $c4b $c6b $c7b $c9 $c11] { sigcol $x }
+    foreach x [list $cr $c1 $c5 $c8 $c5b $c8b $c10] { railcol $x }
+
+    # --- clock pair (both stages) --------------------------------------------
+    # CLK: G1 contact low, on a pin track row; its li1 pad is the pin.
+    set clky [track_y [track_ky $pcn]]
+    pcont $G1 $pcn
+    # ckb: c0 -> G2 (track 2; G2 contact staggered above G1's by poly.2),
+    # low track 0 to the n halves of TG1/slave keepers, high track 4 to the
+    # p halves of master keepers/TG2
+    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
+    pcont $G2 $g2y
+    livert $G2 [expr {$T(2)-$hc}] $g2y
+    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
+    mcont $c0 $T(0); m1wire $c0 $G8b $T(0)
+    foreach x [list $G3 $G8 $G3b $G8b] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
+    mcont $c0 $T(4); m1wire $c0 $G6b $T(4)
+    foreach x [list $G5 $G6 $G5b $G6b] { livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4) }
+    # ck: c2 -> n halves of master keepers/TG2 (track 1), p halves of
+    # TG1/slave keepers (track 3)
+    mcont $c2 $T(1); m1wire $c2 $G6b $T(1)
+    foreach x [list $G5 $G6 $G5b $G6b] { livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1) }
+    mcont $c2 $T(3); m1wire $c2 $G8b $T(3)
+    foreach x [list $G3 $G8 $G3b $G8b] { livert $x [expr {$T(3)-$hc}] $pcp; mcont $x $T(3) }
+
+    # --- master nets of both stages (as dff_1) ---------------------------------
+    foreach {cm Gm Gmb cmb c5x} [list $c4 $G4 $G11 $c6 $c5 $c4b $G4b $G11b $c6b $c5b] {
+        # m: cm -> Gm on met1 track 2
+        pcont $Gm $T(2)
+        mcont $cm $T(2); mcont $Gm $T(2); m1wire $cm $Gm $T(2)
+        # mb: cmb -> Gmb on li1 above Gm's pad; keep poly.2 corner to corner
+        set pdx [expr {$Gm - $Gmb - [g pad_w]}]
+        set pdy [expr {$pdx >= [rule poly.2] ? 0.0 : sqrt([rule poly.2]**2 - $pdx**2)}]
+        set mby [expr {max($T(2) + $hc + [rule li.5] + [rule li.3] + [rule li.1]/2.0,
+                           $T(2) + [g pad_h] + $pdy)}]
+        set mby [expr {ceil($mby * 200.0) / 200.0}]
+        pcont $Gmb $mby
+        lihorz $mby $Gmb $cmb
+    }
+
+    # --- stage 1 slave: s1 -> G0b (its inverter) on met1 track 2; q1 (c3b) ->
+    # G10 (its keeper) on li1 at the p contact height, above G0b's pad
+    pcont $G0b $T(2)
+    mcont $c7 $T(2); mcont $G0b $T(2); m1wire $c7 $G0b $T(2)
+    pcont $G10 $pcp
+    lihorz $pcp $G10 $c3b
+    # label the inter-stage net on its li1 column (not a port)
+    set ly [expr {([g ncy] + [g pcy]) / 2.0}]
+    box [i [expr {$c3b-$hc}]] [i [expr {$ly-$hc}]] [i [expr {$c3b+$hc}]] [i [expr {$ly+$hc}]]
+    label q1 FreeSans 16 0 0 0 c li
+
+    # --- stage 2 slave and output (as dff_1) ----------------------------------
+    # sb2: c9 -> G10b on li1 (track 2 height); c9 -> G9 on li1 below G7's pad
+    pcont $G10b $T(2)
+    lihorz $T(2) $G10b $c9
+    set sby [expr {[g ncy] + $hc + [rule li.3] + [rule li.1]/2.0}]
+    pcont $G9 $T(2)
+    livert $G9 [expr {$sby - [rule li.1]/2.0}] $T(2)
+    lihorz $sby $c9 $G9
+    # s2: c7b -> G7 on met1 track 2
+    pcont $G7 $T(2)
+    mcont $c7b $T(2); mcont $G7 $T(2); m1wire $c7b $G7 $T(2)
+
+    # --- pins (inputs, VGND VNB VPB VPWR, outputs) ----------------------------
+    pin CLK $G1 $clky 1 input
+    # D: G0's contact riser, joined on li1 to the nearest track
+    set dy [track_y 4]
+    set dx [track_x [track_kx $G0]]
+    pcont $G0 $pcp
+    livert $G0 [expr {$dy - $hc}] $pcp
+    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
+    pin D $dx $dy 2 input
+    # Q: one track higher, clear of G9's contact pad
+    set qy [track_y 5]
+    set qx [track_x [track_kx $c11]]
+    lihorz $qy [expr {min($c11,$qx) - $hc}] [expr {max($c11,$qx) + $hc}]
+    pin Q $qx $qy 7 output
+}

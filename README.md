@@ -44,6 +44,8 @@ replaced by a complete file (copy, then rename).
 |---|---|---|
 | `rastel__dff_1` | static positive-edge D flip-flop, 19 sites | all views, all checks |
 | `rastel__dff_2` | as dff_1, output stage doubled, 19 sites | all views, all checks |
+| `rastel__dffr_1` | D flip-flop with asynchronous active-low RESET_B, 24 sites | all views, all checks (the arc re-simulation covers CLK->Q only) |
+| `rastel__sync2_1` | two-stage synchroniser (two flops, one local clock buffer), 29 sites | all views, all checks; Liberty models it as one flop (timing is right, the 2-cycle function is in the Verilog model) |
 
 `make compare` measures our cells beside their hd counterparts (kit cells
 extracted by Magic from the kit's own layout, same benches) and writes
@@ -68,6 +70,16 @@ within 10 % of the committed Liberty), `lef_equal` (committed LEF equals the
 regenerated one). Per corner: `sta_<corner>` (OpenSTA reads the Liberty with
 no warning and times a netlist chaining every cell of the library),
 `lib_equal_<corner>` (committed Liberty equals the regenerated one).
+Also per cell: `lefpins` (every LEF pin rectangle lies on the same-named
+labelled shape of the GDS).
+
+Planted faults (`flow/faults.tcl`, part of `make check`): damaged copies of
+each cell under `build/faults/` (a li1, met1 or poly spacing cut below its
+rule; the only contact of a node removed; two input labels swapped; an inner
+node cut; a LEF pin moved; a Liberty delay table halved; the synchroniser's
+inter-stage node cut; D and CLK exchanged) must fail the same checks that
+sign the real cells off; a copy that slips through is a failure. A null
+damage per cell proves the harness reports such a slip (`selftest`).
 
 Characterisation (`char/char.tcl`) runs one ngspice session per cell and
 corner on the RC-extracted netlist: CLK->Q delay and transition over 5 CLK

@@ -60,7 +60,7 @@ Area: ours 8.740 x 2.720 = 23.773 um^2; kit 7.360 x 2.720 = 20.019 um^2; ratio 1
 | leakage power D=1 (nW) | 0.064 | 0.061 | 1.043 |
 | E x D (fJ ns) | 17.087 | 11.751 | 1.454 |
 | E^2 x D (fJ^2 ns) | 678.585 | 402.522 | 1.686 |
-| session runtime (s) | 58.3 | 58.2 | |
+| session runtime (s) | 16.8 | 16.8 | |
 
 Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
 
@@ -111,7 +111,7 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 | leakage power D=1 (nW) | 0.065 | 0.066 | 0.979 |
 | E x D (fJ ns) | 22.400 | 14.691 | 1.525 |
 | E^2 x D (fJ^2 ns) | 708.138 | 399.965 | 1.770 |
-| session runtime (s) | 25.0 | 24.9 | |
+| session runtime (s) | 17.1 | 17.1 | |
 
 Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
 
@@ -140,10 +140,268 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 
 Missed targets, from the measurements:
 
-- energy (tt_025C_1v80): ours 39.71 fJ vs 34.26 fJ; switching 35.16 vs 30.81 fJ, short-circuit 4.55 vs 3.45 fJ, leakage 0.0003 vs 0.0002 fJ . The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 10.46 fF carry 34.51 fJ, kit a_193_47+a_27_47 with C = 9.12 fF carry 30.19 fJ. Meeting 0.6 needs ours <= 20.55 fJ per cycle.
-- energy (ss_100C_1v60): ours 31.61 fJ vs 27.23 fJ; switching 29.84 vs 25.78 fJ, short-circuit 1.77 vs 1.44 fJ, leakage 0.0002 vs 0.0003 fJ . The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 11.14 fF carry 29.32 fJ, kit a_193_47+a_27_47 with C = 9.57 fF carry 25.41 fJ. Meeting 0.6 needs ours <= 16.34 fJ per cycle.
+- energy (tt_025C_1v80): ours 39.71 fJ vs 34.26 fJ; switching 35.16 vs 30.81 fJ, short-circuit 4.55 vs 3.45 fJ, leakage 0.0003 vs 0.0002 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 10.46 fF carry 34.51 fJ, kit a_193_47+a_27_47 with C = 9.12 fF carry 30.19 fJ. Meeting 0.6 needs ours <= 20.55 fJ per cycle.
+- energy (ss_100C_1v60): ours 31.61 fJ vs 27.23 fJ; switching 29.84 vs 25.78 fJ, short-circuit 1.77 vs 1.44 fJ, leakage 0.0002 vs 0.0003 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 11.14 fF carry 29.32 fJ, kit a_193_47+a_27_47 with C = 9.57 fF carry 25.41 fJ. Meeting 0.6 needs ours <= 16.34 fJ per cycle.
 - clock-to-Q (tt_025C_1v80): ours 398.7/461.8 ps vs 351.6/334.5 ps (rise/fall); Q slew ours 100.5/61.0 ps vs 82.4/48.0 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_41_47 +80, a_1188_413 +101, a_239_47 +23, a_1052_47 +13, a_1242_214 +72, q +109, kit a_27_47 +73, a_975_413 +76, a_193_47 +7, a_891_413 +47, a_1059_315 +61, q +87; Q falling ours a_41_47 +76, a_1188_47 +0, a_239_47 +140, a_1052_47 +43, a_1242_214 +132, a_734_47 +1, q +69, kit a_27_47 +70, a_1017_47 +12, a_193_47 +81, a_891_413 +37, a_592_47 +70, a_1059_315 +11, q +53.
 - clock-to-Q (ss_100C_1v60): ours 654.2/763.0 ps vs 550.2/529.0 ps (rise/fall); Q slew ours 137.9/89.4 ps vs 111.1/66.8 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_41_47 +112, a_1188_413 +99, a_239_47 +104, a_1052_47 +31, a_1242_214 +144, q +162, kit a_27_47 +102, a_975_413 +71, a_193_47 +54, a_891_413 +86, a_1059_315 +110, q +127; Q falling ours a_1188_47 +85, a_41_47 +22, a_239_47 +227, a_1052_47 +93, a_1242_214 +215, a_734_47 +111, q +10, kit a_1017_47 +75, a_27_47 +23, a_193_47 +140, a_891_413 +84, a_1059_315 +123, q +84.
 - area: ours is 8.740 um = 19 sites wide, the kit 7.360 um = 16 sites (same height); the target allows 18 sites.
 
-Total script wall time: 83.9 s (sessions run 2 at a time).
+## rastel__dff_2 vs sky130_fd_sc_hd__dfxtp_1
+
+Area: ours 8.740 x 2.720 = 23.773 um^2; kit 7.360 x 2.720 = 20.019 um^2; ratio 1.188.
+
+### tt_025C_1v80
+
+| quantity | rastel__dff_2 | sky130_fd_sc_hd__dfxtp_1 | ratio |
+|---|---:|---:|---:|
+| area (um^2) | 23.773 | 20.019 | 1.188 |
+| CLK cap, mean (fF) | 1.622 | 1.924 | 0.843 |
+| CLK cap, rise edge (fF) | 1.620 | 1.919 | 0.844 |
+| CLK cap, fall edge (fF) | 1.623 | 1.928 | |
+| clk-to-Q rise (ps) | 415.6 | 351.6 | 1.182 |
+| clk-to-Q fall (ps) | 448.4 | 334.5 | 1.341 |
+| clk-to-Q mean (ps) | 432.0 | 343.0 | 1.259 |
+| Q slew 20-80 % rise (ps) | 67.1 | 82.4 | 0.814 |
+| Q slew 20-80 % fall (ps) | 47.8 | 48.0 | 0.996 |
+| setup_rise (ps) | 97.7 | 72.3 | |
+| setup_fall (ps) | 107.4 | 127.0 | |
+| hold_rise (ps) | -44.9 | -44.9 | |
+| hold_fall (ps) | -23.4 | -50.8 | |
+| E/cycle D held 0 (fJ) | 39.80 | 34.24 | 1.162 |
+|   switching (fJ) | 35.25 | 30.78 | 1.145 |
+|   short-circuit (fJ) | 4.55 | 3.46 | 1.314 |
+|   leakage (fJ) | 0.0003 | 0.0002 | 1.159 |
+|   input energy CLK / D source (fJ, not in E) | 0.54 / 0.00 | 0.60 / 0.00 | |
+| E/cycle D held 1 (fJ) | 39.81 | 34.27 | 1.162 |
+|   switching (fJ) | 35.21 | 30.83 | 1.142 |
+|   short-circuit (fJ) | 4.60 | 3.44 | 1.337 |
+|   leakage (fJ) | 0.0003 | 0.0002 | 1.077 |
+|   input energy CLK / D source (fJ, not in E) | 0.54 / 0.00 | 0.60 / 0.01 | |
+| E/cycle D toggling (fJ) | 85.69 | 77.14 | 1.111 |
+|   switching (fJ) | 77.89 | 72.71 | 1.071 |
+|   short-circuit (fJ) | 7.80 | 4.43 | 1.763 |
+|   leakage (fJ) | 0.0003 | 0.0002 | 1.117 |
+|   input energy CLK / D source (fJ, not in E) | 0.54 / 0.25 | 0.60 / 0.26 | |
+| E held (mean 0/1) (fJ) | 39.81 | 34.26 | 1.162 |
+| leakage power D=0 (nW) | 0.069 | 0.059 | 1.159 |
+| leakage power D=1 (nW) | 0.066 | 0.061 | 1.077 |
+| E x D (fJ ns) | 17.196 | 11.751 | 1.463 |
+| E^2 x D (fJ^2 ns) | 684.506 | 402.522 | 1.701 |
+| session runtime (s) | 16.1 | 16.1 | |
+
+Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
+
+- rastel__dff_2: a_41_47 C=6.07 (held0 1.83 V/20.05, held1 1.83 V/20.05, tog 1.85 V/20.24); a_239_47 C=4.41 (held0 1.83 V/14.54, held1 1.83 V/14.54, tog 1.84 V/14.58); q C=7.34 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/12.06); a_1242_199 C=5.35 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.93 V/8.94); a_1052_47 C=3.69 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.96 V/6.37); a_598_47 C=3.73 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.94 V/6.28); a_788_308 C=1.95 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.10 V/3.86); a_462_47 C=1.65 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/2.70); a_734_47 C=0.63 (held0 0.43 V/0.49, held1 0.00 V/0.00, tog 0.78 V/0.89); a_1188_47 C=0.64 (held0 0.00 V/0.00, held1 0.41 V/0.47, tog 0.75 V/0.86); a_1188_413 C=0.46 (held0 0.21 V/0.17, held1 0.00 V/0.00, tog 0.67 V/0.56); a_734_413 C=0.46 (held0 0.00 V/0.00, held1 0.19 V/0.16, tog 0.66 V/0.54)
+- sky130_fd_sc_hd__dfxtp_1: a_27_47 C=5.27 (held0 1.84 V/17.45, held1 1.84 V/17.45, tog 1.86 V/17.59); a_193_47 C=3.85 (held0 1.84 V/12.75, held1 1.84 V/12.75, tog 1.84 V/12.79); q C=6.93 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/11.34); a_1059_315 C=4.41 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.94 V/7.46); a_891_413 C=4.27 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.95 V/7.32); a_466_413 C=3.49 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.93 V/5.83); a_634_159 C=3.04 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.06 V/5.78); a_381_47 C=1.02 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/1.67); a_1017_47 C=0.71 (held0 0.00 V/0.00, held1 0.38 V/0.48, tog 0.69 V/0.88); a_592_47 C=0.61 (held0 0.39 V/0.42, held1 0.00 V/0.00, tog 0.78 V/0.85); a_975_413 C=0.51 (held0 0.18 V/0.16, held1 0.00 V/0.00, tog 0.67 V/0.61); a_561_413 C=0.48 (held0 0.00 V/0.00, held1 0.19 V/0.16, tog 0.68 V/0.58)
+
+Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggling run; nets that do not cross before the CLK falling edge are omitted):
+
+- rastel__dff_2, Q rising: a_41_47 80.0, a_1188_413 183.1, a_239_47 204.7, a_1052_47 229.1, a_1242_199 330.8, q 415.6, a_734_413 495.5
+- rastel__dff_2, Q falling: a_41_47 76.4, a_1188_47 77.0, a_239_47 216.8, a_1052_47 262.9, a_734_47 392.7, a_1242_199 399.0, q 448.4
+- sky130_fd_sc_hd__dfxtp_1, Q rising: a_27_47 73.0, a_975_413 149.5, a_193_47 156.4, a_891_413 203.4, a_1059_315 264.1, q 351.6, a_561_413 434.7
+- sky130_fd_sc_hd__dfxtp_1, Q falling: a_27_47 69.7, a_1017_47 82.1, a_193_47 163.3, a_891_413 200.1, a_592_47 269.7, a_1059_315 281.0, q 334.5
+
+### ss_100C_1v60
+
+| quantity | rastel__dff_2 | sky130_fd_sc_hd__dfxtp_1 | ratio |
+|---|---:|---:|---:|
+| area (um^2) | 23.773 | 20.019 | 1.188 |
+| CLK cap, mean (fF) | 1.578 | 1.887 | 0.836 |
+| CLK cap, rise edge (fF) | 1.578 | 1.888 | 0.836 |
+| CLK cap, fall edge (fF) | 1.578 | 1.886 | |
+| clk-to-Q rise (ps) | 691.1 | 550.2 | 1.256 |
+| clk-to-Q fall (ps) | 722.9 | 529.0 | 1.367 |
+| clk-to-Q mean (ps) | 707.0 | 539.6 | 1.31 |
+| Q slew 20-80 % rise (ps) | 92.1 | 111.1 | 0.829 |
+| Q slew 20-80 % fall (ps) | 65.2 | 66.8 | 0.976 |
+| setup_rise (ps) | 177.7 | 138.7 | |
+| setup_fall (ps) | 189.5 | 220.7 | |
+| hold_rise (ps) | -74.2 | -82.0 | |
+| hold_fall (ps) | -19.5 | -70.3 | |
+| E/cycle D held 0 (fJ) | 31.70 | 27.21 | 1.165 |
+|   switching (fJ) | 29.98 | 25.73 | 1.165 |
+|   short-circuit (fJ) | 1.73 | 1.48 | 1.167 |
+|   leakage (fJ) | 0.0003 | 0.0002 | 1.024 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / 0.00 | 0.52 / 0.00 | |
+| E/cycle D held 1 (fJ) | 31.70 | 27.24 | 1.164 |
+|   switching (fJ) | 29.92 | 25.83 | 1.158 |
+|   short-circuit (fJ) | 1.78 | 1.41 | 1.266 |
+|   leakage (fJ) | 0.0003 | 0.0003 | 1.084 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / -0.00 | 0.52 / -0.00 | |
+| E/cycle D toggling (fJ) | 68.03 | 61.23 | 1.111 |
+|   switching (fJ) | 66.76 | 60.37 | 1.106 |
+|   short-circuit (fJ) | 1.27 | 0.85 | 1.487 |
+|   leakage (fJ) | 0.0003 | 0.0003 | 1.055 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / 0.19 | 0.52 / 0.20 | |
+| E held (mean 0/1) (fJ) | 31.70 | 27.23 | 1.164 |
+| leakage power D=0 (nW) | 0.063 | 0.062 | 1.024 |
+| leakage power D=1 (nW) | 0.072 | 0.066 | 1.084 |
+| E x D (fJ ns) | 22.413 | 14.691 | 1.526 |
+| E^2 x D (fJ^2 ns) | 710.519 | 399.965 | 1.776 |
+| session runtime (s) | 16.3 | 16.3 | |
+
+Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
+
+- rastel__dff_2: a_41_47 C=6.47 (held0 1.64 V/17.00, held1 1.64 V/17.00, tog 1.65 V/17.03); a_239_47 C=4.71 (held0 1.65 V/12.42, held1 1.65 V/12.42, tog 1.65 V/12.42); q C=7.77 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/10.12); a_1242_199 C=5.61 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.83 V/7.42); a_1052_47 C=4.13 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.86 V/5.67); a_598_47 C=3.93 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.83 V/5.22); a_788_308 C=2.72 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.96 V/4.17); a_462_47 C=1.80 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.82 V/2.36); a_734_47 C=0.82 (held0 0.35 V/0.46, held1 0.00 V/0.00, tog 0.66 V/0.87); a_1188_47 C=0.71 (held0 0.00 V/0.00, held1 0.32 V/0.37, tog 0.62 V/0.70); a_734_413 C=0.51 (held0 0.00 V/0.00, held1 0.16 V/0.13, tog 0.55 V/0.45); a_1188_413 C=0.36 (held0 0.18 V/0.10, held1 0.00 V/0.00, tog 0.56 V/0.32)
+- sky130_fd_sc_hd__dfxtp_1: a_27_47 C=5.50 (held0 1.65 V/14.55, held1 1.65 V/14.55, tog 1.66 V/14.64); a_193_47 C=4.07 (held0 1.67 V/10.86, held1 1.67 V/10.86, tog 1.67 V/10.86); q C=7.09 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.82 V/9.25); a_1059_315 C=4.67 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/6.29); a_891_413 C=4.21 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.86 V/5.79); a_466_413 C=3.71 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.83 V/4.90); a_634_159 C=3.22 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/4.33); a_381_47 C=1.44 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/1.88); a_1017_47 C=0.76 (held0 0.00 V/0.00, held1 0.29 V/0.35, tog 0.64 V/0.78); a_592_47 C=0.66 (held0 0.30 V/0.32, held1 0.00 V/0.00, tog 0.65 V/0.69); a_975_413 C=0.56 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.56 V/0.50); a_561_413 C=0.53 (held0 0.00 V/0.00, held1 0.08 V/0.07, tog 0.57 V/0.48)
+
+Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggling run; nets that do not cross before the CLK falling edge are omitted):
+
+- rastel__dff_2, Q rising: a_41_47 112.5, a_1188_413 213.3, a_239_47 316.9, a_1052_47 368.8, a_1242_199 559.3, q 691.1, a_734_413 1137.0
+- rastel__dff_2, Q falling: a_1188_47 85.8, a_41_47 107.6, a_239_47 335.3, a_1052_47 433.7, a_1242_199 636.1, q 722.9, a_734_47 791.0
+- sky130_fd_sc_hd__dfxtp_1, Q rising: a_27_47 102.1, a_975_413 173.2, a_193_47 227.6, a_891_413 313.2, a_1059_315 422.8, q 550.2, a_561_413 1097.6
+- sky130_fd_sc_hd__dfxtp_1, Q falling: a_1017_47 74.8, a_27_47 97.9, a_193_47 237.6, a_891_413 321.9, a_1059_315 444.5, q 529.0, a_592_47 663.2
+
+### Ratios vs targets (rastel__dff_2 / sky130_fd_sc_hd__dfxtp_1)
+
+| quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
+|---|---:|---:|---:|---|
+| CLK capacitance | <= 1.0 | 0.843 | 0.836 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.162 | 1.164 | MISSED by 94.1 % |
+| clock-to-Q (mean) | <= 1.2 | 1.259 | 1.310 | MISSED by 9.2 % |
+| area | <= 1.15 | 1.188 | 1.188 | MISSED by 3.3 % |
+| E x D (tt_025C_1v80) | | 1.463 | | |
+| E^2 x D (tt_025C_1v80) | | 1.701 | | |
+| E x D (ss_100C_1v60) | | 1.526 | | |
+| E^2 x D (ss_100C_1v60) | | 1.776 | | |
+
+Missed targets, from the measurements:
+
+- energy (tt_025C_1v80): ours 39.81 fJ vs 34.26 fJ; switching 35.23 vs 30.81 fJ, short-circuit 4.57 vs 3.45 fJ, leakage 0.0003 vs 0.0002 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 10.48 fF carry 34.59 fJ, kit a_193_47+a_27_47 with C = 9.12 fF carry 30.19 fJ. Meeting 0.6 needs ours <= 20.55 fJ per cycle.
+- energy (ss_100C_1v60): ours 31.70 fJ vs 27.23 fJ; switching 29.95 vs 25.78 fJ, short-circuit 1.75 vs 1.44 fJ, leakage 0.0003 vs 0.0003 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 11.17 fF carry 29.41 fJ, kit a_193_47+a_27_47 with C = 9.57 fF carry 25.41 fJ. Meeting 0.6 needs ours <= 16.34 fJ per cycle.
+- clock-to-Q (tt_025C_1v80): ours 415.6/448.4 ps vs 351.6/334.5 ps (rise/fall); Q slew ours 67.1/47.8 ps vs 82.4/48.0 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_41_47 +80, a_1188_413 +103, a_239_47 +22, a_1052_47 +24, a_1242_199 +102, q +85, kit a_27_47 +73, a_975_413 +76, a_193_47 +7, a_891_413 +47, a_1059_315 +61, q +87; Q falling ours a_41_47 +76, a_1188_47 +1, a_239_47 +140, a_1052_47 +46, a_734_47 +130, a_1242_199 +6, q +49, kit a_27_47 +70, a_1017_47 +12, a_193_47 +81, a_891_413 +37, a_592_47 +70, a_1059_315 +11, q +53.
+- clock-to-Q (ss_100C_1v60): ours 691.1/722.9 ps vs 550.2/529.0 ps (rise/fall); Q slew ours 92.1/65.2 ps vs 111.1/66.8 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_41_47 +113, a_1188_413 +101, a_239_47 +104, a_1052_47 +52, a_1242_199 +191, q +132, kit a_27_47 +102, a_975_413 +71, a_193_47 +54, a_891_413 +86, a_1059_315 +110, q +127; Q falling ours a_1188_47 +86, a_41_47 +22, a_239_47 +228, a_1052_47 +98, a_1242_199 +202, q +87, kit a_1017_47 +75, a_27_47 +23, a_193_47 +140, a_891_413 +84, a_1059_315 +123, q +84.
+- area: ours is 8.740 um = 19 sites wide, the kit 7.360 um = 16 sites (same height); the target allows 18 sites.
+
+## rastel__dffr_1 vs sky130_fd_sc_hd__dfrtp_1
+
+Area: ours 11.040 x 2.720 = 30.029 um^2; kit 9.200 x 2.720 = 25.024 um^2; ratio 1.200.
+
+### tt_025C_1v80
+
+| quantity | rastel__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | ratio |
+|---|---:|---:|---:|
+| area (um^2) | 30.029 | 25.024 | 1.2 |
+| CLK cap, mean (fF) | 1.623 | 1.931 | 0.84 |
+| CLK cap, rise edge (fF) | 1.622 | 1.927 | 0.842 |
+| CLK cap, fall edge (fF) | 1.624 | 1.936 | |
+| clk-to-Q rise (ps) | 449.0 | 379.9 | 1.182 |
+| clk-to-Q fall (ps) | 493.0 | 406.2 | 1.214 |
+| clk-to-Q mean (ps) | 471.0 | 393.0 | 1.198 |
+| Q slew 20-80 % rise (ps) | 107.6 | 88.9 | 1.21 |
+| Q slew 20-80 % fall (ps) | 62.4 | 60.7 | 1.027 |
+| setup_rise (ps) | 101.6 | 82.0 | |
+| setup_fall (ps) | 105.5 | 136.7 | |
+| hold_rise (ps) | -44.9 | -48.8 | |
+| hold_fall (ps) | -7.8 | -48.8 | |
+| E/cycle D held 0 (fJ) | 44.41 | 35.48 | 1.252 |
+|   switching (fJ) | 34.10 | 31.39 | 1.086 |
+|   short-circuit (fJ) | 10.31 | 4.09 | 2.523 |
+|   leakage (fJ) | 0.0003 | 0.0002 | 1.108 |
+|   input energy CLK / D source (fJ, not in E) | 0.56 / 0.00 | 0.60 / 0.00 | |
+| E/cycle D held 1 (fJ) | 44.39 | 35.46 | 1.252 |
+|   switching (fJ) | 34.13 | 31.07 | 1.099 |
+|   short-circuit (fJ) | 10.27 | 4.39 | 2.337 |
+|   leakage (fJ) | 0.0003 | 0.0003 | 1.021 |
+|   input energy CLK / D source (fJ, not in E) | 0.55 / 0.00 | 0.60 / 0.00 | |
+| E/cycle D toggling (fJ) | 87.49 | 78.83 | 1.11 |
+|   switching (fJ) | 78.04 | 74.02 | 1.054 |
+|   short-circuit (fJ) | 9.45 | 4.81 | 1.967 |
+|   leakage (fJ) | 0.0003 | 0.0003 | 1.06 |
+|   input energy CLK / D source (fJ, not in E) | 0.56 / 0.25 | 0.61 / 0.26 | |
+| E held (mean 0/1) (fJ) | 44.40 | 35.47 | 1.252 |
+| leakage power D=0 (nW) | 0.066 | 0.060 | 1.108 |
+| leakage power D=1 (nW) | 0.074 | 0.072 | 1.021 |
+| E x D (fJ ns) | 20.914 | 13.940 | 1.500 |
+| E^2 x D (fJ^2 ns) | 928.592 | 494.441 | 1.878 |
+| session runtime (s) | 18.0 | 18.0 | |
+
+Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
+
+- rastel__dffr_1: a_41_47 C=6.59 (held0 1.83 V/21.72, held1 1.83 V/21.72, tog 1.85 V/21.89); a_239_47 C=3.64 (held0 1.82 V/11.95, held1 1.82 V/11.95, tog 1.83 V/12.00); q C=6.79 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/11.16); a_598_47 C=4.01 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.13 V/8.17); a_1538_316 C=4.15 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.94 V/6.99); a_1332_47 C=3.44 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.96 V/5.94); a_956_257 C=2.56 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.10 V/5.09); a_462_47 C=1.65 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/2.70); a_750_413 C=1.26 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.59 V/1.34); a_1484_47 C=0.64 (held0 0.00 V/0.00, held1 0.40 V/0.46, tog 0.75 V/0.86); a_750_47 C=0.61 (held0 0.24 V/0.27, held1 0.00 V/0.00, tog 0.61 V/0.67); a_1484_413 C=0.46 (held0 0.20 V/0.16, held1 0.00 V/0.00, tog 0.67 V/0.56); a_902_47 C=0.47 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.60 V/0.51); a_1707_47 C=0.94 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.09 V/0.16)
+- sky130_fd_sc_hd__dfrtp_1: a_27_47 C=5.13 (held0 1.84 V/16.98, held1 1.84 V/16.98, tog 1.85 V/17.11); a_193_47 C=4.17 (held0 1.84 V/13.79, held1 1.84 V/13.80, tog 1.84 V/13.85); q C=6.88 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/11.32); a_1283_21 C=4.88 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.94 V/8.27); a_543_47 C=4.05 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.92 V/6.72); a_1108_47 C=3.64 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.96 V/6.27); a_761_289 C=2.68 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.05 V/5.07); a_448_47 C=1.06 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/1.74); a_651_413 C=1.33 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.60 V/1.45); a_639_47 C=0.83 (held0 0.30 V/0.45, held1 0.00 V/0.00, tog 0.68 V/1.02); a_1217_47 C=0.44 (held0 0.00 V/0.00, held1 0.37 V/0.29, tog 0.68 V/0.53); a_1270_413 C=0.42 (held0 0.23 V/0.18, held1 0.00 V/0.00, tog 0.66 V/0.51); a_1462_47 C=0.83 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.11 V/0.17); a_805_47 C=0.80 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.00 V/0.00)
+
+Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggling run; nets that do not cross before the CLK falling edge are omitted):
+
+- rastel__dffr_1, Q rising: a_41_47 84.3, a_1484_413 200.1, a_239_47 219.9, a_1332_47 225.0, a_1538_316 325.8, q 449.0, a_750_413 791.0
+- rastel__dffr_1, Q falling: a_41_47 80.7, a_1484_47 81.5, a_239_47 233.4, a_1332_47 281.1, a_1538_316 417.7, a_750_47 490.9, q 493.0, a_902_47 530.4
+- sky130_fd_sc_hd__dfrtp_1, Q rising: a_27_47 73.7, a_1270_413 150.6, a_193_47 160.7, a_1108_47 183.2, a_1283_21 273.1, q 379.9, a_651_413 723.1
+- sky130_fd_sc_hd__dfrtp_1, Q falling: a_27_47 70.2, a_1217_47 82.3, a_193_47 167.8, a_1108_47 200.9, a_639_47 286.7, a_1283_21 333.5, q 406.2
+
+### ss_100C_1v60
+
+| quantity | rastel__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | ratio |
+|---|---:|---:|---:|
+| area (um^2) | 30.029 | 25.024 | 1.2 |
+| CLK cap, mean (fF) | 1.578 | 1.894 | 0.833 |
+| CLK cap, rise edge (fF) | 1.578 | 1.895 | 0.832 |
+| CLK cap, fall edge (fF) | 1.578 | 1.893 | |
+| clk-to-Q rise (ps) | 749.1 | 612.6 | 1.223 |
+| clk-to-Q fall (ps) | 817.4 | 660.6 | 1.237 |
+| clk-to-Q mean (ps) | 783.2 | 636.6 | 1.23 |
+| Q slew 20-80 % rise (ps) | 149.9 | 123.4 | 1.215 |
+| Q slew 20-80 % fall (ps) | 90.7 | 89.8 | 1.01 |
+| setup_rise (ps) | 185.5 | 150.4 | |
+| setup_fall (ps) | 187.5 | 238.3 | |
+| hold_rise (ps) | -76.2 | -89.8 | |
+| hold_fall (ps) | 5.9 | -68.4 | |
+| E/cycle D held 0 (fJ) | 35.31 | 28.18 | 1.253 |
+|   switching (fJ) | 32.19 | 26.74 | 1.204 |
+|   short-circuit (fJ) | 3.12 | 1.44 | 2.171 |
+|   leakage (fJ) | 0.0003 | 0.0002 | 1.14 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / 0.00 | 0.52 / 0.00 | |
+| E/cycle D held 1 (fJ) | 35.31 | 28.17 | 1.254 |
+|   switching (fJ) | 32.22 | 26.46 | 1.218 |
+|   short-circuit (fJ) | 3.09 | 1.71 | 1.813 |
+|   leakage (fJ) | 0.0003 | 0.0003 | 1.014 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / -0.00 | 0.52 / -0.00 | |
+| E/cycle D toggling (fJ) | 69.43 | 62.32 | 1.114 |
+|   switching (fJ) | 68.79 | 63.16 | 1.089 |
+|   short-circuit (fJ) | 0.64 | -0.85 | -0.756 |
+|   leakage (fJ) | 0.0003 | 0.0003 | 1.071 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / 0.20 | 0.52 / 0.20 | |
+| E held (mean 0/1) (fJ) | 35.31 | 28.17 | 1.253 |
+| leakage power D=0 (nW) | 0.066 | 0.058 | 1.14 |
+| leakage power D=1 (nW) | 0.073 | 0.072 | 1.014 |
+| E x D (fJ ns) | 27.658 | 17.935 | 1.542 |
+| E^2 x D (fJ^2 ns) | 976.689 | 505.308 | 1.933 |
+| session runtime (s) | 20.7 | 20.7 | |
+
+**Flags:**
+
+- sky130_fd_sc_hd__dfrtp_1 tog: short-circuit part -0.85 fJ is NEGATIVE (switching estimate too high)
+
+Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
+
+- rastel__dffr_1: a_41_47 C=7.02 (held0 1.64 V/18.43, held1 1.64 V/18.43, tog 1.64 V/18.45); a_239_47 C=5.12 (held0 1.64 V/13.43, held1 1.64 V/13.43, tog 1.64 V/13.43); q C=7.00 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/9.10); a_598_47 C=4.20 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.02 V/6.83); a_1538_316 C=4.44 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/5.93); a_1332_47 C=3.72 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.86 V/5.11); a_956_257 C=2.82 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.97 V/4.35); a_462_47 C=1.79 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.82 V/2.35); a_750_413 C=1.45 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.48 V/1.13); a_1484_47 C=0.71 (held0 0.00 V/0.00, held1 0.32 V/0.36, tog 0.62 V/0.71); a_750_47 C=0.68 (held0 0.19 V/0.21, held1 0.00 V/0.00, tog 0.50 V/0.55); a_1484_413 C=0.51 (held0 0.16 V/0.13, held1 0.00 V/0.00, tog 0.56 V/0.45); a_902_47 C=0.52 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.48 V/0.40); a_1707_47 C=1.06 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.00 V/0.00)
+- sky130_fd_sc_hd__dfrtp_1: a_27_47 C=5.44 (held0 1.65 V/14.39, held1 1.65 V/14.39, tog 1.66 V/14.47); a_193_47 C=4.42 (held0 1.67 V/11.78, held1 1.67 V/11.79, tog 1.67 V/11.78); q C=7.22 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/9.41); a_1283_21 C=5.38 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/7.25); a_543_47 C=4.09 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.82 V/5.39); a_1108_47 C=3.52 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.87 V/4.88); a_761_289 C=2.97 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/3.98); a_448_47 C=1.49 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/1.93); a_651_413 C=1.32 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.49 V/1.04); a_1462_47 C=6.20 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.09 V/0.93); a_639_47 C=0.93 (held0 0.23 V/0.34, held1 0.00 V/0.00, tog 0.54 V/0.80); a_1270_413 C=0.74 (held0 0.20 V/0.23, held1 0.00 V/0.00, tog 0.56 V/0.66); a_1217_47 C=0.64 (held0 0.00 V/0.00, held1 0.28 V/0.29, tog 0.62 V/0.64); a_805_47 C=0.84 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.00 V/0.00)
+
+Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggling run; nets that do not cross before the CLK falling edge are omitted):
+
+- rastel__dffr_1, Q rising: a_41_47 119.1, a_1484_413 230.9, a_239_47 345.0, a_1332_47 363.6, a_1538_316 558.8, q 749.1
+- rastel__dffr_1, Q falling: a_1484_47 89.6, a_41_47 113.8, a_239_47 364.9, a_1332_47 465.9, a_1538_316 690.6, q 817.4, a_750_47 1001.3, a_902_47 1173.8
+- sky130_fd_sc_hd__dfrtp_1, Q rising: a_27_47 103.0, a_1270_413 180.8, a_193_47 233.6, a_1108_47 282.1, a_1283_21 448.2, q 612.6
+- sky130_fd_sc_hd__dfrtp_1, Q falling: a_1217_47 75.3, a_27_47 98.6, a_193_47 244.2, a_1108_47 323.5, a_1283_21 536.0, q 660.6, a_639_47 796.8
+
+### Ratios vs targets (rastel__dffr_1 / sky130_fd_sc_hd__dfrtp_1)
+
+| quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
+|---|---:|---:|---:|---|
+| CLK capacitance | <= 1.0 | 0.840 | 0.833 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.252 | 1.253 | MISSED by 108.9 % |
+| clock-to-Q (mean) | <= 1.2 | 1.198 | 1.230 | MISSED by 2.5 % |
+| area | <= 1.15 | 1.200 | 1.200 | MISSED by 4.3 % |
+| E x D (tt_025C_1v80) | | 1.500 | | |
+| E^2 x D (tt_025C_1v80) | | 1.878 | | |
+| E x D (ss_100C_1v60) | | 1.542 | | |
+| E^2 x D (ss_100C_1v60) | | 1.933 | | |
+
+Missed targets, from the measurements:
+
+- energy (tt_025C_1v80): ours 44.40 fJ vs 35.47 fJ; switching 34.11 vs 31.23 fJ, short-circuit 10.29 vs 4.24 fJ, leakage 0.0003 vs 0.0003 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_239_47+a_41_47 with C = 10.23 fF carry 33.67 fJ, kit a_27_47+a_193_47 with C = 9.30 fF carry 30.77 fJ. Meeting 0.6 needs ours <= 21.28 fJ per cycle.
+- energy (ss_100C_1v60): ours 35.31 fJ vs 28.17 fJ; switching 32.20 vs 26.60 fJ, short-circuit 3.11 vs 1.57 fJ, leakage 0.0003 vs 0.0003 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_239_47+a_41_47 with C = 12.14 fF carry 31.85 fJ, kit a_27_47+a_193_47 with C = 9.86 fF carry 26.17 fJ. Meeting 0.6 needs ours <= 16.90 fJ per cycle.
+- clock-to-Q (tt_025C_1v80): ours 449.0/493.0 ps vs 379.9/406.2 ps (rise/fall); Q slew ours 107.6/62.4 ps vs 88.9/60.7 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_41_47 +84, a_1484_413 +116, a_239_47 +20, a_1332_47 +5, a_1538_316 +101, q +123, kit a_27_47 +74, a_1270_413 +77, a_193_47 +10, a_1108_47 +23, a_1283_21 +90, q +107; Q falling ours a_41_47 +81, a_1484_47 +1, a_239_47 +152, a_1332_47 +48, a_1538_316 +137, a_750_47 +73, q +2, kit a_27_47 +70, a_1217_47 +12, a_193_47 +86, a_1108_47 +33, a_639_47 +86, a_1283_21 +47, q +73.
+- clock-to-Q (ss_100C_1v60): ours 749.1/817.4 ps vs 612.6/660.6 ps (rise/fall); Q slew ours 149.9/90.7 ps vs 123.4/89.8 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_41_47 +119, a_1484_413 +112, a_239_47 +114, a_1332_47 +19, a_1538_316 +195, q +190, kit a_27_47 +103, a_1270_413 +78, a_193_47 +53, a_1108_47 +49, a_1283_21 +166, q +164; Q falling ours a_1484_47 +90, a_41_47 +24, a_239_47 +251, a_1332_47 +101, a_1538_316 +225, q +127, kit a_1217_47 +75, a_27_47 +23, a_193_47 +146, a_1108_47 +79, a_1283_21 +213, q +125.
+- area: ours is 11.040 um = 24 sites wide, the kit 9.200 um = 20 sites (same height); the target allows 23 sites.
+
+Total script wall time: 107.3 s (sessions run 2 at a time).

@@ -9,7 +9,7 @@ every figure comes from our ngspice runs on the Magic-extracted netlist with par
 |---|---|
 | size | 8.74 um x 2.72 um = 23.77 um2 (19 unithd sites) |
 | pins | CLK, D, VGND, VNB, VPB, VPWR, Q |
-| function | Q = D captured on the rising edge of CLK |
+| function | Q takes the value of D at each rising edge of CLK. |
 
 ![layout of rastel__dff_1](rastel__dff_1.png)
 
@@ -20,4 +20,17 @@ Key figures per corner: CLK->Q at CLK slew 200 ps and Q load 6.0 fF (the middle 
 | tt_025C_1v80 | 1.62 | 1.69 | 442 | 502 | 125 | -39 | 64.0 |
 | ss_100C_1v60 | 1.58 | 1.64 | 713 | 817 | 199 | -31 | 65.1 |
 | ff_n40C_1v95 | 1.66 | 1.72 | 313 | 350 | 102 | -35 | 97.2 |
+
+Beside sky130_fd_sc_hd__dfxtp_1 (ratios ours/hd, measured with identical benches on both extracted layouts; method in docs/compare.md):
+
+| quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
+|---|---:|---:|---:|---|
+| CLK capacitance | <= 1.0 | 0.843 | 0.836 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.159 | 1.161 | MISSED by 93.5 % |
+| clock-to-Q (mean) | <= 1.2 | 1.254 | 1.313 | MISSED by 9.4 % |
+| area | <= 1.15 | 1.188 | 1.188 | MISSED by 3.3 % |
+| E x D (tt_025C_1v80) | | 1.454 | | |
+| E^2 x D (tt_025C_1v80) | | 1.686 | | |
+| E x D (ss_100C_1v60) | | 1.525 | | |
+| E^2 x D (ss_100C_1v60) | | 1.770 | | |
 

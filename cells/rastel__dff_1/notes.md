@@ -1,5 +1,7 @@
 # rastel__dff_1: notes
 
+Function: Q takes the value of D at each rising edge of CLK.
+
 Static positive-edge D flip-flop, pins `CLK D VGND VNB VPB VPWR Q`, 19 sites
 (8.74 um x 2.72 um) of the hd template, 24 transistors.
 

@@ -1,5 +1,7 @@
 # rastel__dff_2: notes
 
+Function: Q takes the value of D at each rising edge of CLK (double output drive).
+
 Static positive-edge D flip-flop with double output drive. Pins
 `CLK D VGND VNB VPB VPWR Q`. Width 19 sites (8.74 um x 2.72 um), the same
 as rastel__dff_1. 26 transistors.
