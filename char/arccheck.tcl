@@ -32,7 +32,8 @@ if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT not set" }
 set modellib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set spinit   [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]
 set netlist [file normalize $opt(-netlist)]
-if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" [slurp $netlist]]} { die "no .subckt $cell in $netlist" }
+if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" [slurp $netlist] -> subpins]} { die "no .subckt $cell in $netlist" }
+set subpins [regexp -all -inline {\S+} $subpins]
 if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $opt(-corner) -> section neg tabs vi vf]} {
     die "corner '$opt(-corner)' not of the form tt_025C_1v80"
 }
@@ -170,7 +171,19 @@ puts $fh ".option method=gear"
 puts $fh "VDD VPWR 0 [g $V]"
 puts $fh "VC CLK 0 PWL([join $pl " "])"
 puts $fh "VD D 0 PWL([join $dl " "])"
-puts $fh "X1 CLK D 0 0 VPWR VPWR Q $cell"
+# connect by pin name from the netlist's .subckt line; asynchronous
+# controls (active low) held inactive
+set conn {}
+foreach p $subpins {
+    switch -- $p {
+        CLK - D - Q { lappend conn $p }
+        VGND - VNB { lappend conn 0 }
+        VPWR - VPB { lappend conn VPWR }
+        RESET_B - SET_B { lappend conn VPWR }
+        default { die "pin $p of $cell: arccheck does not know how to drive it" }
+    }
+}
+puts $fh "X1 [join $conn " "] $cell"
 puts $fh "CL Q 0 [g $load]"
 puts $fh ".control"
 puts $fh "tran 2p [g $tstop]"
