@@ -319,7 +319,7 @@ close $fh
 
 set t0 [clock milliseconds]
 set vvpf [file join $out tb_simcheck.vvp]
-if {[catch {exec iverilog -g2012 -DFUNCTIONAL -s tb_simcheck -o $vvpf $model $tb 2>@1} msg]} {
+if {[catch {exec iverilog -g2012 -DFUNCTIONAL -I [file join $root cells] -s tb_simcheck -o $vvpf $model $tb 2>@1} msg]} {
     die "iverilog failed: $msg"
 }
 if {[catch {exec vvp -n $vvpf} vlog]} { die "vvp failed: $vlog" }

@@ -1,7 +1,11 @@
 #!/bin/sh
 # flow/vlog_test.sh <cell>
-# Compiles cells/<cell>/<cell>.v with tests/cases/tb_<cell>.v in Icarus Verilog and runs it
-# in three configurations:
+# Compiles cells/<cell>/<cell>.v (include path cells/, for cells/rastel_flop.vh) with its
+# testbench in Icarus Verilog and runs it in three configurations.
+# Testbench: tests/cases/tb_<cell>.v (module tb_<cell>) when it exists, else the family
+# testbench tests/cases/tb_<family>.v (module tb_<family>, <family> = <cell> without its
+# _<drive> suffix, e.g. tb_rastel__dff.v for rastel__dff_2), which instantiates the cell
+# through the macros RASTEL_DUT / RASTEL_DUT_STR set here. Configurations:
 #   plain    : iverilog -g2012 -gspecify                    (path delays + behavioural checks)
 #   power    : iverilog -g2012 -gspecify -DUSE_POWER_PINS   (power-pin port order, power check)
 #   nospec   : iverilog -g2012                              (no specify block; Icarus ignores it)
@@ -13,15 +17,22 @@ set -u
 cell=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
 model=$root/cells/$cell/$cell.v
-tb=$root/tests/cases/tb_$cell.v
+family=${cell%_*}
+tbtop=tb_$cell
+tb=$root/tests/cases/$tbtop.v
+if [ ! -f "$tb" ] && [ "$family" != "$cell" ]; then
+    tbtop=tb_$family
+    tb=$root/tests/cases/$tbtop.v
+fi
 [ -f "$model" ] || { echo "ERROR: no model $model" >&2; exit 2; }
-[ -f "$tb" ]    || { echo "ERROR: no testbench $tb" >&2; exit 2; }
+[ -f "$tb" ]    || { echo "ERROR: no testbench tests/cases/tb_$cell.v or tests/cases/tb_$family.v" >&2; exit 2; }
 out=$root/build/vlog_test/$cell
 mkdir -p "$out"
 status=0
 run() {
     name=$1; shift
-    if ! iverilog -g2012 "$@" -s "tb_$cell" -o "$out/$name.vvp" "$model" "$tb" >"$out/$name.compile.log" 2>&1; then
+    if ! iverilog -g2012 "$@" -I "$root/cells" -DRASTEL_DUT="$cell" -DRASTEL_DUT_STR="\"$cell\"" \
+            -s "$tbtop" -o "$out/$name.vvp" "$model" "$tb" >"$out/$name.compile.log" 2>&1; then
         echo "FAIL vlog_test $cell $name: compile error (see $out/$name.compile.log)"; cat "$out/$name.compile.log"; status=1; return
     fi
     vvp -n "$out/$name.vvp" >"$out/$name.log" 2>&1; rc=$?

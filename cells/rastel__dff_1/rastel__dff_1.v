@@ -24,6 +24,8 @@
 //   notifier. In a simulator that runs both, a violation toggles the notifier twice;
 //   the result is still X. Use RASTEL_NO_BEHAV_TCHK there if SDF-annotated limits
 //   must be the only ones.
+//   The behavioural checks are shared by all Rastel flops: cells/rastel_flop.vh,
+//   `include'd below, so compile with -I <repo>/cells.
 //   Icarus: iverilog -g2012 -gspecify ... gives path delays + behavioural checks;
 //   without -gspecify it gives zero-delay Q + behavioural checks.
 //
@@ -84,37 +86,9 @@ module rastel__dff_1 (
         $width(negedge CLK, 0.30, 0, notifier);
     endspecify
 
-`ifndef RASTEL_NO_BEHAV_TCHK
-    // Behavioural equivalents of the checks above (Icarus ignores specify checks).
-    // A violation is a strict "<" against the limit, as for $setuphold/$width.
-    real t_clk_r, t_clk_f, t_d_r, t_d_f;
-    initial begin
-        t_clk_r = -1.0e9; t_clk_f = -1.0e9; t_d_r = -1.0e9; t_d_f = -1.0e9;
-    end
-
-    task automatic violate;
-        notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
-    endtask
-
-    always @(posedge CLK) begin
-        if (($realtime - t_d_r) < T_SETUP_R) violate;   // setup, D rising
-        if (($realtime - t_d_f) < T_SETUP_F) violate;   // setup, D falling
-        if (($realtime - t_clk_f) < T_WL)    violate;   // low pulse too short
-        t_clk_r = $realtime;
-    end
-    always @(negedge CLK) begin
-        if (($realtime - t_clk_r) < T_WH)    violate;   // high pulse too short
-        t_clk_f = $realtime;
-    end
-    always @(posedge D) begin
-        if (($realtime - t_clk_r) < T_HOLD_R) violate;  // hold, D rising
-        t_d_r = $realtime;
-    end
-    always @(negedge D) begin
-        if (($realtime - t_clk_r) < T_HOLD_F) violate;  // hold, D falling
-        t_d_f = $realtime;
-    end
-`endif
+    // Behavioural equivalents of the checks above (Icarus ignores specify checks):
+    // shared with the other Rastel flops, see cells/rastel_flop.vh.
+`include "rastel_flop.vh"
 `endif
 endmodule
 `endcelldefine

@@ -27,6 +27,7 @@
 // values as rastel__dff_1; RESET_B->Q 0.29 ns, removal 0.25 ns from char.tcl on the extracted
 // netlist, recovery kept at a conservative 0.20 ns where char.tcl measured -0.17 ns); the
 // Liberty files carry the characterised tables.
+// Behavioural checks: cells/rastel_flop.vh (`include, compile with -I <repo>/cells).
 `timescale 1ns/1ps
 `celldefine
 module rastel__dffr_1 (
@@ -102,42 +103,22 @@ module rastel__dffr_1 (
     endspecify
 
 `ifndef RASTEL_NO_BEHAV_TCHK
-    // Behavioural equivalents of the checks above (Icarus ignores specify checks).
+    // Behavioural equivalents of the checks above (Icarus ignores specify checks):
+    // the clock/D checks are shared with the other Rastel flops (cells/rastel_flop.vh),
+    // active only while RESET_B is high; recovery runs inside its rising-CLK block.
     // A violation is a strict "<" against the limit, as for $setuphold/$width/$recrem.
-    real t_clk_r, t_clk_f, t_d_r, t_d_f, t_rb_r, t_rb_f;
+    real t_rb_r, t_rb_f;
     initial begin
-        t_clk_r = -1.0e9; t_clk_f = -1.0e9; t_d_r = -1.0e9; t_d_f = -1.0e9;
         t_rb_r = -1.0e9; t_rb_f = -1.0e9;
     end
-
-    task automatic violate;
-        notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
-    endtask
-
-    always @(posedge CLK) begin
-        if (rb_hi) begin
-            if (($realtime - t_d_r) < T_SETUP_R) violate;   // setup, D rising
-            if (($realtime - t_d_f) < T_SETUP_F) violate;   // setup, D falling
-            if (($realtime - t_clk_f) < T_WL)    violate;   // low pulse too short
-            if (($realtime - t_rb_r) < T_REC)    violate;   // recovery
-        end
-        t_clk_r = $realtime;
-    end
-    always @(negedge CLK) begin
-        if (rb_hi && ($realtime - t_clk_r) < T_WH) violate; // high pulse too short
-        t_clk_f = $realtime;
-    end
-    always @(posedge D) begin
-        if (rb_hi && ($realtime - t_clk_r) < T_HOLD_R) violate;  // hold, D rising
-        t_d_r = $realtime;
-    end
-    always @(negedge D) begin
-        if (rb_hi && ($realtime - t_clk_r) < T_HOLD_F) violate;  // hold, D falling
-        t_d_f = $realtime;
-    end
+`endif
+`define RASTEL_TCHK_EN rb_hi
+`define RASTEL_TCHK_CLK_RISE if (($realtime - t_rb_r) < T_REC) violate_d; /* recovery */
+`include "rastel_flop.vh"
+`ifndef RASTEL_NO_BEHAV_TCHK
     always @(posedge RESET_B) begin
-        if (($realtime - t_clk_r) < T_REM) violate;      // removal
-        if (($realtime - t_rb_f) < T_WRL)  violate;      // reset low pulse too short
+        if (($realtime - t_clk_r) < T_REM) violate_d;    // removal
+        if (($realtime - t_rb_f) < T_WRL)  violate_d;    // reset low pulse too short
         t_rb_r = $realtime;
     end
     always @(negedge RESET_B) t_rb_f = $realtime;

@@ -31,6 +31,7 @@
 //
 // The delay and limit values below are PROVISIONAL (from ngspice on the hand CDL at tt
 // 25C 1.8V, see notes.md); they are to be replaced from characterisation (char/).
+// Behavioural checks: cells/rastel_flop.vh (`include, compile with -I <repo>/cells).
 `timescale 1ns/1ps
 `celldefine
 module rastel__sync2_1 (
@@ -96,40 +97,11 @@ module rastel__sync2_1 (
         $width(negedge CLK, 0.30, 0, notifier_clk);
     endspecify
 
-`ifndef RASTEL_NO_BEHAV_TCHK
-    // Behavioural equivalents of the checks above (Icarus ignores specify checks).
-    // A violation is a strict "<" against the limit, as for $setuphold/$width.
-    real t_clk_r, t_clk_f, t_d_r, t_d_f;
-    initial begin
-        t_clk_r = -1.0e9; t_clk_f = -1.0e9; t_d_r = -1.0e9; t_d_f = -1.0e9;
-    end
-
-    task automatic violate_d;
-        notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
-    endtask
-    task automatic violate_clk;
-        notifier_clk = (notifier_clk === 1'b0) ? 1'b1 : 1'b0;
-    endtask
-
-    always @(posedge CLK) begin
-        if (($realtime - t_d_r) < T_SETUP_R) violate_d;     // setup, D rising
-        if (($realtime - t_d_f) < T_SETUP_F) violate_d;     // setup, D falling
-        if (($realtime - t_clk_f) < T_WL)    violate_clk;   // low pulse too short
-        t_clk_r = $realtime;
-    end
-    always @(negedge CLK) begin
-        if (($realtime - t_clk_r) < T_WH)    violate_clk;   // high pulse too short
-        t_clk_f = $realtime;
-    end
-    always @(posedge D) begin
-        if (($realtime - t_clk_r) < T_HOLD_R) violate_d;    // hold, D rising
-        t_d_r = $realtime;
-    end
-    always @(negedge D) begin
-        if (($realtime - t_clk_r) < T_HOLD_F) violate_d;    // hold, D falling
-        t_d_f = $realtime;
-    end
-`endif
+    // Behavioural equivalents of the checks above (Icarus ignores specify checks):
+    // shared with the other Rastel flops, see cells/rastel_flop.vh. D setup/hold
+    // violations toggle notifier, CLK pulse-width violations notifier_clk.
+`define RASTEL_NOTIFIER_CLK notifier_clk
+`include "rastel_flop.vh"
 `endif
 endmodule
 `endcelldefine

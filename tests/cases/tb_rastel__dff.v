@@ -1,10 +1,15 @@
-// Self-checking Icarus testbench for cells/rastel__dff_1/rastel__dff_1.v.
-// Run through flow/vlog_test.sh rastel__dff_1. Ends with "PASS tb_rastel__dff_1"
+// Self-checking Icarus testbench for the plain D flip-flops rastel__dff_<N>
+// (cells/rastel__dff_<N>/rastel__dff_<N>.v: pins CLK D [VGND VNB VPB VPWR] Q).
+// Parameterised by two macros, which flow/vlog_test.sh sets for the cell under test
+// (it uses this file for a cell rastel__dff_<N> that has no tests/cases/tb_<cell>.v):
+//   RASTEL_DUT      module name of the model, e.g. rastel__dff_2
+//   RASTEL_DUT_STR  the same name as a string, e.g. "rastel__dff_2"
+// Run through flow/vlog_test.sh rastel__dff_<N>. Ends with "PASS tb_rastel__dff_<N>"
 // ($finish, vvp exit 0) or "FAIL ..." lines and $fatal (vvp exit 1).
 // The DUT is connected by position, so the kit pin order (CLK D [VGND VNB VPB VPWR] Q)
 // is checked as well.
 `timescale 1ns/1ps
-module tb_rastel__dff_1;
+module tb_rastel__dff;
     localparam real PER = 10.0;          // clock period (ns)
     localparam integer NRAND = 200;      // random cycles
 
@@ -18,9 +23,9 @@ module tb_rastel__dff_1;
 `ifdef USE_POWER_PINS
     reg  vpwr_r = 1'b1;
     wire VPWR = vpwr_r, VGND = 1'b0;
-    rastel__dff_1 dut (CLK, D, VGND, VGND, VPWR, VPWR, Q);
+    `RASTEL_DUT dut (CLK, D, VGND, VGND, VPWR, VPWR, Q);
 `else
-    rastel__dff_1 dut (CLK, D, Q);
+    `RASTEL_DUT dut (CLK, D, Q);
 `endif
 
     task check(input reg expv, input [8*40-1:0] what);
@@ -111,10 +116,10 @@ module tb_rastel__dff_1;
 `endif
 
         if (errors == 0) begin
-            $display("PASS tb_rastel__dff_1 (%0d random cycles, %0d Q rises, %0d Q falls)",
-                     NRAND, rises, falls);
+            $display("PASS tb_%0s (%0d random cycles, %0d Q rises, %0d Q falls)",
+                     `RASTEL_DUT_STR, NRAND, rises, falls);
             $finish;
         end else
-            $fatal(1, "FAIL tb_rastel__dff_1: %0d errors", errors);
+            $fatal(1, "FAIL tb_%0s: %0d errors", `RASTEL_DUT_STR, errors);
     end
 endmodule
