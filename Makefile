@@ -59,7 +59,7 @@ build/%/layout.done: cells/$$*/$$*.tcl $(LAYOUT_DEPS)
 # cells/<cell>/char.args, when present, holds extra char.tcl options for the
 # cell (e.g. -latency 2 for a two-stage synchroniser).
 define CHAR_RULE
-build/char/$(1)/$(2).dat: build/$(1)/layout.done char/char.tcl $(wildcard cells/$(1)/char.args)
+build/char/$(1)/$(2).dat: build/$(1)/layout.done char/char.tcl char/bench.tcl $(wildcard cells/$(1)/char.args)
 	@mkdir -p build/char/$(1)
 	@flow/timed.sh char_$(2) $(1) - -- tclsh char/char.tcl -cell $(1) \
 	    -netlist build/$(1)/$(1).pex.spice -corner $(2) -out $$@ \
@@ -163,7 +163,7 @@ check:
 
 # Measurement beside the hd counterparts (docs/compare.md; see its method).
 COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2 rastel__dffr_1)
-compare: $(foreach c,$(COMPARED),build/$(c)/layout.done) char/compare.tcl flow/extract_kit.tcl
+compare: $(foreach c,$(COMPARED),build/$(c)/layout.done) char/compare.tcl char/bench.tcl flow/extract_kit.tcl
 	@flow/timed.sh compare all - -- tclsh char/compare.tcl -pairs "$(COMPARED)" -jobs 2 -out docs/compare.md
 
 clean:

@@ -165,8 +165,10 @@ proc inline_cell {file cell ties} {
 }
 
 # ------------------------------------------------------------------ deck generation
+# tmax (largest internal step) defaults to 10 x tstep
 proc tran_text {tstep tstop {tmax ""}} {
-    set tm [expr {$tmax eq "" ? "" : " 0 [g $tmax]"}]
+    if {$tmax eq ""} { set tmax [expr {10 * $tstep}] }
+    set tm " 0 [g $tmax]"
     set t "tran [g $tstep] [g $tstop]$tm\n"
     append t "let tend = time\[length(time)-1\]\n"
     append t "if tend lt [g [expr {$tstop * 0.99999}]]\n"
@@ -338,7 +340,7 @@ proc make_deck {cell netfile ties corner dir} {
     emit "alter vcdc dc = 0"
     emit "alter vddc dc = 0"
     # ---- 4. setup / hold (bisection, criterion as char/char.tcl; see method_text)
-    constraint_runs $V $r
+    constraint_runs $V 1
     emit "echo \"DONE\""
     emit "quit"
     append deck ".control\n$ctl.endc\n.end\n"
@@ -346,85 +348,33 @@ proc make_deck {cell netfile ties corner dir} {
     return [dict create V $V temp $temp section $section nets $rep ndev $ndev bt $bt]
 }
 
-# Setup/hold: D event at offset o before (setup) / after (hold) the 50 % CLK edge (50 % points).
-# Pass: Q crosses 50 % towards the expected value with CLK->Q <= 1.10 x the CLK->Q of the relaxed
-# reference (o = upper bound) and Q is at the expected rail (10/90 %) at the end.
-proc constraint_body {kind dir V r} {
-    set vh [expr {0.5*$V}]
-    set a 0.3e-9
-    set hi 2.5e-9
-    set b [expr {$a + 2*$r + 1.5e-9 + $hi + $r + 0.5e-9}]
-    set c1 [expr {$b + $r/2}]
-    set tstop [expr {$c1 + $hi + $r + 2.5e-9 * (1.8/$V) * (1.8/$V)}]
-    set cpts [list 0 0 $a 0 [expr {$a+$r}] $V [expr {$a+$r+1.5e-9}] $V [expr {$a+2*$r+1.5e-9}] 0 $b 0 [expr {$b+$r}] $V]
-    set dnew [expr {$dir eq "rise" ? $V : 0}]
-    set dold [expr {$dir eq "rise" ? 0 : $V}]
-    set out {}
-    if {$kind eq "setup"} {
-        append out "let ts = [g [expr {$c1 - $r/2}]] - \$o\nlet te = ts + [g $r]\n"
-        append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"
-        append out "alter @vd\[pwl\] = \[ 0 [g $dold] \$ts [g $dold] \$te [g $dnew] \]\n"
-        set qdir [expr {$dir eq "rise" ? "RISE" : "FALL"}]
-        set qfinal $dnew
-    } else {
-        set tp [expr {$a + 2*$r + 1.7e-9}]
-        append out "let ts = [g [expr {$c1 - $r/2}]] + \$o\nlet te = ts + [g $r]\n"
-        append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"
-        append out "alter @vd\[pwl\] = \[ 0 [g $dnew] [g $tp] [g $dnew] [g [expr {$tp+$r}]] [g $dold] \$ts [g $dold] \$te [g $dnew] \]\n"
-        set qdir [expr {$dir eq "rise" ? "FALL" : "RISE"}]
-        set qfinal $dold
-    }
-    append out "alter @vc\[pwl\] = \[ [pwl $cpts] \]\n"
-    append out "[tran_text 2e-12 $tstop 20e-12]\n"
-    append out "let tq = -1\n"
-    append out "meas tran tq WHEN v(q)=[g $vh] $qdir=1 TD=[g $b]\n"
-    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
-    append out "let d = tq - [g $c1]\n"
-    if {$qfinal > 0} { set fin "qe gt [g [expr {0.9*$V}]]" } else { set fin "qe lt [g [expr {0.1*$V}]]" }
-    append out "let pass = (tq gt 0) and (d le 1.1*\$ref) and ($fin)"
-    return $out
-}
+# Setup/hold: the bench and the bisection are char/char.tcl's own (char/bench.tcl: bisect,
+# constraint_body); see method_text. CLK and D slew = -slew, Q load = the bench's -load.
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
-proc constraint_runs {V r} {
+proc constraint_runs {volt lat} {
     global opt
+    # globals read by char/bench.tcl (see its header)
+    global V vh v10 v90 olo ohi tstep Lx tol
+    set V $volt
+    set vh [expr {0.5*$V}]; set v10 [expr {0.1*$V}]; set v90 [expr {0.9*$V}]
+    set Lx [expr {$lat - 1}]
     set tol [expr {$opt(-tol) * 1e-12}]
-    set lo -1.5e-9
-    set hi 2.5e-9
+    set tstep 2e-12
+    set olo -1.5e-9
+    set ohi 2.5e-9
+    set s $opt(-slew)
     foreach kind {setup hold} {
         foreach dir {rise fall} {
             set tag "${kind}_$dir"
-            set body [constraint_body $kind $dir $V $r]
             emit "echo \"PROGRESS $tag\""
-            emit "set ref = 1"
-            emit "set o = [g $hi]"
-            emit $body
-            emit "if pass eq 0"
-            emit "  echo \"ERROR $tag: upper bound [g $hi] does not pass (d=\$&d)\""
-            emit "end"
-            emit "set ref = \"\$&d\""
-            emit "destroy all"
-            emit "set o = [g $lo]"
-            emit $body
-            emit "set lo = [g $lo]"
-            emit "set hi = [g $hi]"
-            emit "if pass"
-            emit "  echo \"ERROR $tag: lower bound [g $lo] passes\""
-            emit "end"
-            emit "destroy all"
-            emit "let dif = \$hi - \$lo"
-            emit "while dif gt [g $tol]"
-            emit "  let o = (\$lo + \$hi)/2"
-            emit "  set o = \"\$&o\""
-            emit $body
-            emit "  if pass"
-            emit "    set hi = \$o"
-            emit "  else"
-            emit "    set lo = \$o"
-            emit "  end"
-            emit "  destroy all"
-            emit "  let dif = \$hi - \$lo"
-            emit "end"
-            emit "echo \"RES cons $tag \$hi \$ref\""
+            if {[llength [info procs constraint_window]]} {
+                # char/bench.tcl with a per-slew search window (+-hi)
+                set hi [constraint_window $s $s]
+                bisect "cons $tag" [expr {-$hi}] $hi [constraint_body $kind $dir $s $s $hi]
+            } else {
+                bisect "cons $tag" $olo $ohi [constraint_body $kind $dir $s $s]
+            }
         }
     }
 }
@@ -729,7 +679,7 @@ append md "- Bench: VPWR = VPB = VDD, VGND = VNB = 0; CLK and D from ideal linea
 append md "- Area: SIZE from the LEF (ours: `lef/<cell>.lef`, else `build/<cell>/<cell>.lef`; kit: `sky130_fd_sc_hd.lef`).\n"
 append md "- CLK capacitance: charge delivered by the CLK source over the rising edge (window from 0.1 T before the edge to 0.4 T after, i.e. the whole high phase) divided by VDD, same for the falling edge (charge returned); reported value = mean of the two; D held at 0 so Q does not switch.\n"
 append md "- Clock-to-Q: CLK 50 % to Q 50 %, in steady state of the toggling run (Q rises at one edge, falls at the next). D = mean of rise and fall.\n"
-append md "- Setup/hold: bisection (resolution [g $opt(-tol)] ps) on the offset between the D 50 % point and the CLK 50 % point (setup: D changes before the edge, positive = before; hold: D changes back after the edge, positive = after). A point passes when Q crosses 50 % towards the expected value (new D for setup, old D for hold) with clock-to-Q <= 1.10 x the clock-to-Q of a relaxed reference run (offset 2.5 ns), and Q is at the expected rail (10/90 %) at the end. Reported: the passing side of the final interval. \"rise\"/\"fall\" = direction of the D transition.\n"
+append md "- Setup/hold: the bench and bisection of the characterisation (`char/bench.tcl`, sourced by `char/char.tcl` and this script), with CLK and D slew [g $opt(-slew)] ns and the [g $opt(-load)] fF Q load of this bench: a first CLK pulse (0.6 ns high) captures the old D, then the edge under test. Bisection (resolution [g $opt(-tol)] ps) on the offset between the D 50 % point and the CLK 50 % point (setup: D changes before the edge, positive = before; hold: D changes back after the edge, positive = after). A point passes when Q crosses 50 % towards the expected value (new D for setup, old D for hold) with clock-to-Q <= 1.10 x the clock-to-Q of a relaxed reference run (offset 2.5 ns), and Q is at the expected rail (10/90 %) at the end. Reported: the passing side of the final interval. \"rise\"/\"fall\" = direction of the D transition.\n"
 append md "- Energy per cycle E: energy drawn from the VPWR source (VPWR and VPB are tied, so well current is included), integrated over two whole clock cycles in steady state (cycles 3-4 of 6, windows start 0.1 T before a rising CLK edge) and divided by two. Checked: the next two cycles differ by < 2 % (the script fails otherwise). It includes charging the Q load when Q rises. Energy delivered by the CLK and D sources (input energy, spent in the driving cells) is NOT in E; it is listed separately (E_clk, E_D). Cases: D held 0 (Q = 0), D held 1 (Q = 1), D toggling every cycle (Q toggles every cycle; E = mean over one rise and one fall cycle).\n"
 append md "- Split of E following section 2.2 of the 2005 thesis (switching, short-circuit, leakage):\n"
 append md "  - switching = sum over the cell's internal nets and Q of C_net x VDD x (upward swing of the net per cycle). Swing: from the simulated waveform of one node of the net in the same two-cycle window, sum of (peak - valley) of every upward excursion larger than 10 % VDD (smaller ripples are not counted), divided by two. C_net: small-signal capacitance at 1 MHz seen from the net (1 A AC current injected into the net at the DC operating point, C = Im(1/V)/2pi f) which contains the extracted wiring C, the device gate/overlap/junction capacitances from the BSIM models at that bias, and for Q the 5 fF load. Measured in the four static states CLK, D in {0,1}; states where the net is not at a rail (10 %) or where its C exceeds 1.5 x its minimum over the states (an on transmission gate merges it with the neighbour net) are dropped, the rest averaged; a net never at a rail (stack node) takes its minimum. CLK and D nets are excluded (charged by the input sources, not VPWR).\n"
