@@ -162,7 +162,8 @@ check:
 	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)"
 
 # Measurement beside the hd counterparts (docs/compare.md; see its method).
-COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2 rastel__dffr_1)
+COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2 rastel__dffr_1 rastel__dffr_2 \
+              rastel__dffs_1 rastel__dffs_2 rastel__sync2_1 rastel__rsync_1)
 compare: $(foreach c,$(COMPARED),build/$(c)/layout.done) char/compare.tcl char/bench.tcl flow/extract_kit.tcl
 	@flow/timed.sh compare all - -- tclsh char/compare.tcl -pairs "$(COMPARED)" -jobs 2 -out docs/compare.md
 

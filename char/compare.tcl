@@ -5,7 +5,8 @@
 # Usage (from the repo root or anywhere; paths relative to the current directory):
 #   tclsh char/compare.tcl [-pairs {rastel__dff_1 ...}] [-corners {tt_025C_1v80 ss_100C_1v60}]
 #        [-out docs/compare.md] [-workdir build/compare] [-jobs 2] [-netlist_ours FILE]
-#   -pairs     names of our cells to compare (each must have a line in the PAIRS table below)
+#   -pairs     names of our cells to compare (each must have a line in the PAIRS table below and
+#              exist in cells/); default: every table line whose cell exists in cells/
 #   -netlist_ours  override our netlist (only with a single pair; default build/<cell>/<cell>.pex.spice)
 #   -reuse 1   no simulation: re-analyse the ngspice logs of a previous run in -workdir (runtimes show 0)
 #   -period ns (4), -slew ns 20-80 % (0.1), -load fF (5), -tol ps bisection resolution (2)
@@ -25,15 +26,28 @@ proc die {msg {code 1}} { puts stderr "compare.tcl: ERROR: $msg"; exit $code }
 
 # ------------------------------------------------------------------ pair table
 # One line per comparison: our cell, kit cell, bench type, tie-offs {pin value} applied to BOTH
-# cells (value vdd|0). Bench "dff": positive-edge D flip-flop with pins CLK D Q (+ rails).
-# Later lines (not run yet; benches for reset/set pins and for a two-flop kit reference are
-# still to be written):
-#   rastel__dffs_1  sky130_fd_sc_hd__dfstp_1 dff {SET_B vdd}
-#   rastel__sync2_1 {2 x sky130_fd_sc_hd__dfxtp_1} needs a chained two-flop reference bench
+# cells (value vdd|0: asynchronous set/reset held inactive).
+# Bench "dff": positive-edge D flip-flop with pins CLK D Q (+ rails), latency 1.
+# Bench "sync2": two-stage synchroniser (latency 2: D captured at rising edge k reaches Q at
+#   edge k+1) against TWO kit cells in series on one clock (kit D <- d, kit Q -> kit D of the
+#   second copy, second Q <- q; ties applied to both copies); kit area counted twice.
+# A pair is run only when our cell exists in cells/ (default -pairs: every such line).
 set PAIRS {
-    {rastel__dff_1 sky130_fd_sc_hd__dfxtp_1 dff {}}
-    {rastel__dff_2 sky130_fd_sc_hd__dfxtp_1 dff {}}
-    {rastel__dffr_1 sky130_fd_sc_hd__dfrtp_1 dff {RESET_B vdd}}
+    {rastel__dff_1   sky130_fd_sc_hd__dfxtp_1 dff   {}}
+    {rastel__dff_2   sky130_fd_sc_hd__dfxtp_1 dff   {}}
+    {rastel__dffr_1  sky130_fd_sc_hd__dfrtp_1 dff   {RESET_B vdd}}
+    {rastel__dffr_2  sky130_fd_sc_hd__dfrtp_1 dff   {RESET_B vdd}}
+    {rastel__dffs_1  sky130_fd_sc_hd__dfstp_1 dff   {SET_B vdd}}
+    {rastel__dffs_2  sky130_fd_sc_hd__dfstp_1 dff   {SET_B vdd}}
+    {rastel__sync2_1 sky130_fd_sc_hd__dfxtp_1 sync2 {}}
+    {rastel__rsync_1 sky130_fd_sc_hd__dfrtp_1 sync2 {RESET_B vdd}}
+}
+# bench -> {latency, number of kit cells in series}
+array set BENCH {dff {1 1} sync2 {2 2}}
+proc kit_label {kit bench} {
+    global BENCH
+    set n [lindex $BENCH($bench) 1]
+    return [expr {$n > 1 ? "$n x $kit" : $kit}]
 }
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -58,11 +72,15 @@ foreach f [list $modellib $spinit $magicrc $kitlef] { if {![file readable $f]} {
 
 set run_pairs {}
 if {$opt(-pairs) eq ""} {
-    set run_pairs $PAIRS
+    foreach p $PAIRS {
+        if {[file isdirectory [file join $repo cells [lindex $p 0]]]} { lappend run_pairs $p }
+    }
+    if {![llength $run_pairs]} { die "none of the pair table's cells exists in cells/" 2 }
 } else {
     foreach p $opt(-pairs) {
         set hit [lsearch -inline -index 0 $PAIRS $p]
         if {$hit eq ""} { die "no pair table line for '$p' (known: [join [lmap x $PAIRS {lindex $x 0}] {, }])" 2 }
+        if {![file isdirectory [file join $repo cells $p]]} { die "pair '$p': no cells/$p" 2 }
         lappend run_pairs $hit
     }
 }
@@ -126,14 +144,19 @@ proc read_subckt {file cell} {
 # Inline the subckt into the top level, pins mapped by NAME (pin order does not matter).
 # Returns {text nets} with nets = {net representative_node ...} for the signal nets (not rails,
 # not the source-driven inputs; Q is represented by the top node q).
-proc inline_cell {file cell ties} {
+# pinmap {PIN node ...} overrides the default connection of a pin (e.g. Q qm for the first of two
+# kit flops in series); with a prefix every internal node and element name of this copy gets it,
+# so that two copies of one cell cannot share a net. A pin mapped to a node other than a rail or
+# a source-driven input (q, or qm between two copies) is a signal net named after that node.
+proc inline_cell {file cell ties {pinmap {}} {prefix ""}} {
     lassign [read_subckt $file $cell] pins body
     array set map {CLK clk D d VGND 0 VNB 0 VPB vdd VPWR vdd Q q}
     foreach {p v} $ties { set map([string toupper $p]) $v }
+    foreach {p v} $pinmap { set map([string toupper $p]) $v }
     set upins [string toupper $pins]
     foreach p $upins { if {![info exists map($p)]} { die "$cell: pin $p has no bench connection" } }
     foreach p [array names map] { if {[lsearch -exact $upins $p] < 0} { die "$cell: bench pin $p missing from .subckt ($pins)" } }
-    set out "* $cell inlined from $file (pins: $pins)\n"
+    set out "* $cell inlined from $file (pins: $pins)[expr {$prefix ne "" ? ", prefix $prefix" : ""}]\n"
     set rep [dict create]
     set ndev 0
     foreach l $body {
@@ -148,19 +171,24 @@ proc inline_cell {file cell ties} {
             set n [lindex $tok $i]
             set u [string toupper $n]
             if {[info exists map($u)]} { lset tok $i $map($u); continue }
-            set base [string toupper [regsub {\..*$} $n ""]]
-            if {[lsearch -exact $upins $base] >= 0} {
-                if {$base ne "Q"} continue
-                dict set rep Q q; continue
+            if {$prefix ne ""} { set n $prefix$n; lset tok $i $n }
+            set base [string toupper [regsub {\..*$} [lindex $tok $i] ""]]
+            set pbase [string toupper [regsub {\..*$} [string range [lindex $tok $i] [string length $prefix] end] ""]]
+            if {[lsearch -exact $upins $pbase] >= 0} {
+                set m $map($pbase)
+                if {$m ni {0 vdd clk d}} { dict set rep [string toupper $m] $m }
+                continue
             }
             if {![dict exists $rep $base]} { dict set rep $base [string tolower $n] }
         }
         # prefix element names so that they cannot clash with bench elements
-        lset tok 0 "[string index [lindex $tok 0] 0]c_[string range [lindex $tok 0] 1 end]"
+        lset tok 0 "[string index [lindex $tok 0] 0]c_$prefix[string range [lindex $tok 0] 1 end]"
         append out [join $tok " "] "\n"
     }
     if {$ndev < 4} { die "$file: only $ndev devices in $cell" }
-    if {![dict exists $rep Q]} { dict set rep Q q }
+    foreach p $upins {
+        if {$map($p) ni {0 vdd clk d} && ![dict exists $rep [string toupper $map($p)]]} { dict set rep [string toupper $map($p)] $map($p) }
+    }
     return [list $out $rep $ndev]
 }
 
@@ -200,12 +228,27 @@ proc bench_times {V} {
         tstop [expr {$a + 6*$T - 0.1*$T + 1e-12}]]
 }
 
-proc make_deck {cell netfile ties corner dir} {
+# lat: rising CLK edges from D to Q (1 flop, 2 synchroniser); ncopy: copies of the cell in series
+# (D -> q1 -> ... -> Q; 2 kit flops as the reference of a synchroniser)
+proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
     global modellib opt ctl
     regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $corner -> section neg tabs vi vf
     set temp [expr {($neg eq "n" ? -1 : 1) * [scan $tabs %d]}]
     set V [expr {double("$vi.$vf")}]
-    lassign [inline_cell $netfile $cell $ties] body rep ndev
+    if {$ncopy == 1} {
+        lassign [inline_cell $netfile $cell $ties] body rep ndev
+    } else {
+        set body ""; set rep [dict create]; set ndev 0
+        for {set k 1} {$k <= $ncopy} {incr k} {
+            set pm [list D [expr {$k == 1 ? "d" : "q[expr {$k-1}]"}] Q [expr {$k == $ncopy ? "q" : "q$k"}]]
+            lassign [inline_cell $netfile $cell $ties $pm "s${k}_"] b r n
+            append body $b
+            set rep [dict merge $rep $r]
+            incr ndev $n
+        }
+        # Q last (as for a single cell the order of the nets follows the netlist)
+        set rep [dict merge [dict remove $rep Q] [dict create Q q]]
+    }
     set bt [bench_times $V]
     dict with bt {}
     set cl [expr {$opt(-load) * 1e-15}]
@@ -269,8 +312,11 @@ proc make_deck {cell netfile ties corner dir} {
             append out " \$&qcr \$&qcf"
         }
         if {$case eq "tog"} {
-            # edges 2 and 3 (inside window A): edge 3 captures 1 (Q rises), edge 2 captures 0 (Q falls)
-            foreach {nm k dirn} {r 3 RISE f 2 FALL} {
+            # edges 2 and 3 (inside window A). Q after edge k = D captured at edge k-lat+1, which is 1
+            # for an odd edge: latency 1: Q rises at edge 3 and falls at 2; latency 2: rises at 2
+            set er [expr {(3 - ($lat - 1)) % 2 ? 3 : 2}]
+            set ef [expr {5 - $er}]
+            foreach {nm k dirn} [list r $er RISE f $ef FALL] {
                 set e [expr {$a + $k*$T}]
                 emit "let tc$nm = -1"
                 emit "let tq$nm = -1"
@@ -284,7 +330,7 @@ proc make_deck {cell netfile ties corner dir} {
             # 50 % crossing of every net after the two edges (path timeline for the report)
             set k 0
             foreach n $nodes {
-                foreach {nm e} [list r [expr {$a + 3*$T}] f [expr {$a + 2*$T}]] {
+                foreach {nm e} [list r [expr {$a + $er*$T}] f [expr {$a + $ef*$T}]] {
                     emit "let x$nm$k = -1"
                     emit "meas tran x$nm$k WHEN v($n)=[g $vh] CROSS=1 TD=[g [expr {$e - 0.05*$T}]]"
                     append out " \$&x$nm$k"
@@ -302,8 +348,13 @@ proc make_deck {cell netfile ties corner dir} {
     # edge, high (hi); mean VPWR current over 4.8-5 us (slow stack nodes settle over ~1 us).
     foreach dv [list 0 $V] dn {0 1} {
         foreach st {lo hi} {
-            set pts [list 0 0 0.5e-9 0 [expr {0.5e-9+$r}] $V 2e-9 $V [expr {2e-9+$r}] 0]
-            if {$st eq "hi"} { lappend pts 4e-9 0 [expr {4e-9+$r}] $V }
+            # (latency 2: one more pulse first, so that Q = D)
+            set pts [list 0 0]
+            for {set k 0} {$k < $lat} {incr k} {
+                set t0 [expr {0.5e-9 + $k * 3.5e-9}]
+                lappend pts $t0 0 [expr {$t0+$r}] $V [expr {$t0+1.5e-9}] $V [expr {$t0+1.5e-9+$r}] 0
+            }
+            if {$st eq "hi"} { set t0 [expr {0.5e-9 + $lat * 3.5e-9}]; lappend pts $t0 0 [expr {$t0+$r}] $V }
             emit "echo \"PROGRESS leak d$dn $st\""
             emit "alter @vc\[pwl\] = \[ [pwl $pts] \]"
             emit "alter @vd\[pwl\] = \[ 0 [g $dv] 1 [g $dv] \]"
@@ -340,12 +391,12 @@ proc make_deck {cell netfile ties corner dir} {
     emit "alter vcdc dc = 0"
     emit "alter vddc dc = 0"
     # ---- 4. setup / hold (bisection, criterion as char/char.tcl; see method_text)
-    constraint_runs $V 1
+    constraint_runs $V $lat
     emit "echo \"DONE\""
     emit "quit"
     append deck ".control\n$ctl.endc\n.end\n"
     writef [file join $dir deck.sp] $deck
-    return [dict create V $V temp $temp section $section nets $rep ndev $ndev bt $bt]
+    return [dict create V $V temp $temp section $section nets $rep ndev $ndev bt $bt lat $lat]
 }
 
 # Setup/hold: the bench and the bisection are char/char.tcl's own (char/bench.tcl: bisect,
@@ -459,7 +510,8 @@ proc analyse {cell corner dir info log} {
         dict set res Eclk_$case [expr {-$ecA / 2}]
         dict set res Ed_$case [expr {-$edA / 2}]
         set qend [num [lindex $f end] "$cell $corner $case qend"]
-        set want [dict get {d0 0 d1 1 tog 1} $case]
+        # toggling: the last edge before the end is edge 5; Q = D captured at edge 5-lat+1 (odd: 1)
+        set want [dict get [dict create d0 0 d1 1 tog [expr {(5 - ($lat - 1)) % 2}]] $case]
         if {($want && $qend < 0.9*$V) || (!$want && $qend > 0.1*$V)} {
             die "$cell $corner $case: Q ends at [g $qend] V, expected [expr {$want ? {VDD} : 0}]"
         }
@@ -566,20 +618,21 @@ proc analyse {cell corner dir info log} {
 set jobs {}
 foreach p $run_pairs {
     lassign $p ours kit bench ties
-    if {$bench ne "dff"} { die "bench '$bench' of pair $ours not implemented" 2 }
+    if {![info exists BENCH($bench)]} { die "bench '$bench' of pair $ours not implemented" 2 }
+    lassign $BENCH($bench) lat ncopy
     if {$opt(-netlist_ours) ne ""} { set nf [file normalize $opt(-netlist_ours)] } else {
         set nf [file join $repo build $ours $ours.pex.spice]
     }
     if {![file readable $nf]} { die "$nf not readable (build it: make CELLS=$ours build/$ours/layout.done)" 2 }
     set nk [kit_netlist $kit]
     foreach c $opt(-corners) {
-        lappend jobs [list $ours $nf $ties $c $ours $ours]
-        lappend jobs [list $kit $nk $ties $c $ours kit]
+        lappend jobs [list $ours $nf $ties $c $ours $ours $lat 1]
+        lappend jobs [list $kit $nk $ties $c $ours kit $lat $ncopy]
     }
 }
 set sessions {}
 foreach j $jobs {
-    lassign $j cell nf ties corner pair side
+    lassign $j cell nf ties corner pair side lat ncopy
     set dir [file join $workroot $pair $corner $cell]
     if {$opt(-reuse)} {
         if {![file exists [file join $dir ngspice.log]]} { die "-reuse 1: no [file join $dir ngspice.log]" 2 }
@@ -591,7 +644,7 @@ foreach j $jobs {
     # ngspice's OpenMP build runs 2 threads per session unless told: make -j
     # already runs one session per core
     set fh_ [open [file join $dir .spiceinit] a]; puts $fh_ "set num_threads=1"; close $fh_
-    set info [make_deck $cell $nf $ties $corner $dir]
+    set info [make_deck $cell $nf $ties $corner $dir $lat $ncopy]
     lappend sessions [list $cell $corner $dir $info $pair $side $nf]
 }
 # launch at most -jobs sessions at a time
@@ -679,21 +732,31 @@ append md "- Bench: VPWR = VPB = VDD, VGND = VNB = 0; CLK and D from ideal linea
 append md "- Area: SIZE from the LEF (ours: `lef/<cell>.lef`, else `build/<cell>/<cell>.lef`; kit: `sky130_fd_sc_hd.lef`).\n"
 append md "- CLK capacitance: charge delivered by the CLK source over the rising edge (window from 0.1 T before the edge to 0.4 T after, i.e. the whole high phase) divided by VDD, same for the falling edge (charge returned); reported value = mean of the two; D held at 0 so Q does not switch.\n"
 append md "- Clock-to-Q: CLK 50 % to Q 50 %, in steady state of the toggling run (Q rises at one edge, falls at the next). D = mean of rise and fall.\n"
-append md "- Setup/hold: the bench and bisection of the characterisation (`char/bench.tcl`, sourced by `char/char.tcl` and this script), with CLK and D slew [g $opt(-slew)] ns and the [g $opt(-load)] fF Q load of this bench: a first CLK pulse (0.6 ns high) captures the old D, then the edge under test. Bisection (resolution [g $opt(-tol)] ps) on the offset between the D 50 % point and the CLK 50 % point (setup: D changes before the edge, positive = before; hold: D changes back after the edge, positive = after). A point passes when Q crosses 50 % towards the expected value (new D for setup, old D for hold) with clock-to-Q <= 1.10 x the clock-to-Q of a relaxed reference run (offset 2.5 ns), and Q is at the expected rail (10/90 %) at the end. Reported: the passing side of the final interval. \"rise\"/\"fall\" = direction of the D transition.\n"
+append md "- Setup/hold: the bench and bisection of the characterisation (`char/bench.tcl`, sourced by `char/char.tcl` and this script), with CLK and D slew [g $opt(-slew)] ns and the [g $opt(-load)] fF Q load of this bench: a first CLK pulse (0.6 ns high) captures the old D, then the edge under test. Bisection (resolution [g $opt(-tol)] ps) on the offset between the D 50 % point and the CLK 50 % point (setup: D changes before the edge, positive = before; hold: D changes back after the edge, positive = after). A point passes when Q crosses 50 % towards the expected value (new D for setup, old D for hold) with clock-to-Q <= 1.10 x the clock-to-Q of a relaxed reference run (offset = upper bound of the search window), and Q is at the expected rail (10/90 %) at the end. Reported: the passing side of the final interval. \"rise\"/\"fall\" = direction of the D transition.\n"
 append md "- Energy per cycle E: energy drawn from the VPWR source (VPWR and VPB are tied, so well current is included), integrated over two whole clock cycles in steady state (cycles 3-4 of 6, windows start 0.1 T before a rising CLK edge) and divided by two. Checked: the next two cycles differ by < 2 % (the script fails otherwise). It includes charging the Q load when Q rises. Energy delivered by the CLK and D sources (input energy, spent in the driving cells) is NOT in E; it is listed separately (E_clk, E_D). Cases: D held 0 (Q = 0), D held 1 (Q = 1), D toggling every cycle (Q toggles every cycle; E = mean over one rise and one fall cycle).\n"
 append md "- Split of E following section 2.2 of the 2005 thesis (switching, short-circuit, leakage):\n"
 append md "  - switching = sum over the cell's internal nets and Q of C_net x VDD x (upward swing of the net per cycle). Swing: from the simulated waveform of one node of the net in the same two-cycle window, sum of (peak - valley) of every upward excursion larger than 10 % VDD (smaller ripples are not counted), divided by two. C_net: small-signal capacitance at 1 MHz seen from the net (1 A AC current injected into the net at the DC operating point, C = Im(1/V)/2pi f) which contains the extracted wiring C, the device gate/overlap/junction capacitances from the BSIM models at that bias, and for Q the 5 fF load. Measured in the four static states CLK, D in {0,1}; states where the net is not at a rail (10 %) or where its C exceeds 1.5 x its minimum over the states (an on transmission gate merges it with the neighbour net) are dropped, the rest averaged; a net never at a rail (stack node) takes its minimum. CLK and D nets are excluded (charged by the input sources, not VPWR).\n"
 append md "  - leakage = static VPWR current x VDD x T, with the clock stopped in the same data state: one CLK pulse captures D, then CLK stays low (or high after a second edge); mean current over 4.8-5 us. Held-D cases use the mean of CLK low and CLK high for that D; the toggling case the mean of all four.\n"
 append md "  - short-circuit = E - switching - leakage (by construction the three parts add up to E). A negative value is flagged: it means the switching estimate (C x swing) is too high.\n"
-append md "- Merits: E = mean of the D-held-0 and D-held-1 energies per cycle; D = mean clock-to-Q; E x D and E^2 x D reported as ratios ours/kit.\n\n"
+append md "- Merits: E = mean of the D-held-0 and D-held-1 energies per cycle; D = mean clock-to-Q; E x D and E^2 x D reported as ratios ours/kit.\n"
+append md "- Synchronisers (latency 2: D captured at rising edge k reaches Q at edge k+1), our cell against two kit flops in series: the same bench with these changes, applied to both sides. Toggling run: Q rises at edge 2 and falls at edge 3 (clock-to-Q measured there, CLK 50 % to Q 50 % of the edge that moves Q) and the run ends with Q = 0. Leakage: two CLK pulses before the quiet interval, so that Q = D. Setup/hold: D constrained against the first edge, Q observed at the next edge (CLK high and low 1.0 ns x (1.8/V)^2 in between), criterion as for a flop on that later edge (the setup/hold within which stage 1 settles in that interval; no metastability time is counted). Energy, capacitances and switching split: every net of both stages (the net between the two kit flops included, its capacitance being the first Q plus the second D), same rules. Node capacitances come from a DC operating point, at which the second stage of either side is in whatever state the solver finds.\n\n"
 
 set targets {cclk {CLK capacitance} 1.0 Eheld {energy per cycle, D held (mean of 0/1)} 0.6 tcq {clock-to-Q (mean)} 1.2 area {area} 1.15}
 set ratio_md ""
 foreach p $run_pairs {
-    lassign $p ours kit
+    lassign $p ours kit bench
     set lo [lef_area [expr {[file exists [file join $repo lef $ours.lef]] ? [file join $repo lef $ours.lef] : [file join $repo build $ours $ours.lef]}] $ours]
-    set lk [lef_area $kitlef $kit]
-    append md "## $ours vs $kit\n\n"
+    # n kit cells in series: abutted in one row, n x the width
+    set ncopy [lindex $BENCH($bench) 1]
+    lassign [lef_area $kitlef $kit] kw kh ka
+    set lk [list [format %.3f [expr {$ncopy * $kw}]] $kh [expr {$ncopy * $ka}]]
+    set kit [kit_label $kit $bench]
+    if {$ncopy > 1} {
+        append md "## $ours vs $kit\n\n"
+        append md "Reference: $ncopy copies of [lindex $p 1] in series on one clock (D -> first copy -> ... -> Q, nets of copy k prefixed s<k>_, the nets between copies named q<k>), extracted once and inlined $ncopy times; both sides run the latency-$ncopy bench (see Method). Area: $ncopy x the kit cell.\n\n"
+    } else {
+        append md "## $ours vs $kit\n\n"
+    }
     append md "Area: ours [lindex $lo 0] x [lindex $lo 1] = [f3 [lindex $lo 2]] um^2; kit [lindex $lk 0] x [lindex $lk 1] = [f3 [lindex $lk 2]] um^2; ratio [f3 [expr {[lindex $lo 2]/[lindex $lk 2]}]].\n\n"
     foreach c $opt(-corners) {
         set o [dict get $results $ours $c $ours]

@@ -145,7 +145,7 @@ if {$opt(-compare) ne "" && [file readable $opt(-compare)]} {
     set rep [split [slurp $opt(-compare)] \n]
     set at [lsearch -glob $rep "### Ratios vs targets ($cell / *"]
     if {$at >= 0} {
-        regexp {/ (\S+)\)} [lindex $rep $at] -> kit
+        regexp {/ ([^)]+)\)} [lindex $rep $at] -> kit
         lappend o "Beside $kit (ratios ours/hd, measured with identical benches on both extracted layouts; method in docs/compare.md):" ""
         for {set k [expr {$at + 2}]} {$k < [llength $rep]} {incr k} {
             set line [lindex $rep $k]
