@@ -11,13 +11,14 @@ Both cells are simulated with the same bench, models and extraction recipe; only
 - Area: SIZE from the LEF (ours: `lef/<cell>.lef`, else `build/<cell>/<cell>.lef`; kit: `sky130_fd_sc_hd.lef`).
 - CLK capacitance: charge delivered by the CLK source over the rising edge (window from 0.1 T before the edge to 0.4 T after, i.e. the whole high phase) divided by VDD, same for the falling edge (charge returned); reported value = mean of the two; D held at 0 so Q does not switch.
 - Clock-to-Q: CLK 50 % to Q 50 %, in steady state of the toggling run (Q rises at one edge, falls at the next). D = mean of rise and fall.
-- Setup/hold: bisection (resolution 2 ps) on the offset between the D 50 % point and the CLK 50 % point (setup: D changes before the edge, positive = before; hold: D changes back after the edge, positive = after). A point passes when Q crosses 50 % towards the expected value (new D for setup, old D for hold) with clock-to-Q <= 1.10 x the clock-to-Q of a relaxed reference run (offset 2.5 ns), and Q is at the expected rail (10/90 %) at the end. Reported: the passing side of the final interval. "rise"/"fall" = direction of the D transition.
+- Setup/hold: the bench and bisection of the characterisation (`char/bench.tcl`, sourced by `char/char.tcl` and this script), with CLK and D slew 0.1 ns and the 5 fF Q load of this bench: a first CLK pulse (0.6 ns high) captures the old D, then the edge under test. Bisection (resolution 2 ps) on the offset between the D 50 % point and the CLK 50 % point (setup: D changes before the edge, positive = before; hold: D changes back after the edge, positive = after). A point passes when Q crosses 50 % towards the expected value (new D for setup, old D for hold) with clock-to-Q <= 1.10 x the clock-to-Q of a relaxed reference run (offset = upper bound of the search window), and Q is at the expected rail (10/90 %) at the end. Reported: the passing side of the final interval. "rise"/"fall" = direction of the D transition.
 - Energy per cycle E: energy drawn from the VPWR source (VPWR and VPB are tied, so well current is included), integrated over two whole clock cycles in steady state (cycles 3-4 of 6, windows start 0.1 T before a rising CLK edge) and divided by two. Checked: the next two cycles differ by < 2 % (the script fails otherwise). It includes charging the Q load when Q rises. Energy delivered by the CLK and D sources (input energy, spent in the driving cells) is NOT in E; it is listed separately (E_clk, E_D). Cases: D held 0 (Q = 0), D held 1 (Q = 1), D toggling every cycle (Q toggles every cycle; E = mean over one rise and one fall cycle).
 - Split of E following section 2.2 of the 2005 thesis (switching, short-circuit, leakage):
   - switching = sum over the cell's internal nets and Q of C_net x VDD x (upward swing of the net per cycle). Swing: from the simulated waveform of one node of the net in the same two-cycle window, sum of (peak - valley) of every upward excursion larger than 10 % VDD (smaller ripples are not counted), divided by two. C_net: small-signal capacitance at 1 MHz seen from the net (1 A AC current injected into the net at the DC operating point, C = Im(1/V)/2pi f) which contains the extracted wiring C, the device gate/overlap/junction capacitances from the BSIM models at that bias, and for Q the 5 fF load. Measured in the four static states CLK, D in {0,1}; states where the net is not at a rail (10 %) or where its C exceeds 1.5 x its minimum over the states (an on transmission gate merges it with the neighbour net) are dropped, the rest averaged; a net never at a rail (stack node) takes its minimum. CLK and D nets are excluded (charged by the input sources, not VPWR).
   - leakage = static VPWR current x VDD x T, with the clock stopped in the same data state: one CLK pulse captures D, then CLK stays low (or high after a second edge); mean current over 4.8-5 us. Held-D cases use the mean of CLK low and CLK high for that D; the toggling case the mean of all four.
   - short-circuit = E - switching - leakage (by construction the three parts add up to E). A negative value is flagged: it means the switching estimate (C x swing) is too high.
 - Merits: E = mean of the D-held-0 and D-held-1 energies per cycle; D = mean clock-to-Q; E x D and E^2 x D reported as ratios ours/kit.
+- Synchronisers (latency 2: D captured at rising edge k reaches Q at edge k+1), our cell against two kit flops in series: the same bench with these changes, applied to both sides. Toggling run: Q rises at edge 2 and falls at edge 3 (clock-to-Q measured there, CLK 50 % to Q 50 % of the edge that moves Q) and the run ends with Q = 0. Leakage: two CLK pulses before the quiet interval, so that Q = D. Setup/hold: D constrained against the first edge, Q observed at the next edge (CLK high and low 1.0 ns x (1.8/V)^2 in between), criterion as for a flop on that later edge (the setup/hold within which stage 1 settles in that interval; no metastability time is counted). Energy, capacitances and switching split: every net of both stages (the net between the two kit flops included, its capacitance being the first Q plus the second D), same rules. Node capacitances come from a DC operating point, at which the second stage of either side is in whatever state the solver finds.
 
 ## rastel__dff_1 vs sky130_fd_sc_hd__dfxtp_1
 
@@ -37,7 +38,7 @@ Area: ours 8.740 x 2.720 = 23.773 um^2; kit 7.360 x 2.720 = 20.019 um^2; ratio 1
 | Q slew 20-80 % rise (ps) | 100.5 | 82.4 | 1.22 |
 | Q slew 20-80 % fall (ps) | 61.0 | 48.0 | 1.269 |
 | setup_rise (ps) | 97.7 | 72.3 | |
-| setup_fall (ps) | 107.4 | 127.0 | |
+| setup_fall (ps) | 105.5 | 127.0 | |
 | hold_rise (ps) | -44.9 | -44.9 | |
 | hold_fall (ps) | -25.4 | -50.8 | |
 | E/cycle D held 0 (fJ) | 39.71 | 34.24 | 1.16 |
@@ -60,7 +61,7 @@ Area: ours 8.740 x 2.720 = 23.773 um^2; kit 7.360 x 2.720 = 20.019 um^2; ratio 1
 | leakage power D=1 (nW) | 0.064 | 0.061 | 1.043 |
 | E x D (fJ ns) | 17.087 | 11.751 | 1.454 |
 | E^2 x D (fJ^2 ns) | 678.585 | 402.522 | 1.686 |
-| session runtime (s) | 16.8 | 16.8 | |
+| session runtime (s) | 25.1 | 25.1 | |
 
 Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
 
@@ -88,7 +89,7 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 | Q slew 20-80 % rise (ps) | 137.9 | 111.1 | 1.241 |
 | Q slew 20-80 % fall (ps) | 89.4 | 66.8 | 1.339 |
 | setup_rise (ps) | 179.7 | 138.7 | |
-| setup_fall (ps) | 187.5 | 220.7 | |
+| setup_fall (ps) | 187.5 | 218.8 | |
 | hold_rise (ps) | -76.2 | -82.0 | |
 | hold_fall (ps) | -19.5 | -70.3 | |
 | E/cycle D held 0 (fJ) | 31.60 | 27.21 | 1.161 |
@@ -111,7 +112,7 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 | leakage power D=1 (nW) | 0.065 | 0.066 | 0.979 |
 | E x D (fJ ns) | 22.400 | 14.691 | 1.525 |
 | E^2 x D (fJ^2 ns) | 708.138 | 399.965 | 1.770 |
-| session runtime (s) | 17.1 | 17.1 | |
+| session runtime (s) | 21.8 | 21.8 | |
 
 Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
 
@@ -187,7 +188,7 @@ Area: ours 8.740 x 2.720 = 23.773 um^2; kit 7.360 x 2.720 = 20.019 um^2; ratio 1
 | leakage power D=1 (nW) | 0.066 | 0.061 | 1.077 |
 | E x D (fJ ns) | 17.196 | 11.751 | 1.463 |
 | E^2 x D (fJ^2 ns) | 684.506 | 402.522 | 1.701 |
-| session runtime (s) | 16.1 | 16.1 | |
+| session runtime (s) | 24.6 | 24.6 | |
 
 Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
 
@@ -214,8 +215,8 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 | clk-to-Q mean (ps) | 707.0 | 539.6 | 1.31 |
 | Q slew 20-80 % rise (ps) | 92.1 | 111.1 | 0.829 |
 | Q slew 20-80 % fall (ps) | 65.2 | 66.8 | 0.976 |
-| setup_rise (ps) | 177.7 | 138.7 | |
-| setup_fall (ps) | 189.5 | 220.7 | |
+| setup_rise (ps) | 175.8 | 138.7 | |
+| setup_fall (ps) | 187.5 | 218.8 | |
 | hold_rise (ps) | -74.2 | -82.0 | |
 | hold_fall (ps) | -19.5 | -70.3 | |
 | E/cycle D held 0 (fJ) | 31.70 | 27.21 | 1.165 |
@@ -238,7 +239,7 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 | leakage power D=1 (nW) | 0.072 | 0.066 | 1.084 |
 | E x D (fJ ns) | 22.413 | 14.691 | 1.526 |
 | E^2 x D (fJ^2 ns) | 710.519 | 399.965 | 1.776 |
-| session runtime (s) | 16.3 | 16.3 | |
+| session runtime (s) | 24.7 | 24.7 | |
 
 Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
 
@@ -291,7 +292,7 @@ Area: ours 11.040 x 2.720 = 30.029 um^2; kit 9.200 x 2.720 = 25.024 um^2; ratio 
 | Q slew 20-80 % rise (ps) | 107.6 | 88.9 | 1.21 |
 | Q slew 20-80 % fall (ps) | 62.4 | 60.7 | 1.027 |
 | setup_rise (ps) | 101.6 | 82.0 | |
-| setup_fall (ps) | 105.5 | 136.7 | |
+| setup_fall (ps) | 103.5 | 136.7 | |
 | hold_rise (ps) | -44.9 | -48.8 | |
 | hold_fall (ps) | -7.8 | -48.8 | |
 | E/cycle D held 0 (fJ) | 44.41 | 35.48 | 1.252 |
@@ -314,7 +315,7 @@ Area: ours 11.040 x 2.720 = 30.029 um^2; kit 9.200 x 2.720 = 25.024 um^2; ratio 
 | leakage power D=1 (nW) | 0.074 | 0.072 | 1.021 |
 | E x D (fJ ns) | 20.914 | 13.940 | 1.500 |
 | E^2 x D (fJ^2 ns) | 928.592 | 494.441 | 1.878 |
-| session runtime (s) | 18.0 | 18.0 | |
+| session runtime (s) | 25.3 | 25.3 | |
 
 Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
 
@@ -342,7 +343,7 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 | Q slew 20-80 % rise (ps) | 149.9 | 123.4 | 1.215 |
 | Q slew 20-80 % fall (ps) | 90.7 | 89.8 | 1.01 |
 | setup_rise (ps) | 185.5 | 150.4 | |
-| setup_fall (ps) | 187.5 | 238.3 | |
+| setup_fall (ps) | 185.5 | 238.3 | |
 | hold_rise (ps) | -76.2 | -89.8 | |
 | hold_fall (ps) | 5.9 | -68.4 | |
 | E/cycle D held 0 (fJ) | 35.31 | 28.18 | 1.253 |
@@ -365,7 +366,7 @@ Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggl
 | leakage power D=1 (nW) | 0.073 | 0.072 | 1.014 |
 | E x D (fJ ns) | 27.658 | 17.935 | 1.542 |
 | E^2 x D (fJ^2 ns) | 976.689 | 505.308 | 1.933 |
-| session runtime (s) | 20.7 | 20.7 | |
+| session runtime (s) | 26.7 | 26.7 | |
 
 **Flags:**
 
@@ -404,4 +405,132 @@ Missed targets, from the measurements:
 - clock-to-Q (ss_100C_1v60): ours 749.1/817.4 ps vs 612.6/660.6 ps (rise/fall); Q slew ours 149.9/90.7 ps vs 123.4/89.8 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_41_47 +119, a_1484_413 +112, a_239_47 +114, a_1332_47 +19, a_1538_316 +195, q +190, kit a_27_47 +103, a_1270_413 +78, a_193_47 +53, a_1108_47 +49, a_1283_21 +166, q +164; Q falling ours a_1484_47 +90, a_41_47 +24, a_239_47 +251, a_1332_47 +101, a_1538_316 +225, q +127, kit a_1217_47 +75, a_27_47 +23, a_193_47 +146, a_1108_47 +79, a_1283_21 +213, q +125.
 - area: ours is 11.040 um = 24 sites wide, the kit 9.200 um = 20 sites (same height); the target allows 23 sites.
 
-Total script wall time: 107.3 s (sessions run 2 at a time).
+## rastel__sync2_1 vs 2 x sky130_fd_sc_hd__dfxtp_1
+
+Reference: 2 copies of sky130_fd_sc_hd__dfxtp_1 in series on one clock (D -> first copy -> ... -> Q, nets of copy k prefixed s<k>_, the nets between copies named q<k>), extracted once and inlined 2 times; both sides run the latency-2 bench (see Method). Area: 2 x the kit cell.
+
+Area: ours 13.340 x 2.720 = 36.285 um^2; kit 14.720 x 2.720 = 40.038 um^2; ratio 0.906.
+
+### tt_025C_1v80
+
+| quantity | rastel__sync2_1 | 2 x sky130_fd_sc_hd__dfxtp_1 | ratio |
+|---|---:|---:|---:|
+| area (um^2) | 36.285 | 40.038 | 0.906 |
+| CLK cap, mean (fF) | 1.624 | 3.847 | 0.422 |
+| CLK cap, rise edge (fF) | 1.625 | 3.838 | 0.423 |
+| CLK cap, fall edge (fF) | 1.624 | 3.856 | |
+| clk-to-Q rise (ps) | 443.0 | 351.9 | 1.259 |
+| clk-to-Q fall (ps) | 592.6 | 334.4 | 1.772 |
+| clk-to-Q mean (ps) | 517.8 | 343.1 | 1.509 |
+| Q slew 20-80 % rise (ps) | 100.8 | 82.5 | 1.222 |
+| Q slew 20-80 % fall (ps) | 61.9 | 48.1 | 1.287 |
+| setup_rise (ps) | 37.1 | 56.6 | |
+| setup_fall (ps) | 35.2 | 115.2 | |
+| hold_rise (ps) | -27.3 | -46.9 | |
+| hold_fall (ps) | 0.0 | -85.9 | |
+| E/cycle D held 0 (fJ) | 68.19 | 68.48 | 0.996 |
+|   switching (fJ) | 60.80 | 61.69 | 0.986 |
+|   short-circuit (fJ) | 7.39 | 6.79 | 1.088 |
+|   leakage (fJ) | 0.0004 | 0.0005 | 0.891 |
+|   input energy CLK / D source (fJ, not in E) | 0.57 / 0.00 | 1.20 / 0.00 | |
+| E/cycle D held 1 (fJ) | 68.14 | 68.54 | 0.994 |
+|   switching (fJ) | 60.61 | 61.89 | 0.979 |
+|   short-circuit (fJ) | 7.53 | 6.66 | 1.131 |
+|   leakage (fJ) | 0.0004 | 0.0005 | 0.861 |
+|   input energy CLK / D source (fJ, not in E) | 0.57 / -0.00 | 1.20 / 0.01 | |
+| E/cycle D toggling (fJ) | 136.62 | 150.15 | 0.91 |
+|   switching (fJ) | 124.33 | 142.38 | 0.873 |
+|   short-circuit (fJ) | 12.29 | 7.77 | 1.583 |
+|   leakage (fJ) | 0.0004 | 0.0005 | 0.876 |
+|   input energy CLK / D source (fJ, not in E) | 0.57 / 0.25 | 1.20 / 0.26 | |
+| E held (mean 0/1) (fJ) | 68.16 | 68.51 | 0.995 |
+| leakage power D=0 (nW) | 0.105 | 0.118 | 0.891 |
+| leakage power D=1 (nW) | 0.106 | 0.123 | 0.861 |
+| E x D (fJ ns) | 35.294 | 23.509 | 1.501 |
+| E^2 x D (fJ^2 ns) | 2405.804 | 1610.614 | 1.494 |
+| session runtime (s) | 57.9 | 57.9 | |
+
+Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
+
+- rastel__sync2_1: a_41_47 C=10.23 (held0 1.83 V/33.59, held1 1.83 V/33.59, tog 1.83 V/33.60); a_239_47 C=7.95 (held0 1.80 V/25.77, held1 1.80 V/25.77, tog 1.81 V/25.87); q C=6.76 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.92 V/11.24); q1 C=3.27 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.14 V/6.69); a_1506_47 C=3.92 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.95 V/6.69); a_1052_47 C=3.76 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.95 V/6.41); a_598_47 C=3.73 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.93 V/6.21); a_1960_47 C=3.51 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.95 V/5.99); a_1696_308 C=2.74 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.07 V/5.27); a_2150_214 C=2.78 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/4.55); a_788_308 C=1.95 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.09 V/3.83); a_462_47 C=1.65 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/2.71); a_1642_47 C=0.83 (held0 0.44 V/0.65, held1 0.00 V/0.00, tog 0.67 V/0.99); a_2096_47 C=0.64 (held0 0.00 V/0.00, held1 0.41 V/0.47, tog 0.67 V/0.77); a_734_47 C=0.63 (held0 0.42 V/0.48, held1 0.00 V/0.00, tog 0.67 V/0.76); a_1188_47 C=0.63 (held0 0.00 V/0.00, held1 0.40 V/0.46, tog 0.66 V/0.75); a_1188_413 C=0.46 (held0 0.21 V/0.18, held1 0.00 V/0.00, tog 0.68 V/0.57); a_734_413 C=0.46 (held0 0.00 V/0.00, held1 0.19 V/0.16, tog 0.65 V/0.54); a_1642_413 C=0.46 (held0 0.00 V/0.00, held1 0.19 V/0.16, tog 0.65 V/0.54); a_2096_413 C=0.34 (held0 0.22 V/0.13, held1 0.00 V/0.00, tog 0.64 V/0.39)
+- 2 x sky130_fd_sc_hd__dfxtp_1: s1_a_27_47 C=5.27 (held0 1.84 V/17.45, held1 1.84 V/17.45, tog 1.86 V/17.59); s2_a_27_47 C=5.30 (held0 1.84 V/17.56, held1 1.84 V/17.56, tog 1.84 V/17.57); s1_a_193_47 C=3.85 (held0 1.84 V/12.75, held1 1.84 V/12.75, tog 1.84 V/12.79); s2_a_193_47 C=3.86 (held0 1.84 V/12.76, held1 1.84 V/12.76, tog 1.84 V/12.76); q C=6.83 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.93 V/11.40); s2_a_1059_315 C=4.63 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.92 V/7.63); s2_a_891_413 C=4.44 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.95 V/7.63); s1_a_1059_315 C=4.41 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.94 V/7.46); s1_a_891_413 C=4.27 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.95 V/7.32); s2_a_466_413 C=3.85 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.96 V/6.65); q1 C=3.65 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/5.98); s1_a_466_413 C=3.49 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.93 V/5.83); s1_a_634_159 C=3.04 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.06 V/5.78); s2_a_634_159 C=3.04 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.04 V/5.71); s2_a_381_47 C=1.02 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.39 V/2.55); s1_a_381_47 C=1.02 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.91 V/1.67); s2_a_1017_47 C=0.82 (held0 0.00 V/0.00, held1 0.38 V/0.56, tog 0.70 V/1.04); s1_a_1017_47 C=0.71 (held0 0.00 V/0.00, held1 0.38 V/0.48, tog 0.68 V/0.87); s1_a_592_47 C=0.61 (held0 0.39 V/0.42, held1 0.00 V/0.00, tog 0.78 V/0.85); s2_a_592_47 C=0.61 (held0 0.39 V/0.42, held1 0.00 V/0.00, tog 0.70 V/0.76); s2_a_975_413 C=0.51 (held0 0.18 V/0.16, held1 0.00 V/0.00, tog 0.79 V/0.72); s1_a_975_413 C=0.51 (held0 0.18 V/0.16, held1 0.00 V/0.00, tog 0.67 V/0.61); s2_a_561_413 C=0.53 (held0 0.00 V/0.00, held1 0.19 V/0.18, tog 0.65 V/0.61); s1_a_561_413 C=0.48 (held0 0.00 V/0.00, held1 0.19 V/0.16, tog 0.68 V/0.58)
+
+Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggling run; nets that do not cross before the CLK falling edge are omitted):
+
+- rastel__sync2_1, Q rising: a_1188_47 101.3, a_41_47 103.3, a_1960_47 261.9, a_239_47 332.0, a_2150_214 336.2, a_2096_413 345.8, a_1052_47 377.7, q 443.0, q1 499.3, a_1642_413 586.2, a_734_47 613.3
+- rastel__sync2_1, Q falling: a_2096_47 100.5, a_41_47 103.1, a_1052_47 266.0, q1 332.7, a_239_47 333.3, a_1188_413 340.6, a_1960_47 378.0, a_2150_214 518.2, a_734_413 520.7, q 592.6, a_1642_47 632.8
+- 2 x sky130_fd_sc_hd__dfxtp_1, Q rising: s1_a_27_47 69.7, s2_a_27_47 73.0, s1_a_1017_47 82.1, s2_a_193_47 156.3, s1_a_193_47 163.3, s1_a_891_413 200.1, s2_a_891_413 203.6, s2_a_1059_315 264.3, s1_a_592_47 269.6, s1_a_1059_315 281.1, s2_a_975_413 282.5, q1 316.9, q 351.9, s2_a_381_47 364.9, s2_a_561_413 439.3
+- 2 x sky130_fd_sc_hd__dfxtp_1, Q falling: s2_a_27_47 69.7, s1_a_27_47 73.0, s2_a_1017_47 81.9, s1_a_975_413 149.5, s1_a_193_47 156.4, s2_a_193_47 163.3, s2_a_891_413 200.0, s1_a_891_413 203.4, s1_a_1059_315 264.0, s2_a_592_47 269.6, s2_a_1059_315 281.0, q1 323.6, q 334.4, s2_a_381_47 346.5, s1_a_561_413 419.2
+
+### ss_100C_1v60
+
+| quantity | rastel__sync2_1 | 2 x sky130_fd_sc_hd__dfxtp_1 | ratio |
+|---|---:|---:|---:|
+| area (um^2) | 36.285 | 40.038 | 0.906 |
+| CLK cap, mean (fF) | 1.577 | 3.774 | 0.418 |
+| CLK cap, rise edge (fF) | 1.578 | 3.777 | 0.418 |
+| CLK cap, fall edge (fF) | 1.577 | 3.771 | |
+| clk-to-Q rise (ps) | 728.3 | 550.3 | 1.323 |
+| clk-to-Q fall (ps) | 994.1 | 528.9 | 1.88 |
+| clk-to-Q mean (ps) | 861.2 | 539.6 | 1.596 |
+| Q slew 20-80 % rise (ps) | 138.3 | 111.0 | 1.245 |
+| Q slew 20-80 % fall (ps) | 89.3 | 66.7 | 1.339 |
+| setup_rise (ps) | 74.2 | 103.5 | |
+| setup_fall (ps) | 64.5 | 191.4 | |
+| hold_rise (ps) | -56.6 | -87.9 | |
+| hold_fall (ps) | -11.7 | -144.5 | |
+| E/cycle D held 0 (fJ) | 54.04 | 54.46 | 0.992 |
+|   switching (fJ) | 50.80 | 51.78 | 0.981 |
+|   short-circuit (fJ) | 3.25 | 2.67 | 1.216 |
+|   leakage (fJ) | 0.0004 | 0.0005 | 0.801 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / 0.00 | 1.03 / 0.00 | |
+| E/cycle D held 1 (fJ) | 53.99 | 54.48 | 0.991 |
+|   switching (fJ) | 50.81 | 51.77 | 0.982 |
+|   short-circuit (fJ) | 3.17 | 2.71 | 1.17 |
+|   leakage (fJ) | 0.0004 | 0.0005 | 0.771 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / -0.00 | 1.03 / -0.00 | |
+| E/cycle D toggling (fJ) | 108.90 | 118.62 | 0.918 |
+|   switching (fJ) | 106.21 | 117.42 | 0.905 |
+|   short-circuit (fJ) | 2.69 | 1.20 | 2.234 |
+|   leakage (fJ) | 0.0004 | 0.0005 | 0.786 |
+|   input energy CLK / D source (fJ, not in E) | 0.44 / 0.19 | 1.03 / 0.20 | |
+| E held (mean 0/1) (fJ) | 54.02 | 54.47 | 0.992 |
+| leakage power D=0 (nW) | 0.099 | 0.124 | 0.801 |
+| leakage power D=1 (nW) | 0.102 | 0.133 | 0.771 |
+| E x D (fJ ns) | 46.517 | 29.392 | 1.583 |
+| E^2 x D (fJ^2 ns) | 2512.633 | 1600.911 | 1.570 |
+| session runtime (s) | 75.6 | 75.6 | |
+
+Switching breakdown per net (C in fF; swing = upward swing per cycle in V; E in fJ):
+
+- rastel__sync2_1: a_41_47 C=10.72 (held0 1.63 V/27.90, held1 1.63 V/27.90, tog 1.63 V/27.92); a_239_47 C=8.47 (held0 1.62 V/21.93, held1 1.62 V/21.93, tog 1.62 V/21.93); q C=6.83 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.83 V/9.06); a_2150_214 C=4.34 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/5.65); a_1506_47 C=4.14 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.85 V/5.61); q1 C=3.42 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.98 V/5.34); a_1052_47 C=3.91 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.85 V/5.29); a_598_47 C=3.90 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.82 V/5.10); a_1960_47 C=3.65 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.85 V/4.94); a_1696_308 C=2.92 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.94 V/4.39); a_788_308 C=2.72 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.95 V/4.13); a_462_47 C=1.79 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/2.32); a_2096_47 C=0.94 (held0 0.00 V/0.00, held1 0.32 V/0.49, tog 0.64 V/0.97); a_1188_47 C=0.71 (held0 0.00 V/0.00, held1 0.32 V/0.36, tog 0.62 V/0.70); a_734_47 C=0.71 (held0 0.34 V/0.38, held1 0.00 V/0.00, tog 0.56 V/0.63); a_1642_47 C=0.51 (held0 0.35 V/0.29, held1 0.00 V/0.00, tog 0.57 V/0.46); a_1188_413 C=0.51 (held0 0.18 V/0.14, held1 0.00 V/0.00, tog 0.56 V/0.46); a_734_413 C=0.51 (held0 0.00 V/0.00, held1 0.08 V/0.07, tog 0.55 V/0.44); a_1642_413 C=0.51 (held0 0.00 V/0.00, held1 0.08 V/0.07, tog 0.54 V/0.43); a_2096_413 C=0.51 (held0 0.18 V/0.15, held1 0.00 V/0.00, tog 0.53 V/0.43)
+- 2 x sky130_fd_sc_hd__dfxtp_1: s1_a_27_47 C=5.50 (held0 1.65 V/14.55, held1 1.65 V/14.55, tog 1.66 V/14.64); s2_a_27_47 C=5.47 (held0 1.65 V/14.48, held1 1.65 V/14.48, tog 1.65 V/14.49); s2_a_193_47 C=4.15 (held0 1.67 V/11.09, held1 1.67 V/11.09, tog 1.67 V/11.09); s1_a_193_47 C=4.07 (held0 1.67 V/10.86, held1 1.67 V/10.86, tog 1.67 V/10.86); q C=7.22 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/9.69); s1_a_1059_315 C=4.67 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/6.29); s2_a_1059_315 C=4.48 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.82 V/5.87); s1_a_891_413 C=4.21 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.86 V/5.79); s2_a_891_413 C=3.99 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.86 V/5.49); s2_a_466_413 C=3.70 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.87 V/5.13); q1 C=3.79 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.82 V/4.98); s1_a_466_413 C=3.71 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.83 V/4.90); s2_a_634_159 C=3.22 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.92 V/4.75); s1_a_634_159 C=3.22 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.84 V/4.33); s2_a_381_47 C=1.45 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 1.09 V/2.53); s1_a_381_47 C=1.44 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.81 V/1.88); s2_a_592_47 C=0.78 (held0 0.30 V/0.38, held1 0.00 V/0.00, tog 0.65 V/0.81); s1_a_1017_47 C=0.76 (held0 0.00 V/0.00, held1 0.29 V/0.35, tog 0.63 V/0.77); s1_a_592_47 C=0.66 (held0 0.30 V/0.32, held1 0.00 V/0.00, tog 0.65 V/0.69); s2_a_1017_47 C=0.64 (held0 0.00 V/0.00, held1 0.29 V/0.30, tog 0.65 V/0.67); s1_a_975_413 C=0.56 (held0 0.00 V/0.00, held1 0.00 V/0.00, tog 0.56 V/0.50); s1_a_561_413 C=0.53 (held0 0.00 V/0.00, held1 0.08 V/0.07, tog 0.57 V/0.48); s2_a_561_413 C=0.53 (held0 0.00 V/0.00, held1 0.08 V/0.07, tog 0.54 V/0.46); s2_a_975_413 C=0.40 (held0 0.17 V/0.11, held1 0.00 V/0.00, tog 0.56 V/0.36)
+
+Path timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggling run; nets that do not cross before the CLK falling edge are omitted):
+
+- rastel__sync2_1, Q rising: a_1188_47 101.6, a_41_47 150.4, a_2096_413 305.6, a_1960_47 422.5, a_239_47 525.4, a_2150_214 567.8, a_1052_47 637.8, q 728.3, q1 841.3, a_734_47 1120.8, a_1642_413 1177.8
+- rastel__sync2_1, Q falling: a_1188_413 -240.3, a_2096_47 102.8, a_41_47 150.2, a_1052_47 429.8, a_239_47 526.7, q1 562.7, a_1960_47 637.3, a_2150_214 869.4, q 994.1, a_1642_47 1145.1, a_734_413 1244.1
+- 2 x sky130_fd_sc_hd__dfxtp_1, Q rising: s1_a_1017_47 74.8, s1_a_27_47 97.9, s2_a_27_47 102.1, s2_a_975_413 212.2, s2_a_193_47 227.5, s1_a_193_47 237.6, s2_a_891_413 313.4, s1_a_891_413 321.9, s2_a_1059_315 423.0, s1_a_1059_315 444.4, q1 503.4, q 550.3, s2_a_381_47 582.4, s1_a_592_47 645.0, s2_a_561_413 1100.0
+- 2 x sky130_fd_sc_hd__dfxtp_1, Q falling: s2_a_1017_47 74.7, s2_a_27_47 97.8, s1_a_27_47 102.1, s1_a_975_413 173.2, s1_a_193_47 227.6, s2_a_193_47 237.5, s1_a_891_413 313.2, s2_a_891_413 321.8, s1_a_1059_315 422.7, s2_a_1059_315 444.4, q1 510.6, q 528.9, s2_a_381_47 554.8, s2_a_592_47 663.1, s1_a_561_413 1098.3
+
+### Ratios vs targets (rastel__sync2_1 / 2 x sky130_fd_sc_hd__dfxtp_1)
+
+| quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
+|---|---:|---:|---:|---|
+| CLK capacitance | <= 1.0 | 0.422 | 0.418 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 0.995 | 0.992 | MISSED by 65.8 % |
+| clock-to-Q (mean) | <= 1.2 | 1.509 | 1.596 | MISSED by 33.0 % |
+| area | <= 1.15 | 0.906 | 0.906 | met |
+| E x D (tt_025C_1v80) | | 1.501 | | |
+| E^2 x D (tt_025C_1v80) | | 1.494 | | |
+| E x D (ss_100C_1v60) | | 1.583 | | |
+| E^2 x D (ss_100C_1v60) | | 1.570 | | |
+
+Missed targets, from the measurements:
+
+- energy (tt_025C_1v80): ours 68.16 fJ vs 68.51 fJ; switching 60.70 vs 61.79 fJ, short-circuit 7.46 vs 6.72 fJ, leakage 0.0004 vs 0.0005 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 18.18 fF carry 59.36 fJ, kit s1_a_193_47+s1_a_27_47+s2_a_193_47+s2_a_27_47 with C = 18.28 fF carry 60.51 fJ. Meeting 0.6 needs ours <= 41.11 fJ per cycle.
+- energy (ss_100C_1v60): ours 54.02 fJ vs 54.47 fJ; switching 50.80 vs 51.78 fJ, short-circuit 3.21 vs 2.69 fJ, leakage 0.0004 vs 0.0005 fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours a_41_47+a_239_47 with C = 19.19 fF carry 49.83 fJ, kit s1_a_193_47+s1_a_27_47+s2_a_193_47+s2_a_27_47 with C = 19.19 fF carry 50.98 fJ. Meeting 0.6 needs ours <= 32.68 fJ per cycle.
+- clock-to-Q (tt_025C_1v80): ours 443.0/592.6 ps vs 351.9/334.4 ps (rise/fall); Q slew ours 100.8/61.9 ps vs 82.5/48.1 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_1188_47 +101, a_41_47 +2, a_1960_47 +159, a_239_47 +70, a_2150_214 +4, a_2096_413 +10, a_1052_47 +32, q +65, kit s1_a_27_47 +70, s2_a_27_47 +3, s1_a_1017_47 +9, s2_a_193_47 +74, s1_a_193_47 +7, s1_a_891_413 +37, s2_a_891_413 +4, s2_a_1059_315 +61, s1_a_592_47 +5, s1_a_1059_315 +11, s2_a_975_413 +1, q1 +34, q +35; Q falling ours a_2096_47 +100, a_41_47 +3, a_1052_47 +163, q1 +67, a_239_47 +1, a_1188_413 +7, a_1960_47 +37, a_2150_214 +140, a_734_413 +2, q +72, kit s2_a_27_47 +70, s1_a_27_47 +3, s2_a_1017_47 +9, s1_a_975_413 +68, s1_a_193_47 +7, s2_a_193_47 +7, s2_a_891_413 +37, s1_a_891_413 +3, s1_a_1059_315 +61, s2_a_592_47 +6, s2_a_1059_315 +11, q1 +43, q +11.
+- clock-to-Q (ss_100C_1v60): ours 728.3/994.1 ps vs 550.3/528.9 ps (rise/fall); Q slew ours 138.3/89.3 ps vs 111.0/66.7 ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours a_1188_47 +102, a_41_47 +49, a_2096_413 +155, a_1960_47 +117, a_239_47 +103, a_2150_214 +42, a_1052_47 +70, q +91, kit s1_a_1017_47 +75, s1_a_27_47 +23, s2_a_27_47 +4, s2_a_975_413 +110, s2_a_193_47 +15, s1_a_193_47 +10, s2_a_891_413 +76, s1_a_891_413 +8, s2_a_1059_315 +101, s1_a_1059_315 +21, q1 +59, q +47; Q falling ours a_2096_47 +103, a_41_47 +47, a_1052_47 +280, a_239_47 +97, q1 +36, a_1960_47 +75, a_2150_214 +232, q +125, kit s2_a_1017_47 +75, s2_a_27_47 +23, s1_a_27_47 +4, s1_a_975_413 +71, s1_a_193_47 +54, s2_a_193_47 +10, s1_a_891_413 +76, s2_a_891_413 +9, s1_a_1059_315 +101, s2_a_1059_315 +22, q1 +66, q +18.
+
+Total script wall time: 288.1 s (sessions run 2 at a time).
