@@ -140,8 +140,8 @@ $(R)/%/lefpins.result: build/%/layout.done flow/lefpins.py
 	    -rd gds=$(REPO)/build/$*/$*.gds -rd cell=$*
 $(R)/lib/sta_%.result: build/lib/rastel__%.lib flow/sta_check.sh
 	@$(RUN) sta_$* lib -- flow/sta_check.sh build/lib/rastel__$*.lib
-$(R)/lib/lib_equal_%.result: build/lib/rastel__%.lib
-	@$(RUN) lib_equal_$* lib -- cmp lib/rastel__$*.lib build/lib/rastel__$*.lib
+$(R)/lib/lib_equal_%.result: build/lib/rastel__%.lib flow/lib_equal.tcl
+	@$(RUN) lib_equal_$* lib -- tclsh flow/lib_equal.tcl lib/rastel__$*.lib build/lib/rastel__$*.lib
 
 RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CELL_CHECKS),$(R)/$(c)/$(k).result)) \
            $(foreach k,$(LIB_CHECKS),$(R)/lib/$(k).result)
@@ -150,7 +150,7 @@ RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CELL_CHECKS),$(R)/$(c)/$(k).result
 FAULT_JOBS ?= 2
 $(R)/faults/.done: $(foreach c,$(CELLS),build/$(c)/layout.done) \
     $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) \
-    flow/faults.tcl flow/faults_gds.py flow/extract_gds.tcl flow/lefpins.py
+    flow/faults.tcl flow/faults_gds.py flow/extract_gds.tcl flow/lefpins.py flow/lib_equal.tcl
 	@flow/timed.sh faults all - -- tclsh flow/faults.tcl -cells "$(CELLS)" -jobs $(FAULT_JOBS) || true
 	@touch $@
 

@@ -4,8 +4,7 @@
 # The procs write ngspice .control text; the caller provides:
 #   procs   g {x} (number format), pwl {pts} (PWL list text), emit {args} (append a line to
 #           the control text), tran_text {tstep tstop ...} (a transient with retry)
-#   globals V (supply, V), vh v10 v90 (50/10/90 % of V), ohi (upper bound of the setup/hold
-#           offset search, s), tstep (transient step, s), Lx (extra CLK edges from D to Q over a
+#   globals V (supply, V), vh v10 v90 (50/10/90 % of V), tstep (transient step, s), Lx (extra CLK edges from D to Q over a
 #           flip-flop: latency - 1), tol (bisection resolution, s)
 # and a deck with sources VC (node clk), VD (node d) as PWL and the cell's Q on node q.
 #
@@ -58,15 +57,29 @@ proc bisect {tag lo hi body {lo_ok 0}} {
 }
 
 # Body for a setup/hold run. kind: setup|hold, dir: rise|fall (the D transition being constrained)
-proc constraint_body {kind dir cs ds} {
-    global V vh v10 v90 ohi tstep Lx
+# Search window of one setup/hold point: +-hi around the edge. The upper bound
+# must be relaxed (its CLK->Q is the reference), so the window grows with the
+# D and CLK ramps and with the supply (delays scale about as (1.8/V)^2).
+# Widest results seen (ss_100C_1v60): setup 0.59 ns at D slew 1.5 ns, where hi
+# is 2.4 ns.
+proc constraint_window {cs ds} {
+    global V
     set rc [expr {$cs * 1e-9 / 0.6}]
     set rd [expr {$ds * 1e-9 / 0.6}]
+    return [expr {(0.6e-9 + 0.5*$rd + 0.5*$rc) * (1.8/$V) * (1.8/$V)}]
+}
+proc constraint_body {kind dir cs ds hi} {
+    global V vh v10 v90 tstep Lx
+    set rc [expr {$cs * 1e-9 / 0.6}]
+    set rd [expr {$ds * 1e-9 / 0.6}]
+    # E0 only captures the old D: its ramps are fast whatever the slew under test
+    set r0 [expr {0.05e-9 / 0.6}]
     set a 0.2e-9
-    set b [expr {$a + 2.5*$rc + 0.6e-9 + $ohi + $rd + 0.5e-9}]
+    # room before c1 for the earliest D event (setup at +hi, hold at -hi after the D pre-change)
+    set b [expr {$a + 2*$r0 + 0.6e-9 + $hi + 2*$rd + 0.5e-9}]
     set c1 [expr {$b + $rc / 2}]
-    set tstop [expr {$c1 + $ohi + $rd + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
-    set cpts [list 0 0 $a 0 [expr {$a+$rc}] $V [expr {$a+$rc+0.6e-9}] $V [expr {$a+2*$rc+0.6e-9}] 0 $b 0 [expr {$b+$rc}] $V]
+    set tstop [expr {$c1 + $hi + $rd + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    set cpts [list 0 0 $a 0 [expr {$a+$r0}] $V [expr {$a+$r0+0.6e-9}] $V [expr {$a+2*$r0+0.6e-9}] 0 $b 0 [expr {$b+$rc}] $V]
     # Q is observed at the edge starting at tqb (50 % at cq): c1, or N-1 edges later
     set tqb $b; set cq $c1
     if {$Lx > 0} {
@@ -94,7 +107,7 @@ proc constraint_body {kind dir cs ds} {
         set qfinal $dnew
     } else {
         # D = dnew at E0 (Q = dnew), pre-change to dold in the low phase, event back to dnew at c1 + o
-        set tp [expr {$a + 2*$rc + 0.7e-9}]
+        set tp [expr {$a + 2*$r0 + 0.7e-9}]
         append out "let ts = [g [expr {$c1 - $rd/2}]] + \$o\n"
         append out "let te = ts + [g $rd]\n"
         append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"

@@ -412,20 +412,13 @@ proc constraint_runs {volt lat} {
     set Lx [expr {$lat - 1}]
     set tol [expr {$opt(-tol) * 1e-12}]
     set tstep 2e-12
-    set olo -1.5e-9
-    set ohi 2.5e-9
     set s $opt(-slew)
     foreach kind {setup hold} {
         foreach dir {rise fall} {
             set tag "${kind}_$dir"
             emit "echo \"PROGRESS $tag\""
-            if {[llength [info procs constraint_window]]} {
-                # char/bench.tcl with a per-slew search window (+-hi)
-                set hi [constraint_window $s $s]
-                bisect "cons $tag" [expr {-$hi}] $hi [constraint_body $kind $dir $s $s $hi]
-            } else {
-                bisect "cons $tag" $olo $ohi [constraint_body $kind $dir $s $s]
-            }
+            set hi [constraint_window $s $s]
+            bisect "cons $tag" [expr {-$hi}] $hi [constraint_body $kind $dir $s $s $hi]
         }
     }
 }

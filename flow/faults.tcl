@@ -37,7 +37,7 @@
 # "Caught" means: the check exits nonzero AND its result line/log names the
 # damage class (DRC: the rule li.3/met1.2/poly.2 or li.3/m1.2/poly.2; lvs:
 # "do not match"/"pin matching"; simcheck: exit 1 with a mismatch, not a tool
-# error; arccheck: "OUT OF TOLERANCE"; lefpins: "not on the labelled"; cmp:
+# error; arccheck: "OUT OF TOLERANCE"; lefpins: "not on the labelled"; lib_equal:
 # "differ"). A check that fails for another reason does not count.
 #
 # Output: one line per row and cell, also written to
@@ -285,7 +285,7 @@ proc job {row cell out} {
                 set r [run $log {} tclsh char/arccheck.tcl -cell $cell -netlist $pex -lib $lib \
                            -corner $LIBCORNER -workdir $work/arccheck {*}$lat] }
             lib_equal {
-                set r [run $log {} cmp $lib $libr] }
+                set r [run $log {} tclsh flow/lib_equal.tcl $lib $libr] }
         }
         lassign $r rc line
         lappend res $c $rc $line [caught_reason $row $c $rc $line $log]

@@ -69,7 +69,10 @@ Icarus testbench of the model), `arccheck` (one CLK->Q arc re-simulated
 within 10 % of the committed Liberty), `lef_equal` (committed LEF equals the
 regenerated one). Per corner: `sta_<corner>` (OpenSTA reads the Liberty with
 no warning and times a netlist chaining every cell of the library),
-`lib_equal_<corner>` (committed Liberty equals the regenerated one).
+`lib_equal_<corner>` (committed Liberty equals the regenerated one: the same
+text, and every number within the reproducibility of its run, `flow/lib_equal.tcl`:
+0.5 % relative, one 4 ps bisection step for setup/hold, recovery/removal and
+minimum pulse widths; ngspice's last digits move between CPUs).
 Also per cell: `lefpins` (every LEF pin rectangle lies on the same-named
 labelled shape of the GDS).
 
