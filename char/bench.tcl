@@ -76,9 +76,16 @@ proc constraint_body {kind dir cs ds hi} {
     set r0 [expr {0.05e-9 / 0.6}]
     set a 0.2e-9
     # room before c1 for the earliest D event (setup at +hi, hold at -hi after the D pre-change)
-    set b [expr {$a + 2*$r0 + 0.6e-9 + $hi + 2*$rd + 0.5e-9}]
+    # (hold needs a second D ramp before c1: the pre-change to the old value)
+    set b [expr {$a + 2*$r0 + 0.6e-9 + $hi + ($kind eq "hold" ? 2 : 1)*$rd + 0.5e-9}]
     set c1 [expr {$b + $rc / 2}]
-    set tstop [expr {$c1 + $hi + $rd + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    # end: hold watches Q until the latest D event (+hi) has settled; setup
+    # needs only the edge under test (a later D change cannot reach Q)
+    if {$kind eq "hold"} {
+        set tstop [expr {$c1 + $hi + $rd + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    } else {
+        set tstop [expr {$c1 + $rc + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    }
     set cpts [list 0 0 $a 0 [expr {$a+$r0}] $V [expr {$a+$r0+0.6e-9}] $V [expr {$a+2*$r0+0.6e-9}] 0 $b 0 [expr {$b+$rc}] $V]
     # Q is observed at the edge starting at tqb (50 % at cq): c1, or N-1 edges later
     set tqb $b; set cq $c1
