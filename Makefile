@@ -156,10 +156,14 @@ $(R)/faults/.done: $(foreach c,$(CELLS),build/$(c)/layout.done) \
 
 results: $(RESULTS) $(R)/faults/.done
 
+# the demonstration block (issue 4): make block; adds its checks to results
+include flow/block.mk
+
 check:
 	@rm -rf build/results build/times
 	@$(MAKE) -k --no-print-directory results || true
-	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)"
+	@$(if $(CHECK_BLOCK),$(MAKE) --no-print-directory block_report || true)
+	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)" "$(CHECK_BLOCK)"
 
 # Measurement beside the hd counterparts (docs/compare.md; see its method).
 COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2 rastel__dffr_1)

@@ -1,10 +1,10 @@
 #!/bin/sh
 # Print one line per check and cell, the stage timing report, and the totals.
-#   flow/summary.sh "<cells>" "<cell checks>" "<library checks>"
+#   flow/summary.sh "<cells>" "<cell checks>" "<library checks>" ["<block checks>"]
 # A check that left no result (its prerequisite failed) counts as failed.
 # Exit status: 0 when nothing failed.
 set -u
-cells=$1; cell_checks=$2; lib_checks=$3
+cells=$1; cell_checks=$2; lib_checks=$3; block_checks=${4:-}
 R=build/results
 pass=0; fail=0
 line() {
@@ -16,6 +16,8 @@ for c in $cells; do
     for k in $cell_checks; do line "$R/$c/$k.result" "$k" "$c"; done
 done
 for k in $lib_checks; do line "$R/lib/$k.result" "$k" lib; done
+# the demonstration block (flow/block.mk)
+for k in $block_checks; do line "$R/block/$k.result" "$k" block; done
 # planted faults: every row that ran, and each cell's harness self-test
 for f in "$R"/faults/*.result; do [ -e "$f" ] && line "$f" fault faults; done
 for c in $cells; do
