@@ -12,7 +12,7 @@ BORFS       := $(BB)/orfs
 BRES        := $(BORFS)/results/sky130hd/$(BLOCK)/base
 # the block uses every cell of the library (ALL_CELLS, not the CELLS subset)
 BLOCK_CELLS := $(ALL_CELLS)
-BLOCK_CHECKS := inputs flow cells route timing_tt timing_ss drc_magic drc_klayout lvs lvs_fault gatesim
+BLOCK_CHECKS := pin_access inputs flow cells route timing_tt timing_ss drc_magic drc_klayout lvs lvs_fault gatesim
 BLOCK_RESULTS := $(foreach k,$(BLOCK_CHECKS),$(R)/block/$(k).result)
 BLOCK_SRC   := flow/block/gray_cross.v flow/block/constraint.sdc flow/block/config.mk \
                flow/block/gen_cells.tcl flow/block/prep.sh
@@ -29,6 +29,11 @@ $(R)/block/inputs.result: $(BLOCK_SRC) $(foreach c,$(BLOCK_CELLS),build/$(c)/lay
 # prep.sh rewrites the checksum only when an input changed (the flow reruns then)
 $(BB)/inputs.sha: $(R)/block/inputs.result
 	@grep -q '^PASS' $< && test -s $@
+
+# router pin access of every signal pin of every cell (no block needed, so it
+# also runs while a cell the block needs is missing); reads the committed LEF
+$(R)/block/pin_access.result: flow/block/pin_access.sh flow/block/pin_access.tcl block_force
+	@$(RUN) pin_access block -- flow/block/pin_access.sh $(BB)/pin_access "$(BLOCK_CELLS)"
 
 # place and route: the "flow" check runs OpenROAD-flow-scripts (flow/block/orfs.sh,
 # WORK_HOME under build/, never in $(FLOW_HOME)); it reruns the flow only when
@@ -78,7 +83,8 @@ $(R)/block/gatesim.result: $(BB)/orfs.done tests/cases/tb_block_gray_cross.v flo
 # committed copy of one); made after the checks, from whatever they left
 .PHONY: block block_report
 block_report:
-	@flow/block/report.sh $(BB) $(BORFS) $(BLOCK) > $(BB)/report.md.tmp && mv $(BB)/report.md.tmp $(BB)/report.md \
+	@grep -qs '^PASS' $(R)/block/flow.result || { rm -f $(BB)/report.md; echo "block: no report (the flow did not route the block)"; exit 0; }; \
+	flow/block/report.sh $(BB) $(BORFS) $(BLOCK) > $(BB)/report.md.tmp && mv $(BB)/report.md.tmp $(BB)/report.md \
 	 && echo "block report: $(BB)/report.md" || { rm -f $(BB)/report.md.tmp; echo "block: no report (no routed design)"; }
 
 block:
