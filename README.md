@@ -87,6 +87,15 @@ slews x 5 loads, setup and hold over 3 x 3 slews, minimum pulse widths,
 pin capacitances, internal energy and leakage per state. The method of each
 figure is written at the top of `char/char.tcl` and in the datasheets.
 
+## The demonstration block (`make block`)
+
+A Gray-coded pointer crossing (async FIFO style) placed and routed by
+OpenROAD-flow-scripts on sky130hd with every Rastel cell, then signed off:
+router pin access of every cell pin, route DRC, timing at tt and ss, Magic and
+KLayout DRC of the final GDS, netgen LVS (and a swapped-net LVS fault), and a
+gate-level simulation. `make check` includes these checks (cell name `block`).
+See `flow/block/README.md`; the latest status is in `flow/block/report.md`.
+
 ## Notes on tools
 
 - Icarus Verilog 13 does not run `$setuphold`/`$width` (it warns "Timing
