@@ -14,7 +14,7 @@ BRES        := $(BORFS)/results/sky130hd/$(BLOCK)/base
 BLOCK_CELLS := $(ALL_CELLS)
 BLOCK_CHECKS := pin_access inputs flow cells route timing_tt timing_ss drc_magic drc_klayout lvs lvs_fault gatesim
 BLOCK_RESULTS := $(foreach k,$(BLOCK_CHECKS),$(R)/block/$(k).result)
-BLOCK_SRC   := flow/block/gray_cross.v flow/block/constraint.sdc flow/block/config.mk \
+BLOCK_SRC   := flow/block/gray_cross.v flow/block/constraint.sdc flow/block/config.mk flow/block/io_pins.tcl \
                flow/block/gen_cells.tcl flow/block/prep.sh
 
 # inputs of the flow: prep.sh checks that every cell has all its views

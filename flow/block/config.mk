@@ -19,3 +19,9 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.5
 export TNS_END_PERCENT  = 100
 export OR_SEED          = 1
+# IO pins long enough for the met3 minimum area (see io_pins.tcl)
+export PRE_IO_PLACEMENT_TCL = $(REPO)/flow/block/io_pins.tcl
+# stream-out: DEF pins as drawn metal, pin names as pin texts (written by
+# flow/block/prep.sh from the platform's sky130hd.lyt). The platform config
+# sets KLAYOUT_TECH_FILE after this file, so flow/block/orfs.sh passes it on
+# the make command line: KLAYOUT_TECH_FILE=$(BLOCK_BUILD)/sky130hd_block.lyt

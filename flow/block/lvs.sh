@@ -37,6 +37,9 @@ cl=$(grep -E "^Circuit 1 contains [0-9]+ devices, Circuit 2 contains [0-9]+ devi
 sum="top cell: layout $(echo "$cl" | awk '{print $4}') / netlist $(echo "$cl" | awk '{print $9}') devices (instances)"
 grep -q "Netlists do not match" "$out/lvs.out" && fail "Netlists do not match ($sum; see $out/lvs.out)"
 grep -q "failed pin matching" "$out/lvs.out" "$out/lvs.log" && fail "Top level cell failed pin matching ($sum; see $out/lvs.out)"
+# a pin that both sides have but on different nets (a label of an internal
+# node in a cell's GDS that became a pin is resolved by netgen, not marked)
+grep -q "\*\*Mismatch\*\*" "$out/lvs.out" && fail "pin mismatch ($sum; see $out/lvs.out)"
 grep -q "Property errors were found" "$out/lvs.out" && fail "Property errors were found ($sum; see $out/lvs.out)"
 final=$(grep "Final result" "$out/lvs.out" | tail -1)
 echo "$final" | grep -q "Circuits match uniquely\." || fail "final result is not a unique match: '${final:-none}' ($sum)"

@@ -13,12 +13,14 @@ res=$bb/orfs/results/sky130hd/rastel_gray_cross/base
 if [ -e "$bb/orfs.done" ] && [ "$bb/orfs.done" -nt "$bb/inputs.sha" ] && [ -s "$res/6_final.odb" ]; then
     echo "PASS flow block: up to date ($(cat "$bb/orfs.done"))"; exit 0
 fi
+[ -s "$bb/sky130hd_block.lyt" ] || { echo "FAIL flow block: no $bb/sky130hd_block.lyt (prep.sh)"; exit 1; }
 rm -rf "$bb/orfs" "$bb/orfs.done"
 mkdir -p "$bb/orfs"
 t0=$(date +%s)
 ( cd "$bb/orfs" && env TMPDIR=/tmp make --no-print-directory -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$repo/flow/block/config.mk" WORK_HOME="$bb/orfs" \
-    REPO="$repo" BLOCK_BUILD="$bb" BLOCK_CELLS="$cells" NUM_CORES=2 ) > "$bb/orfs.log" 2>&1
+    REPO="$repo" BLOCK_BUILD="$bb" BLOCK_CELLS="$cells" NUM_CORES=2 \
+    KLAYOUT_TECH_FILE="$bb/sky130hd_block.lyt" ) > "$bb/orfs.log" 2>&1
 rc=$?
 t=$(( $(date +%s) - t0 ))
 if [ $rc -ne 0 ]; then

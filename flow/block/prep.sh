@@ -31,12 +31,28 @@ mkdir -p "$bb/rtl"
 msg=$(tclsh "$repo/flow/block/gen_cells.tcl" -cells "$cells" -rtl "$repo/flow/block/gray_cross.v" \
     -out "$bb/rtl/rastel_wrap.v" -list "$bb/cells.txt" 2>&1) || die "$(echo "$msg" | head -n 1)"
 echo "$msg"
+# Stream-out technology: the platform's KLayout tech with the DEF pins written
+# as drawn metal (70/20 etc., where the kit deck sees them: a met3 pin and the
+# short wire into it are one shape, above m3.6's minimum area) and the pin
+# names as pin texts (x/16, which Magic reads as ports for LVS).
+lyt=$FLOW_HOME/platforms/sky130hd/sky130hd.lyt
+[ -r "$lyt" ] || die "no $lyt"
+sed -e 's|<special-pins-suffix-string>.pin</special-pins-suffix-string>|<special-pins-suffix-string>.drawing</special-pins-suffix-string>|' \
+    -e 's|<special-pins-datatype-string>16</special-pins-datatype-string>|<special-pins-datatype-string>20</special-pins-datatype-string>|' \
+    -e 's|<labels-suffix>.label</labels-suffix>|<labels-suffix>.pin</labels-suffix>|' \
+    -e 's|<labels-datatype>5</labels-datatype>|<labels-datatype>16</labels-datatype>|' "$lyt" > "$bb/sky130hd_block.lyt.tmp"
+for k in '<special-pins-suffix-string>.drawing<' '<special-pins-datatype-string>20<' '<labels-suffix>.pin<' '<labels-datatype>16<'; do
+    grep -q "$k" "$bb/sky130hd_block.lyt.tmp" || die "could not set $k in the stream-out tech ($lyt changed?)"
+done
+if cmp -s "$bb/sky130hd_block.lyt.tmp" "$bb/sky130hd_block.lyt"; then rm -f "$bb/sky130hd_block.lyt.tmp"
+else mv "$bb/sky130hd_block.lyt.tmp" "$bb/sky130hd_block.lyt"; fi
+
 # checksum of every input of the flow; replaced only when it changes
 sums=$( (cd "$repo" && for c in $cells; do
             sha256sum lef/$c.lef build/$c/$c.gds cells/$c/$c.v cells/$c/$c.cdl
         done; sha256sum lib/rastel__tt_025C_1v80.lib lib/rastel__ss_100C_1v60.lib \
-            flow/block/gray_cross.v flow/block/constraint.sdc flow/block/config.mk) ; \
-        sha256sum "$bb/rtl/rastel_wrap.v" | sed "s|$bb/||")
+            flow/block/gray_cross.v flow/block/constraint.sdc flow/block/config.mk flow/block/io_pins.tcl) ; \
+        sha256sum "$bb/rtl/rastel_wrap.v" "$bb/sky130hd_block.lyt" | sed "s|$bb/||")
 if [ -s "$bb/inputs.sha" ] && [ "$(cat "$bb/inputs.sha")" = "$sums" ]; then
     echo "block: inputs unchanged"
 else
