@@ -33,7 +33,11 @@ OpenROAD-flow-scripts, platform sky130hd (`$FLOW_HOME`, default
 extra cells: committed `lef/<cell>.lef`, committed
 `lib/rastel__tt_025C_1v80.lib`, GDS from `make` (`build/<cell>/<cell>.gds`).
 The flow reruns only when an input (views, RTL, SDC, config) changes
-(`build/block/inputs.sha`).
+(`build/block/inputs.sha`). IO pins are 1 um long (`io_pins.tcl`, met3
+minimum area) and the GDS is streamed out with DEF pins as drawn metal and
+pin names as pin texts (`build/block/sky130hd_block.lyt`, written by
+`prep.sh` from the platform's `sky130hd.lyt`), so that the kit deck sees the
+pin metal and Magic reads the ports.
 
 ## Checks (`build/results/block/<check>.result`)
 

@@ -1,68 +1,71 @@
 # Block report (issue 4): status on 2026-12-16
 
-Measured on the `chip` machine (8 cores; the flow runs with NUM_CORES=2), wall
-times from `flow/run_check.sh` / the flow's stage logs. Commands: `make block`,
-and the single checks named below.
+Machine: `chip` kind, 8 cores (the flow runs with NUM_CORES=2, other sessions
+were loading the machine). Figures are read by `flow/block/report.sh` from the
+run's own files (stage logs, route log, check logs); wall times from
+`flow/run_check.sh`.
 
-## Sign-off run with the Rastel cells: does not route yet
+## What `make block` / `make check` says today on this branch
 
-`make block` on this branch (library: dff_1, dff_2, dffr_1, sync2_1):
+`FAIL inputs block: rastel__rsync_1 is not in cells/` - the block releases each
+domain's reset through rastel__rsync_1, which is still being drawn; every later
+block check then reports "not run". `pin_access` runs anyway: PASS (18 pins,
+hd controls included, 17 s).
 
-- `FAIL inputs block`: rastel__rsync_1 is not in cells/ (it is being drawn).
-- `FAIL pin_access block`: the detailed router finds no access point for
-  `CLK` and `D` of all four cells, unflipped or flipped (Q and RESET_B: found;
-  the hd controls dfxtp_1/dfrtp_1: every pin found). 15.5 s.
-- The flow itself, run with the four cells and an hd stand-in for rsync_1 (local
-  experiment, not committed), stops in global route with
-  `[ERROR DRT-0073] No access point for ... /CLK (rastel__dff_1)` (and the same
-  for the other three cells).
+## Run with the Rastel cells and an hd stand-in for rastel__rsync_1
 
-Cause (from the committed LEF, checked with `pin_access.tcl`): the cells run five
-internal met1 tracks T0..T4 (y = 0.495, 0.865, 1.235, 1.605, 1.975 um, 0.23 um
-wide, 0.14 apart) across the middle band. A pin on li1 is reached by an mcon and a
-met1 pad (0.29 x 0.23 um) and then a via1 (met1 pad 0.32 x 0.26 um), which needs
-0.54 um of met1-free height at the pin, i.e. two adjacent tracks left out there.
-- `CLK` (li1 0.605..0.775 x 0.765..1.095): only T1 is free above it, a 0.23 um
-  band centred on 0.865; the router tries the pad at 0.85 (track), 0.93 (pin
-  centre) and 1.01, each 0.015 um or more too close to T0 or T2. Moving the pin
-  pad up by 0.015 um (0.78..1.11, i.e. G1's contact at 0.945) gives access in both
-  orientations (measured with pin_access.tcl on an edited copy of the LEF; the
-  router then leaves westwards on met1).
-- `D` (li1 1.985..2.32 x 1.445..1.91) lies under T0, T1, T3 and T4 (the ck/ckb
-  lines from the clock buffer at the left to the master/slave gates); only T2 is
-  open there, so no via1 fits anywhere on the pin, and li1 cannot leave either
-  (the cr and c3 columns and the rail contacts close it in). This needs a layout
-  change in the cells (e.g. leave two adjacent tracks open over the D input, or
-  move the input inverter to a cell edge); it is not a flow setting.
+Local run, not committed: the generated wrappers (dff_1, dff_2, dffr_1,
+sync2_1, from gen_cells.tcl) plus a two-flop `sky130_fd_sc_hd__dfrtp_1`
+stand-in as `rx_rsync_1`, then every block check through make
+(`make -o build/results/block/inputs.result <block results>`).
 
-## Harness run: same flow and checks, hd stand-ins in the rx_ wrappers
-
-To prove every back-end step on a routed design, the wrappers were replaced by
-hd cells (dfxtp_1 / dfxtp_2 / dfrtp_1, two flops for each synchroniser) in a
-local run (not committed; `make -o build/results/block/inputs.result` on the
-block results). Figures read by `report.sh` from that run:
-
-| item | result |
+| check | result |
 |---|---|
-| flow (make, all stages) | PASS, 68.0 s (CTS 6.8, global route 9.4, detailed route 10.7, merge 2.8, report 2.5; others below 1.1 s each) |
-| die / cells | 59.5 x 59.5 um (CORE_UTILIZATION 30 %), 1282 um2 cells, 41 % |
-| route | 0 violations, wire length 1232 um, 498 vias |
-| timing_tt (hd tt) | wclk setup +6.604 ns, hold +0.152 ns; rclk setup +3.509, hold +0.136 |
-| timing_ss (hd ss_100C_1v60) | wclk setup +5.501, hold +0.518; rclk setup +1.879, hold +0.480 |
-| drc_magic | 0 errors, 2.2 s |
-| drc_klayout | 0 items in 236 categories, 9.1 s |
-| lvs | "Circuits match uniquely", 89 / 89 instances; Magic extraction 30.3 s, netgen 0.9 s |
-| lvs with two D nets swapped | "Netlists do not match" |
-| gatesim | 400 writes, 400 values seen in order over 936 read clocks, at most 1 Gray bit per read clock |
-| cells / gatesim on this run | FAIL, as they must: no Rastel cell in the netlist |
+| pin_access | PASS, 17.2 s |
+| flow | PASS, 84.5 s wall (stage logs: CTS 8.9, global route 10.9, detailed route 14.6, merge 3.8, report 3.9, each other stage 0.5-1.5 s) |
+| cells | FAIL, as it must with a stand-in (the hd cells in rx_rsync_1 are not Rastel cells). With the stand-in replaced by an empty module the counts match: dff_1 4/4, dff_2 1/1, dffr_1 4/4, sync2_1 4/4 (routed/RTL) |
+| route | PASS: 0 violations, wire length 1268 um, 496 vias |
+| timing_tt (hd tt + lib/rastel__tt_025C_1v80) | PASS: wclk (10 ns) setup +6.592 ns, hold +0.154; rclk (7 ns) setup +3.514, hold +0.155 |
+| timing_ss (hd ss_100C_1v60 + lib/rastel__ss_100C_1v60) | PASS: wclk setup +5.615, hold +0.522; rclk setup +1.897, hold +0.526 |
+| drc_magic (drc(full), 6_final.gds) | PASS: 0, 2.6 s |
+| drc_klayout (sky130A_mr.drc, feol/beol/offgrid) | PASS: 0 items in 236 categories, 10.2 s |
+| lvs (Magic extraction 25.0 s, netgen 0.6 s) | PASS: "Circuits match uniquely", 86 / 86 instances |
+| lvs_fault (two Rastel D nets swapped) | PASS: the damaged netlist gives "Netlists do not match" |
+| gatesim (Icarus, 6_final.v) | PASS: 400 writes, 400 values seen in order over 936 read clocks, at most 1 Gray bit per read clock |
 
-Checks shown to fail on damage (same scripts): gate-level sim with two
-synchroniser inputs swapped in 6_final.v: 216 errors ("value out of order");
-Magic DRC on 6_final.gds plus a 0.1 um met1 square: 2 errors (met1.1, met1.6);
-STA with rclk at 2 ns: FAIL, rclk setup -1.491 ns. The RTL with the real Rastel
-models (sync2_1, dffr_1, dff_1, dff_2; hd stand-in for rsync_1) passes the same
-testbench (400 / 400 in order).
+Die 60.2 x 60.2 um (CORE_UTILIZATION 30 %), cells 1314 um2 (42 %).
+Routed instances: rastel__dff_1 4, rastel__dff_2 1, rastel__dffr_1 4,
+rastel__sync2_1 4; hd: dfrtp_1 12 (8 pointer flops from synthesis, 4 in the
+stand-in), ha_1 6, xor2_1 10, xnor2_1 3, clock tree 28 buffers/delays, 10 others.
+Whole block stage: about 2 min 20 s of wall time here (make of all block
+results); not measured on a 2-core CI machine.
 
-Block stage wall time on this machine: about 2 min 10 s (flow 68 s, extraction
-30 s, pin access 15 s, the rest under 10 s each); not measured on a 2-core CI
-machine.
+## Fixes this needed (all in this branch)
+
+1. Router pin access (first run: `[ERROR DRT-0073] No access point for
+   .../CLK` and `/D` for all four cells). The cells run five internal met1 tracks
+   T0..T4 (y 0.495 .. 1.975 um, 0.37 um pitch) across the middle band; a li1
+   pin is reached by mcon + met1 pad and then via1, which needs two adjacent
+   tracks free above the pin. `D` lay under T0, T1, T3, T4 (closed in on li1
+   too); `CLK` had only T1 free, and the router's candidate pad positions
+   missed the 0.23 um band by 0.015 um. Changed in dff_1, dff_2, dffr_1,
+   sync2_1: ckb from c0 to G2 now runs on li1, and D is a met1 pin on T2 from
+   c0 to G0's contact (T1 and T3 are free there, so a via1 lands on it); G1's
+   pad lower edge is at T1 - c/2. Per cell: layout, drc_magic,
+   drc_klayout_tapped/array, lvs, devcheck, lefpins, xor_kit, vlog,
+   simcheck_tt/ss, arccheck (committed Liberty) and lef_equal pass; the
+   committed Liberty needs regenerating (pin geometry changed, arcs within
+   arccheck's 10 %). The `pin_access` check keeps this in CI for every cell.
+2. met3 minimum area (m3.6) at three IO pins in the kit deck: the flow writes
+   DEF pins only as pin shapes (70/16), so the deck saw just the short wire
+   stub. IO pins are now 1 um long (`io_pins.tcl`) and the stream-out writes
+   DEF pins as drawn metal with pin-name texts on the pin datatype
+   (`build/block/sky130hd_block.lyt`, made by prep.sh from the platform's).
+
+## Left
+
+- rastel__rsync_1 (other helper): the block needs it; its pins must be CLK,
+  RESET_B, Q (and D if it has one) for the generated wrapper, and it must pass
+  `pin_access` (a copy of the old clock front end would fail it on CLK/D).
+- Liberty of the four cells to be regenerated after the pin change.
+- CI time of the block stage on 2 cores not measured.
