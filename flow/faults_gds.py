@@ -14,7 +14,8 @@
 #            the net (the gate is left floating)
 #   swap     -rd a=<pin> -rd b=<pin>  exchanges the strings of the two pin labels
 #   swapmove -rd a=<pin> -rd b=<pin>  exchanges the positions of the two pin
-#            label texts (each label moves onto the other pin's shape)
+#            label texts (each label moves onto the other pin's shape; pins on
+#            different layers: each text also takes the other's text layer)
 #   cut      cuts an internal node: a slab of li1 or met1 across one wire of an
 #            unlabelled net, between two of its contacts, chosen so that the net
 #            splits into two parts with device terminals on both (most balanced
@@ -337,8 +338,6 @@ def op_swapmove():
     if len(ta) != 1 or len(tb) != 1:
         die("swapmove: need exactly one label each of %s (%d) and %s (%d)" % (a, len(ta), b, len(tb)))
     (la, _, pa, sa), (lb, _, pb, sb) = ta[0], tb[0]
-    if la != lb:
-        die("swapmove: %s and %s are on different layers" % (a, b))
 
     def pinshape(lay, p):
         for sh in top.shapes(li(lay + ".pin")).each():
@@ -349,9 +348,19 @@ def op_swapmove():
     if ra is None or rb is None:
         die("swapmove: pin shape of %s or %s not found" % (a, b))
     # exchange the label positions; the pin (x/16) rectangles stay where they are,
-    # so each label now sits on the other pin's rectangle
-    sa.text = sa.text.moved(pb - pa)
-    sb.text = sb.text.moved(pa - pb)
+    # so each label now sits on the other pin's rectangle. Pins on different
+    # layers (e.g. CLK on li1, D on met1): each text also moves to the text layer
+    # of the other label, so that it lands on the other pin's shape.
+    if la == lb:
+        sa.text = sa.text.moved(pb - pa)
+        sb.text = sb.text.moved(pa - pb)
+    else:
+        ka, kb = sa.layer, sb.layer
+        txa, txb = sa.text.moved(pb - pa), sb.text.moved(pa - pb)
+        sa.delete()
+        sb.delete()
+        top.shapes(kb).insert(txa)
+        top.shapes(ka).insert(txb)
     write_gds()
     print("DID pins %s and %s exchanged places: label %s moved (%.3f,%.3f) -> (%.3f,%.3f), label %s moved "
           "(%.3f,%.3f) -> (%.3f,%.3f) (each label now on the other pin's shape)" %
