@@ -3,7 +3,8 @@
 # Places and routes the block with OpenROAD-flow-scripts (sky130hd), WORK_HOME
 # <build>/orfs (outside $FLOW_HOME), configuration flow/block/config.mk. Reruns
 # only when <build>/inputs.sha is newer than the last complete run
-# (<build>/orfs.done). Prints one line: PASS flow block / FAIL flow block: the
+# (<build>/orfs.done). The flow's make runs without the calling make's
+# MAKEFLAGS (no -k, -j or variable overrides leak into it). Prints one line: PASS flow block / FAIL flow block: the
 # flow's first error (e.g. a pin the router cannot reach). Log: <build>/orfs.log.
 set -u
 [ $# -eq 3 ] || { echo "usage: orfs.sh <repo> <build dir> <cells>"; exit 2; }
@@ -17,7 +18,7 @@ fi
 rm -rf "$bb/orfs" "$bb/orfs.done"
 mkdir -p "$bb/orfs"
 t0=$(date +%s)
-( cd "$bb/orfs" && env TMPDIR=/tmp make --no-print-directory -f "$FLOW_HOME/Makefile" \
+( cd "$bb/orfs" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES TMPDIR=/tmp make --no-print-directory -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$repo/flow/block/config.mk" WORK_HOME="$bb/orfs" \
     REPO="$repo" BLOCK_BUILD="$bb" BLOCK_CELLS="$cells" NUM_CORES=2 \
     KLAYOUT_TECH_FILE="$bb/sky130hd_block.lyt" ) > "$bb/orfs.log" 2>&1
