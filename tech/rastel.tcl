@@ -212,22 +212,6 @@ proc rastel::pin {name x y idx dir} {
     label $name FreeSans 16 0 0 0 c li
     port_here $idx $dir signal
 }
-# Signal pin on a met1 line at height y: a labelled square of m1.1 centred
-# at x on the line, made a port. The line itself is drawn by the caller; the
-# router reaches it by met1 or a via1 where the cell leaves room above and below.
-proc rastel::pin_m1 {name x y idx dir} {
-    set h [expr {[rule m1.1]/2.0}]
-    box [i [expr {$x-$h}]] [i [expr {$y-$h}]] [i [expr {$x+$h}]] [i [expr {$y+$h}]]
-    label $name FreeSans 16 0 0 0 c metal1
-    port_here $idx $dir signal
-}
-# Signal pin on an existing li1 shape: label the box x1 y1 x2 y2 (inside the
-# shape) without painting, made a port.
-proc rastel::pin_box {name x1 y1 x2 y2 idx dir} {
-    box [i $x1] [i $y1] [i $x2] [i $y2]
-    label $name FreeSans 16 0 0 0 c li
-    port_here $idx $dir signal
-}
 # Make the label just placed in the current box a port.
 proc rastel::port_here {idx class use {shape ""}} {
     select area label

@@ -168,11 +168,12 @@ proc rastel::cell::draw {} {
     railp $s0
 
     # --- clock pair (as dff_1) ------------------------------------------------
-    set g1y [expr {max($pcn, $T(1) - $hc + [g pad_h]/2.0)}]
-    pcont $G1 $g1y
-    set g2y [expr {$g1y + [g pad_h] + [rule poly.2]}]
+    set clky [track_y [track_ky $pcn]]
+    pcont $G1 $pcn
+    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
     pcont $G2 $g2y
-    lihorz $g2y $c0 $G2
+    livert $G2 [expr {$T(2)-$hc}] $g2y
+    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
     # ckb: low track 0 to G3n and G8n, high track 4 to G5p and G6p
     mcont $c0 $T(0); m1wire $c0 $G8 $T(0)
     foreach x [list $G3 $G8] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
@@ -225,15 +226,13 @@ proc rastel::cell::draw {} {
     lihorz $T(2) $s0 $G9
 
     # --- pins (inputs, VGND VNB VPB VPWR, outputs) ----------------------------
-    pin_box CLK [expr {$G1-$hc}] [expr {$g1y - [g pad_h]/2.0}] [expr {$G1+$hc}] \
-        [expr {$g1y - [g pad_h]/2.0 + [rule li.1]}] 1 input
-    # D: on met1 T2 from c0 to G0's contact riser (router access, see
-    # rastel__dff_1.tcl)
+    pin CLK $G1 $clky 1 input
+    set dy [track_y 4]
+    set dx [track_x [track_kx $G0]]
     pcont $G0 $pcp
-    livert $G0 [expr {$T(2) - $hc}] $pcp
-    mcont $G0 $T(2)
-    m1wire $c0 $G0 $T(2)
-    pin_m1 D [expr {($c0 + $c2) / 2.0}] $T(2) 2 input
+    livert $G0 [expr {$dy - $hc}] $pcp
+    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
+    pin D $dx $dy 2 input
     # RESET_B: li1 stub from G13's riser at track row 1 to the first track
     # right of G13, short of s0's li1 column
     set ry [track_y 1]

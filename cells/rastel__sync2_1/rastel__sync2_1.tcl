@@ -91,16 +91,16 @@ proc rastel::cell::draw {} {
     foreach x [list $cr $c1 $c5 $c8 $c5b $c8b $c10] { railcol $x }
 
     # --- clock pair (both stages) --------------------------------------------
-    # CLK: G1 contact low; its li1 pad is the pin, lower edge at T1 - c/2
-    # for router access (see rastel__dff_1.tcl).
-    set g1y [expr {max($pcn, $T(1) - $hc + [g pad_h]/2.0)}]
-    pcont $G1 $g1y
-    # ckb: c0 -> G2 on li1 (G2 contact staggered above G1's by poly.2; met1 T2 is the D pin),
+    # CLK: G1 contact low, on a pin track row; its li1 pad is the pin.
+    set clky [track_y [track_ky $pcn]]
+    pcont $G1 $pcn
+    # ckb: c0 -> G2 (track 2; G2 contact staggered above G1's by poly.2),
     # low track 0 to the n halves of TG1/slave keepers, high track 4 to the
     # p halves of master keepers/TG2
-    set g2y [expr {$g1y + [g pad_h] + [rule poly.2]}]
+    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
     pcont $G2 $g2y
-    lihorz $g2y $c0 $G2
+    livert $G2 [expr {$T(2)-$hc}] $g2y
+    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
     mcont $c0 $T(0); m1wire $c0 $G8b $T(0)
     foreach x [list $G3 $G8 $G3b $G8b] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
     mcont $c0 $T(4); m1wire $c0 $G6b $T(4)
@@ -151,15 +151,14 @@ proc rastel::cell::draw {} {
     mcont $c7b $T(2); mcont $G7 $T(2); m1wire $c7b $G7 $T(2)
 
     # --- pins (inputs, VGND VNB VPB VPWR, outputs) ----------------------------
-    pin_box CLK [expr {$G1-$hc}] [expr {$g1y - [g pad_h]/2.0}] [expr {$G1+$hc}] \
-        [expr {$g1y - [g pad_h]/2.0 + [rule li.1]}] 1 input
-    # D: on met1 T2 from c0 to G0's contact riser (router access, see
-    # rastel__dff_1.tcl)
+    pin CLK $G1 $clky 1 input
+    # D: G0's contact riser, joined on li1 to the nearest track
+    set dy [track_y 4]
+    set dx [track_x [track_kx $G0]]
     pcont $G0 $pcp
-    livert $G0 [expr {$T(2) - $hc}] $pcp
-    mcont $G0 $T(2)
-    m1wire $c0 $G0 $T(2)
-    pin_m1 D [expr {($c0 + $c2) / 2.0}] $T(2) 2 input
+    livert $G0 [expr {$dy - $hc}] $pcp
+    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
+    pin D $dx $dy 2 input
     # Q: one track higher, clear of G9's contact pad
     set qy [track_y 5]
     set qx [track_x [track_kx $c11]]
