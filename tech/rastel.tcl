@@ -363,3 +363,93 @@ proc rastel::railcol {x} {
     rect li [expr {$x-$h}] 0 [expr {$x+$h}] [expr {[g ncy] + $c/2.0}]
     rect li [expr {$x-$h}] [expr {[g pcy] - $c/2.0}] [expr {$x+$h}] $cell_h
 }
+
+# ---- blocks shared by the flip-flop cells --------------------------------------
+# Local clock buffer (strip A of rastel__dff_1):
+#   [c0 ckb] G1 CLK [c1 rail] G2 ckb [c2 ck]
+# with the CLK gate on li1 track 1, so that its contact pad is the pin.
+# Returns the positions (x in um) as a dict: c0 G1 c1 G2 c2 xa0 xa1 (strip
+# ends) and clky (CLK pin row).
+proc rastel::clockbuf {} {
+    set d_rail [g d_rail]; set d_sig [g d_sig]; set d_end [g d_end]
+    set G1 [track_x 1]
+    set c0 [expr {$G1 - $d_sig}]
+    set c1 [expr {$G1 + $d_rail}]
+    set G2 [expr {$c1 + $d_rail}]
+    set c2 [expr {$G2 + $d_sig}]
+    return [dict create G1 $G1 c0 $c0 c1 $c1 G2 $G2 c2 $c2 \
+        xa0 [expr {$c0 - $d_end}] xa1 [expr {$c2 + $d_end}] \
+        clky [track_y [track_ky [g pcn]]]]
+}
+# Draw the clock buffer of geometry dict a (from rastel::clockbuf): devices,
+# CLK contact (the pin shape; the pin itself is made by the cell), ckb from
+# c0 to G2 on met1 track 2, and the mcons that put ckb on tracks 0 and 4 and
+# ck on tracks 1 and 3 (the cell runs those tracks to its clocked gates).
+proc rastel::draw_clockbuf {a} {
+    dict with a {}
+    set hc [expr {[g c]/2.0}]; set T2 [g T2]
+    strip $xa0 $xa1
+    gate $G1; gate $G2
+    sigcol $c0; sigcol $c2
+    railcol $c1
+    pcont $G1 [g pcn]
+    # G2 contact staggered above G1's by poly.2
+    set g2y [expr {[g pcn] + [g pad_h] + [rule poly.2]}]
+    pcont $G2 $g2y
+    livert $G2 [expr {$T2-$hc}] $g2y
+    mcont $c0 $T2; mcont $G2 $T2; m1wire $c0 $G2 $T2
+    mcont $c0 [g T0]; mcont $c0 [g T4]
+    mcont $c2 [g T1]; mcont $c2 [g T3]
+}
+# Master-slave block of rastel__dff_1 (strip B without its strip ends),
+# from its left rail column x0:
+#   [cr rail] G0 D [c3 Dn] G3 TG1 [c4 m] G5 keeper (n ck / p ckb)
+#     G11 mb [c5 rail] G4 m [c6 mb] G6 TG2 [c7 s] G8 keeper (n ckb / p ck)
+#     G10 sb [c8 rail]
+# Returns the positions as a dict (cr c3 c4 c5 c6 c7 c8 G0 G3 G4 G5 G6 G8
+# G10 G11).
+proc rastel::masterslave {x0} {
+    set d_rail [g d_rail]; set d_sig [g d_sig]; set d_ser [g d_ser]
+    set p [dict create cr $x0]
+    set x [expr {$x0 + $d_rail}]; dict set p G0 $x
+    foreach {n d} [list c3 $d_sig G3 $d_sig c4 $d_sig G5 $d_sig G11 $d_ser \
+                        c5 $d_rail G4 $d_rail c6 $d_sig G6 $d_sig c7 $d_sig \
+                        G8 $d_sig G10 $d_ser c8 $d_rail] {
+        set x [expr {$x + $d}]; dict set p $n $x
+    }
+    return $p
+}
+# Draw the master-slave block of dict b (from rastel::masterslave): devices,
+# the clock taps of the split gates to met1 tracks 0/1/3/4 (ckb on 0 and 4,
+# ck on 1 and 3; the cell draws the tracks), m (c4 -> G4 on met1 track 2)
+# and mb (c6 -> G11 on li1 above G4's pad). The cell draws the diffusion
+# strip and the contacts of G0 (input) and G10 (sb).
+proc rastel::draw_masterslave {b} {
+    dict with b {}
+    foreach k {0 1 2 3 4} { set T($k) [g T$k] }
+    set hc [expr {[g c]/2.0}]; set pcn [g pcn]; set pcp [g pcp]
+    foreach x [list $G0 $G4 $G10 $G11] { gate $x }
+    foreach x [list $G3 $G5 $G6 $G8] { splitgate $x }
+    foreach x [list $c3 $c4 $c6 $c7] { sigcol $x }
+    foreach x [list $cr $c5 $c8] { railcol $x }
+    foreach x [list $G3 $G8] {
+        livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0)
+        livert $x [expr {$T(3)-$hc}] $pcp; mcont $x $T(3)
+    }
+    foreach x [list $G5 $G6] {
+        livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4)
+        livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1)
+    }
+    # m: c4 -> G4 on met1 track 2 (li1 there would cross the keeper's pads)
+    pcont $G4 $T(2)
+    mcont $c4 $T(2); mcont $G4 $T(2); m1wire $c4 $G4 $T(2)
+    # mb: c6 -> G11 on li1 above G4's pad; G11 and G4 pads face each other
+    # across c5, so keep poly.2 corner to corner
+    set pdx [expr {$G4 - $G11 - [g pad_w]}]
+    set pdy [expr {$pdx >= [rule poly.2] ? 0.0 : sqrt([rule poly.2]**2 - $pdx**2)}]
+    set mby [expr {max($T(2) + $hc + [rule li.5] + [rule li.3] + [rule li.1]/2.0,
+                       $T(2) + [g pad_h] + $pdy)}]
+    set mby [expr {ceil($mby * 200.0) / 200.0}]
+    pcont $G11 $mby
+    lihorz $mby $G11 $c6
+}

@@ -1,7 +1,8 @@
 # rastel__dff_2 layout: static positive-edge D flip-flop, double output drive
 # (see notes.md). Groups A and B as in rastel__dff_1; group C (slave inverter
 # and output) is new: it continues strip B without a diffusion gap.
-# Drawn by this script from the rules and row geometry of tech/rastel.tcl;
+# Drawn by this script from the rules, row geometry and blocks (clockbuf,
+# masterslave) of tech/rastel.tcl;
 # run through flow/layout.tcl, which opens a fresh cell and saves it.
 #
 # Floor plan (x left to right; c = diffusion contact column, G = gate):
@@ -23,29 +24,12 @@ namespace eval rastel::cell {
 
     set d_rail [g d_rail]; set d_sig [g d_sig]; set d_end [g d_end]
     set d_gap [g d_gap]; set d_ser [g d_ser]
-    # A: CLK gate on a li1 track, so that its contact pad is the pin.
-    set G1  [track_x 1]
-    set c0  [expr {$G1 - $d_sig}]
-    set c1  [expr {$G1 + $d_rail}]
-    set G2  [expr {$c1 + $d_rail}]
-    set c2  [expr {$G2 + $d_sig}]
-    set xa0 [expr {$c0 - $d_end}]; set xa1 [expr {$c2 + $d_end}]
-    # B: input inverter past the diffusion gap, then master and slave.
-    set G0  [expr {$xa1 + $d_gap + $d_end + $d_rail}]
-    set cr  [expr {$G0 - $d_rail}]
-    set c3  [expr {$G0 + $d_sig}]
-    set G3  [expr {$c3 + $d_sig}]
-    set c4  [expr {$G3 + $d_sig}]
-    set G5  [expr {$c4 + $d_sig}]
-    set G11 [expr {$G5 + $d_ser}]
-    set c5  [expr {$G11 + $d_rail}]
-    set G4  [expr {$c5 + $d_rail}]
-    set c6  [expr {$G4 + $d_sig}]
-    set G6  [expr {$c6 + $d_sig}]
-    set c7  [expr {$G6 + $d_sig}]
-    set G8  [expr {$c7 + $d_sig}]
-    set G10 [expr {$G8 + $d_ser}]
-    set c8  [expr {$G10 + $d_rail}]
+    # A: clock buffer; B: input inverter past the diffusion gap, then
+    # master and slave (blocks of tech/rastel.tcl, as rastel__dff_1).
+    set A [clockbuf]
+    set B [masterslave [expr {[dict get $A xa1] + $d_gap + $d_end}]]
+    dict with A {}
+    dict with B {}
     # C: on strip B after its last rail column c8: the two output fingers
     # G9, G12 (wider diffusion from poly.7 left of G9, poly.4 from G10) share
     # the Q column c11; G12 carries the sb contact and drives G9 by a poly
@@ -67,57 +51,33 @@ namespace eval rastel::cell {
 
 proc rastel::cell::draw {} {
     namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 wp7 wp7 \
-        xstep1 xstep1 xstep2 xstep2 xa0 xa0 xa1 xa1 xb0 xb0 xb1 xb1
-    foreach v {cr c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c11 c12
-               G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12} { namespace upvar ::rastel::cell $v $v }
+        xstep1 xstep1 xstep2 xstep2 xb0 xb0 xb1 xb1 A A B B
+    dict with A {}
+    dict with B {}
+    foreach v {c9 c11 c12 G7 G9 G12} { namespace upvar ::rastel::cell $v $v }
     foreach k {0 1 2 3 4} { set T($k) [g T$k] }
     set c [g c]; set hc [expr {$c/2.0}]; set pcn [g pcn]; set pcp [g pcp]
 
     frame $W 3 4 5 6
-    strip $xa0 $xa1
+    draw_clockbuf $A
     strip $xb0 $xb1
+    draw_masterslave $B
     strip $xstep1 $xstep2 $wn9 $wp9
     strip $xstep2 $xb1 [g wmin] $wp7
 
-    foreach x [list $G0 $G1 $G2 $G4 $G10 $G11] { gate $x }
     gate $G7 [g wmin] $wp7
     gate $G9 $wn9 $wp9
     gate $G12 $wn9 $wp9
-    foreach x [list $G3 $G5 $G6 $G8] { splitgate $x }
-    foreach x [list $c0 $c2 $c3 $c4 $c6 $c7 $c9 $c11] { sigcol $x }
-    foreach x [list $cr $c1 $c5 $c8 $c12] { railcol $x }
+    foreach x [list $c9 $c11] { sigcol $x }
+    railcol $c12
 
     # --- nets ---------------------------------------------------------------
-    # CLK: G1 contact low, on a pin track row; its li1 pad is the pin.
-    set clky [track_y [track_ky $pcn]]
-    pcont $G1 $pcn
-    # ckb: c0 -> G2 (track 2; G2 contact staggered above G1's by poly.2),
-    # low track 0 to G3n and G8n, high track 4 to G5p and G6p
-    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
-    pcont $G2 $g2y
-    livert $G2 [expr {$T(2)-$hc}] $g2y
-    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
-    mcont $c0 $T(0); m1wire $c0 $G8 $T(0)
-    foreach x [list $G3 $G8] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
-    mcont $c0 $T(4); m1wire $c0 $G6 $T(4)
-    foreach x [list $G5 $G6] { livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4) }
+    # ckb: low track 0 to G3n and G8n, high track 4 to G5p and G6p
+    m1wire $c0 $G8 $T(0)
+    m1wire $c0 $G6 $T(4)
     # ck: c2 -> G5n and G6n (track 1), c2 -> G3p and G8p (track 3)
-    mcont $c2 $T(1); m1wire $c2 $G6 $T(1)
-    foreach x [list $G5 $G6] { livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1) }
-    mcont $c2 $T(3); m1wire $c2 $G8 $T(3)
-    foreach x [list $G3 $G8] { livert $x [expr {$T(3)-$hc}] $pcp; mcont $x $T(3) }
-    # m: c4 -> G4 on met1 track 2 (li1 there would cross the keeper's pads)
-    pcont $G4 $T(2)
-    mcont $c4 $T(2); mcont $G4 $T(2); m1wire $c4 $G4 $T(2)
-    # mb: c6 -> G11 on li1 above G4's pad; G11 and G4 pads face each other
-    # across c5, so keep poly.2 corner to corner
-    set pdx [expr {$G4 - $G11 - [g pad_w]}]
-    set pdy [expr {$pdx >= [rule poly.2] ? 0.0 : sqrt([rule poly.2]**2 - $pdx**2)}]
-    set mby [expr {max($T(2) + $hc + [rule li.5] + [rule li.3] + [rule li.1]/2.0,
-                       $T(2) + [g pad_h] + $pdy)}]
-    set mby [expr {ceil($mby * 200.0) / 200.0}]
-    pcont $G11 $mby
-    lihorz $mby $G11 $c6
+    m1wire $c2 $G6 $T(1)
+    m1wire $c2 $G8 $T(3)
     # sb: c9 -> G12 and G10 on met1 track 1 (track 1 is free right of G6);
     # the contacts of G10 and G12 as low as licon.14 to the wider ndiff
     # allows (G10's is next to the diffusion step), with li1 risers down to

@@ -44,13 +44,9 @@ namespace eval rastel::cell {
     # a poly contact whose li1 pad is widened along x (pcont_h), to a li1
     # column beside it
     set d_h [expr {[g c]/2.0 + [rule li.5] + [rule li.3] + [rule li.1]/2.0}]
-    # A: clock buffer, CLK gate on a li1 track (its contact pad is the pin)
-    set G1  [track_x 1]
-    set c0  [expr {$G1 - $d_sig}]
-    set c1  [expr {$G1 + $d_rail}]
-    set G2  [expr {$c1 + $d_rail}]
-    set c2  [expr {$G2 + $d_sig}]
-    set xa0 [expr {$c0 - $d_end}]; set xa1 [expr {$c2 + $d_end}]
+    # A: clock buffer (tech/rastel.tcl, as dff_1)
+    set A [clockbuf]
+    dict with A {}
     # B1: input inverter, TG1, master keeper
     set G0  [expr {$xa1 + $d_gap + $d_end + $d_rail}]
     set cr  [expr {$G0 - $d_rail}]
@@ -136,27 +132,28 @@ proc rastel::cell::railp {x} {
 }
 
 proc rastel::cell::draw {} {
-    namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 \
-        xa0 xa0 xa1 xa1 xb0 xb0 xb1 xb1 xb2 xb2 xb3 xb3 xc0 xc0 xc1 xc1 \
+    namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 A A \
+        xb0 xb0 xb1 xb1 xb2 xb2 xb3 xb3 xc0 xc0 xc1 xc1 \
         y_hi y_hi y_lo y_lo y_px y_px y_sb y_sb y_mb y_mb
-    foreach v {cr cr2 cr3 cx c0 c1 c2 c3 c4 c5 c6 c7 c8 c11 c12 s0 s1
-               G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13} { namespace upvar ::rastel::cell $v $v }
+    dict with A {}
+    foreach v {cr cr2 cr3 cx c3 c4 c5 c6 c7 c8 c11 c12 s0 s1
+               G0 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13} { namespace upvar ::rastel::cell $v $v }
     foreach k {0 1 2 3 4} { set T($k) [g T$k] }
     set c [g c]; set hc [expr {$c/2.0}]; set pcn [g pcn]; set pcp [g pcp]
     set ncy [g ncy]; set pcy [g pcy]; set e5 [rule li.5]
 
     frame $W 4 5 6 7
-    strip $xa0 $xa1
+    draw_clockbuf $A
     strip $xb0 $xb1
     strip $xb2 $xb3
     strip $xc0 $xc1 $wn9 $wp9
 
-    foreach x [list $G0 $G1 $G2 $G4 $G7 $G10 $G11 $G12 $G13] { gate $x }
+    foreach x [list $G0 $G4 $G7 $G10 $G11 $G12 $G13] { gate $x }
     gate $G9 $wn9 $wp9
     foreach x [list $G3 $G6] { splitgate $x }
     foreach x [list $G5 $G8] { splitgate_h $x }
-    foreach x [list $c0 $c2 $c3 $c4 $c6 $c7 $c11] { sigcol $x }
-    foreach x [list $cr $c1 $cr2 $c8 $cr3] { railcol $x }
+    foreach x [list $c3 $c4 $c6 $c7 $c11] { sigcol $x }
+    foreach x [list $cr $cr2 $c8 $cr3] { railcol $x }
     railp $c5
     railn $c12
     # p-only signal contacts (px1 at cx and c12, sb at s1), li1 down to a lane
@@ -167,22 +164,16 @@ proc rastel::cell::draw {} {
     dcont ndc $s0 $ncy v;  livert $s0 [expr {$ncy - $hc - $e5}] [expr {$y_sb + $hc}]
     railp $s0
 
-    # --- clock pair (as dff_1) ------------------------------------------------
-    set clky [track_y [track_ky $pcn]]
-    pcont $G1 $pcn
-    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
-    pcont $G2 $g2y
-    livert $G2 [expr {$T(2)-$hc}] $g2y
-    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
+    # --- clock pair (buffer as dff_1) -----------------------------------------
     # ckb: low track 0 to G3n and G8n, high track 4 to G5p and G6p
-    mcont $c0 $T(0); m1wire $c0 $G8 $T(0)
+    m1wire $c0 $G8 $T(0)
     foreach x [list $G3 $G8] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
-    mcont $c0 $T(4); m1wire $c0 $G6 $T(4)
+    m1wire $c0 $G6 $T(4)
     foreach x [list $G5 $G6] { livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4) }
     # ck: track 1 to G5n and G6n, track 3 to G3p and G8p
-    mcont $c2 $T(1); m1wire $c2 $G6 $T(1)
+    m1wire $c2 $G6 $T(1)
     foreach x [list $G5 $G6] { livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1) }
-    mcont $c2 $T(3); m1wire $c2 $G8 $T(3)
+    m1wire $c2 $G8 $T(3)
     livert $G3 [expr {$T(3)-$hc}] $pcp; mcont $G3 $T(3)
     # G8p: mcon on the poly contact itself, its met1 pad run down to track 3
     # (a li1 riser there would block the s lane)

@@ -1,5 +1,6 @@
 # rastel__sync2_1 layout: two-stage synchroniser (see notes.md).
-# Drawn by this script from the rules and row geometry of tech/rastel.tcl;
+# Drawn by this script from the rules, row geometry and blocks (clockbuf,
+# masterslave) of tech/rastel.tcl;
 # run through flow/layout.tcl, which opens a fresh cell and saves it.
 # Follows cells/rastel__dff_1/rastel__dff_1.tcl: strip B of dff_1 (input
 # inverter, master, slave TG and keeper) is drawn twice in one diffusion
@@ -26,34 +27,14 @@ namespace eval rastel::cell {
 
     set d_rail [g d_rail]; set d_sig [g d_sig]; set d_end [g d_end]
     set d_gap [g d_gap]; set d_ser [g d_ser]
-    # A: CLK gate on a li1 track, so that its contact pad is the pin.
-    set G1  [track_x 1]
-    set c0  [expr {$G1 - $d_sig}]
-    set c1  [expr {$G1 + $d_rail}]
-    set G2  [expr {$c1 + $d_rail}]
-    set c2  [expr {$G2 + $d_sig}]
-    set xa0 [expr {$c0 - $d_end}]; set xa1 [expr {$c2 + $d_end}]
-    # B: one stage = rail, input gate, master, slave TG and keeper, rail.
-    # Offsets from the stage's left rail column:
-    set o(G0)  $d_rail
-    set o(c3)  [expr {$o(G0) + $d_sig}]
-    set o(G3)  [expr {$o(c3) + $d_sig}]
-    set o(c4)  [expr {$o(G3) + $d_sig}]
-    set o(G5)  [expr {$o(c4) + $d_sig}]
-    set o(G11) [expr {$o(G5) + $d_ser}]
-    set o(c5)  [expr {$o(G11) + $d_rail}]
-    set o(G4)  [expr {$o(c5) + $d_rail}]
-    set o(c6)  [expr {$o(G4) + $d_sig}]
-    set o(G6)  [expr {$o(c6) + $d_sig}]
-    set o(c7)  [expr {$o(G6) + $d_sig}]
-    set o(G8)  [expr {$o(c7) + $d_sig}]
-    set o(G10) [expr {$o(G8) + $d_ser}]
-    set o(c8)  [expr {$o(G10) + $d_rail}]
-    set cr  [expr {$xa1 + $d_gap + $d_end}]
-    foreach n [array names o] {
-        set $n         [expr {$cr + $o($n)}]
-        set ${n}b      [expr {$cr + $o(c8) + $o($n)}]
-    }
+    # A: clock buffer; B: two master-slave blocks of dff_1 in one strip,
+    # stage 2 starting at stage 1's last rail column (tech/rastel.tcl).
+    set A [clockbuf]
+    set B1 [masterslave [expr {[dict get $A xa1] + $d_gap + $d_end}]]
+    set B2 [masterslave [dict get $B1 c8]]
+    dict with A {}
+    dict with B1 {}
+    dict for {n v} $B2 { set ${n}b $v }
     set xb0 [expr {$cr - $d_end}]; set xb1 [expr {$c8b + $d_end}]
     # C: stage 2 slave inverter, then the output inverter on wider diffusion
     # (as in dff_1).
@@ -69,63 +50,35 @@ namespace eval rastel::cell {
 
 proc rastel::cell::draw {} {
     namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 xstep xstep \
-        xa0 xa0 xa1 xa1 xb0 xb0 xb1 xb1 xc0 xc0 xc1 xc1
-    foreach v {cr c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
-               G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11
-               c3b c4b c5b c6b c7b c8b G0b G3b G4b G5b G6b G8b G10b G11b} {
-        namespace upvar ::rastel::cell $v $v
-    }
+        xb0 xb0 xb1 xb1 xc0 xc0 xc1 xc1 A A B1 B1 B2 B2
+    dict with A {}
+    dict with B1 {}
+    foreach v {c9 c10 c11 G7 G9 c3b c7b G0b G6b G8b G10b} { namespace upvar ::rastel::cell $v $v }
     foreach k {0 1 2 3 4} { set T($k) [g T$k] }
     set c [g c]; set hc [expr {$c/2.0}]; set pcn [g pcn]; set pcp [g pcp]
 
     frame $W 3 4 5 6
-    strip $xa0 $xa1
+    draw_clockbuf $A
     strip $xb0 $xb1
+    draw_masterslave $B1
+    draw_masterslave $B2
     strip $xc0 $xc1
     strip $xstep $xc1 $wn9 $wp9
 
-    foreach x [list $G0 $G1 $G2 $G4 $G7 $G10 $G11 $G0b $G4b $G10b $G11b] { gate $x }
+    gate $G7
     gate $G9 $wn9 $wp9
-    foreach x [list $G3 $G5 $G6 $G8 $G3b $G5b $G6b $G8b] { splitgate $x }
-    foreach x [list $c0 $c2 $c3 $c4 $c6 $c7 $c3b $c4b $c6b $c7b $c9 $c11] { sigcol $x }
-    foreach x [list $cr $c1 $c5 $c8 $c5b $c8b $c10] { railcol $x }
+    foreach x [list $c9 $c11] { sigcol $x }
+    railcol $c10
 
     # --- clock pair (both stages) --------------------------------------------
-    # CLK: G1 contact low, on a pin track row; its li1 pad is the pin.
-    set clky [track_y [track_ky $pcn]]
-    pcont $G1 $pcn
-    # ckb: c0 -> G2 (track 2; G2 contact staggered above G1's by poly.2),
-    # low track 0 to the n halves of TG1/slave keepers, high track 4 to the
-    # p halves of master keepers/TG2
-    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
-    pcont $G2 $g2y
-    livert $G2 [expr {$T(2)-$hc}] $g2y
-    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
-    mcont $c0 $T(0); m1wire $c0 $G8b $T(0)
-    foreach x [list $G3 $G8 $G3b $G8b] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
-    mcont $c0 $T(4); m1wire $c0 $G6b $T(4)
-    foreach x [list $G5 $G6 $G5b $G6b] { livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4) }
+    # ckb: low track 0 to the n halves of TG1/slave keepers, high track 4 to
+    # the p halves of master keepers/TG2
+    m1wire $c0 $G8b $T(0)
+    m1wire $c0 $G6b $T(4)
     # ck: c2 -> n halves of master keepers/TG2 (track 1), p halves of
     # TG1/slave keepers (track 3)
-    mcont $c2 $T(1); m1wire $c2 $G6b $T(1)
-    foreach x [list $G5 $G6 $G5b $G6b] { livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1) }
-    mcont $c2 $T(3); m1wire $c2 $G8b $T(3)
-    foreach x [list $G3 $G8 $G3b $G8b] { livert $x [expr {$T(3)-$hc}] $pcp; mcont $x $T(3) }
-
-    # --- master nets of both stages (as dff_1) ---------------------------------
-    foreach {cm Gm Gmb cmb c5x} [list $c4 $G4 $G11 $c6 $c5 $c4b $G4b $G11b $c6b $c5b] {
-        # m: cm -> Gm on met1 track 2
-        pcont $Gm $T(2)
-        mcont $cm $T(2); mcont $Gm $T(2); m1wire $cm $Gm $T(2)
-        # mb: cmb -> Gmb on li1 above Gm's pad; keep poly.2 corner to corner
-        set pdx [expr {$Gm - $Gmb - [g pad_w]}]
-        set pdy [expr {$pdx >= [rule poly.2] ? 0.0 : sqrt([rule poly.2]**2 - $pdx**2)}]
-        set mby [expr {max($T(2) + $hc + [rule li.5] + [rule li.3] + [rule li.1]/2.0,
-                           $T(2) + [g pad_h] + $pdy)}]
-        set mby [expr {ceil($mby * 200.0) / 200.0}]
-        pcont $Gmb $mby
-        lihorz $mby $Gmb $cmb
-    }
+    m1wire $c2 $G6b $T(1)
+    m1wire $c2 $G8b $T(3)
 
     # --- stage 1 slave: s1 -> G0b (its inverter) on met1 track 2; q1 (c3b) ->
     # G10 (its keeper) on li1 at the p contact height, above G0b's pad
