@@ -453,3 +453,37 @@ proc rastel::draw_masterslave {b} {
     pcont $G11 $mby
     lihorz $mby $G11 $c6
 }
+
+# ---- variants first written for rastel__dffr_1 --------------------------------
+# Poly contact whose li1 pad is widened by li.5 along x (the pad is only the
+# contact high), for n contacts that a li1 lane passes above.
+proc rastel::pcont_h {xc yc} {
+    set c [rule licon.1]; set h [expr {$c/2.0}]
+    set px [expr {$h + [rule licon.8]}]; set py [expr {$h + [rule licon.8a]}]
+    set e [rule li.5]
+    rect poly [expr {$xc-$px}] [expr {$yc-$py}] [expr {$xc+$px}] [expr {$yc+$py}]
+    sq pc $xc $yc $c
+    rect li [expr {$xc-$h-$e}] [expr {$yc-$h}] [expr {$xc+$h+$e}] [expr {$yc+$h}]
+}
+# Split gate as rastel::splitgate, with the n contact drawn by pcont_h.
+proc rastel::splitgate_h {xc} {
+    set e [rule poly.8]; set h [expr {[g L]/2.0}]
+    rect poly [expr {$xc-$h}] [expr {[g ndy0]-$e}] [expr {$xc+$h}] [g pcn]
+    rect poly [expr {$xc-$h}] [g pcp] [expr {$xc+$h}] [expr {[g pdy1]+$e}]
+    pcont_h $xc [g pcn]
+    pcont $xc [g pcp]
+    channels $xc "" "" [g L]
+}
+# Half rail columns: only the n (VGND) or only the p (VPWR) contact.
+proc rastel::railn {x} {
+    set c [g c]; set h [expr {$c/2.0 + [rule li.5]}]
+    dcont ndc $x [g ncy] h
+    rect li [expr {$x-$h}] 0 [expr {$x+$h}] [expr {[g ncy] + $c/2.0}]
+}
+proc rastel::railp {x} {
+    variable ::rastel::cell_h
+    set c [g c]; set h [expr {$c/2.0 + [rule li.5]}]
+    dcont pdc $x [g pcy] h
+    rect li [expr {$x-$h}] [expr {[g pcy] - $c/2.0}] [expr {$x+$h}] $::rastel::cell_h
+}
+

@@ -21,7 +21,7 @@
 # c8, then down to T0 and along it to G13); m and s use li1 lanes instead.
 # The lanes cross split gates G5 and G8 between their n and p poly
 # contacts, so those n contacts have their li1 pad widened along x instead
-# of y (proc pcont_h below; li.5 asks the 0.08 enclosure in one direction),
+# of y (proc pcont_h of tech/rastel.tcl; li.5 asks the 0.08 enclosure in one direction),
 # which leaves room for a lane above them, and G8's p contact reaches met1
 # track T3 through an mcon on the contact itself (no li1 riser).
 #   m : c4 -> lane y_hi -> down at cx -> lane y_lo -> G4 contact (pcn)
@@ -29,9 +29,9 @@
 #   s : c7 -> lane y_hi -> G7 contact
 #   sb: s1 (p) -> lane y_sb -> s0 (n); s1 -> lane y_sb -> G10 contact;
 #       s0 -> li1 at track 2 height -> G9 contact
-# New procedure defined here (generic, but used only by this cell):
-#   rastel::cell::pcont_h  poly contact with the li1 pad widened along x
-#   rastel::cell::splitgate_h, railn, railp (variants of the rastel procedures)
+# Procedures first written for this cell, now in tech/rastel.tcl:
+#   rastel::pcont_h  poly contact with the li1 pad widened along x
+#   rastel::splitgate_h, railn, railp (variants of splitgate / railcol)
 namespace eval rastel::cell {
     namespace path ::rastel
     set wn9 0.65                        ;# output inverter nfet width
@@ -97,38 +97,6 @@ namespace eval rastel::cell {
     # mb lane and G11 contact: above G4's contact pad (pcn), below the px1 link
     set y_mb [expr {[g pcn] + [g pad_h]/2.0 + $ls + $lw/2.0 + 0.1}]
     foreach v {y_hi y_lo y_px y_sb y_mb} { set $v [expr {round([set $v] * 200.0) / 200.0}] }
-}
-
-# Poly contact whose li1 pad is widened by li.5 along x (the pad is only the
-# contact high), for n contacts that a li1 lane passes above.
-proc rastel::cell::pcont_h {xc yc} {
-    set c [rule licon.1]; set h [expr {$c/2.0}]
-    set px [expr {$h + [rule licon.8]}]; set py [expr {$h + [rule licon.8a]}]
-    set e [rule li.5]
-    rect poly [expr {$xc-$px}] [expr {$yc-$py}] [expr {$xc+$px}] [expr {$yc+$py}]
-    sq pc $xc $yc $c
-    rect li [expr {$xc-$h-$e}] [expr {$yc-$h}] [expr {$xc+$h+$e}] [expr {$yc+$h}]
-}
-# Split gate as rastel::splitgate, with the n contact drawn by pcont_h.
-proc rastel::cell::splitgate_h {xc} {
-    set e [rule poly.8]; set h [expr {[g L]/2.0}]
-    rect poly [expr {$xc-$h}] [expr {[g ndy0]-$e}] [expr {$xc+$h}] [g pcn]
-    rect poly [expr {$xc-$h}] [g pcp] [expr {$xc+$h}] [expr {[g pdy1]+$e}]
-    pcont_h $xc [g pcn]
-    pcont $xc [g pcp]
-    channels $xc "" "" [g L]
-}
-# Half rail columns: only the n (VGND) or only the p (VPWR) contact.
-proc rastel::cell::railn {x} {
-    set c [g c]; set h [expr {$c/2.0 + [rule li.5]}]
-    dcont ndc $x [g ncy] h
-    rect li [expr {$x-$h}] 0 [expr {$x+$h}] [expr {[g ncy] + $c/2.0}]
-}
-proc rastel::cell::railp {x} {
-    variable ::rastel::cell_h
-    set c [g c]; set h [expr {$c/2.0 + [rule li.5]}]
-    dcont pdc $x [g pcy] h
-    rect li [expr {$x-$h}] [expr {[g pcy] - $c/2.0}] [expr {$x+$h}] $::rastel::cell_h
 }
 
 proc rastel::cell::draw {} {

@@ -85,9 +85,10 @@ fails on a CDL without the slave NAND (first mismatch at cycle 5).
   cross the split gates G5 and G8 between their n and p poly contacts, which
   is possible because those n contacts have their li1 pad widened along x
   (li.5 enclosure in one direction) instead of along y, and G8's p contact
-  reaches T3 through an mcon on the contact (no li1 riser). The layout
-  script defines `pcont_h`, `splitgate_h`, `railn`, `railp` in
-  namespace rastel::cell (tech/rastel.tcl is unchanged).
+  reaches T3 through an mcon on the contact (no li1 riser). The procedures
+  `pcont_h`, `splitgate_h`, `railn`, `railp` written for this cell now live
+  in tech/rastel.tcl (rastel__dffr_2 and the dffs cells use them too); the
+  clock buffer is tech/rastel.tcl's `clockbuf` block.
 - Pins CLK, D, RESET_B, Q are li1 on li1 track centres; RESET_B is a stub
   from G13's riser at track row 1.
 
