@@ -55,6 +55,9 @@ build/%/layout.done: cells/$$*/$$*.tcl $(LAYOUT_DEPS)
 	    { echo "layout of $* wrote no $*.$$f"; exit 1; }; done
 	@touch $@
 
+# rastel__dffs_2's script runs rastel__dffs_1's layout script with two output fingers
+build/rastel__dffs_2/layout.done: cells/rastel__dffs_1/rastel__dffs_1.tcl
+
 # ---- characterisation: one ngspice session per cell and corner -------------
 # cells/<cell>/char.args, when present, holds extra char.tcl options for the
 # cell (e.g. -latency 2 for a two-stage synchroniser).
