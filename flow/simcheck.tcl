@@ -58,6 +58,18 @@ set CELLS {
         pins {CLK clock D data RESET_B async_low Q output}
         min_transitions 5
     }
+    rastel__dffr_2 {
+        pins {CLK clock D data RESET_B async_low Q output}
+        min_transitions 5
+    }
+    rastel__dffs_1 {
+        pins {CLK clock D data SET_B async_low Q output}
+        min_transitions 5
+    }
+    rastel__dffs_2 {
+        pins {CLK clock D data SET_B async_low Q output}
+        min_transitions 5
+    }
 }
 # Example for later cells (not active until the cell exists):
 #   rastel__dfrtp_1 { pins {CLK clock D data RESET_B async_low Q output} min_transitions 5 }

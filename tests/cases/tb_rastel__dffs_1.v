@@ -1,0 +1,195 @@
+// Self-checking Icarus testbench for cells/rastel__dffs_1/rastel__dffs_1.v.
+// Run through flow/vlog_test.sh rastel__dffs_1. Ends with "PASS tb_rastel__dffs_1"
+// ($finish, vvp exit 0) or "FAIL ..." lines and $fatal (vvp exit 1).
+// The DUT is connected by position, so the kit pin order
+// (CLK D SET_B [VGND VNB VPB VPWR] Q, as the kit dfstp) is checked as well.
+`timescale 1ns/1ps
+module tb_rastel__dffs_1;
+    localparam real PER = 10.0;          // clock period (ns)
+    localparam integer NRAND = 200;      // random cycles
+
+    reg  CLK = 1'b0;
+    reg  D   = 1'b0;
+    reg  SET_B = 1'b1;
+    wire Q;
+    integer errors = 0, rises = 0, falls = 0, sets = 0, i;
+    integer seed = 32'h5eed_0d2f;
+    reg exp_q, prev_q, rb;
+
+`ifdef USE_POWER_PINS
+    reg  vpwr_r = 1'b1;
+    wire VPWR = vpwr_r, VGND = 1'b0;
+    rastel__dffs_1 dut (CLK, D, SET_B, VGND, VGND, VPWR, VPWR, Q);
+`else
+    rastel__dffs_1 dut (CLK, D, SET_B, Q);
+`endif
+
+    task check(input reg expv, input [8*48-1:0] what);
+        if (Q !== expv) begin
+            errors = errors + 1;
+            $display("FAIL %0s at t=%0t: Q=%b expected %b", what, $realtime, Q, expv);
+        end
+    endtask
+
+    // one clean clock cycle: CLK low -> (D set mid low phase) -> rise -> check -> fall
+    task cycle(input reg dval);
+        begin
+            #(PER/4) D = dval;
+            #(PER/4) CLK = 1'b1;
+            exp_q = SET_B ? dval : 1'b1;
+            #(1.0) check(exp_q, "capture");
+            #(PER/2 - 1.0) CLK = 1'b0;
+            #(0.5) check(exp_q, "hold during low phase");
+        end
+    endtask
+
+    initial begin
+        // ---- random D and SET_B with a clock ----------------------------------
+        // SET_B changes only in the middle of the low phase (legal recovery/removal)
+        // and stays low for at least one full cycle.
+        prev_q = 1'bx;
+        for (i = 0; i < NRAND; i = i + 1) begin
+            rb = (($random(seed) & 7) != 0);
+            if (!rb) sets = sets + 1;
+            #(PER/8) SET_B = rb;
+            if (!rb) #(0.5) check(1'b1, "set asserted (CLK low)");
+            else #(0.5);
+            #(-0.5 - PER/8);   // keep the cycle timing of cycle()
+            cycle($random(seed) & 1);
+            if (prev_q === 1'b0 && Q === 1'b1) rises = rises + 1;
+            if (prev_q === 1'b1 && Q === 1'b0) falls = falls + 1;
+            prev_q = Q;
+        end
+        if (rises < 20 || falls < 20 || sets < 10) begin
+            errors = errors + 1;
+            $display("FAIL random stimulus too weak: %0d rises %0d falls %0d sets", rises, falls, sets);
+        end
+        SET_B = 1'b1;
+
+        // ---- set priority: asserted while CLK high, Q rises at once -------------
+        cycle(1'b0);
+        check(1'b0, "before set (CLK low)");
+        #(PER/4) CLK = 1'b1;                        // D = 0, Q stays 0
+        #(1.0) SET_B = 1'b0;
+        #(0.5) check(1'b1, "set asserted while CLK high");
+        #(PER/2 - 1.5) CLK = 1'b0;
+        #(PER/2) CLK = 1'b1;                         // clock edge with D = 0 under set
+        #(1.0) check(1'b1, "set priority over CLK edge");
+        #(PER/2 - 1.0) CLK = 1'b0;
+        #(PER/4) SET_B = 1'b1;                     // release in the low phase
+        #(0.1) check(1'b1, "after release, before the next edge");
+        #(PER/4 - 0.1);
+        cycle(1'b0);
+        check(1'b0, "normal capture after release");
+
+        // ---- asynchronous assert while the clock is stopped (low, then high) ------
+        #(3*PER) SET_B = 1'b0;
+        #(0.5) check(1'b1, "async set, clock stopped low");
+        #(2*PER) SET_B = 1'b1;
+        #(2*PER) check(1'b1, "stays 1 after release, clock stopped");
+        cycle(1'b0);
+        #(PER/4) CLK = 1'b1;
+        #(3*PER) SET_B = 1'b0;
+        #(0.5) check(1'b1, "async set, clock stopped high");
+        #(2*PER) SET_B = 1'b1;
+        #(2*PER) check(1'b1, "stays 1 after release (CLK high)");
+        CLK = 1'b0;
+        #(PER/4);
+        cycle(1'b0);
+        check(1'b0, "capture after stopped-clock sets");
+
+        // ---- a timing violation while SET_B is low leaves Q = 1 -----------------
+        SET_B = 1'b0;
+        #(PER/2 - 0.02) D = 1'b1;
+        #(0.02) CLK = 1'b1;                          // setup would be violated
+        #(1.0) check(1'b1, "no X under set");
+        #(PER/2 - 1.0) CLK = 1'b0;
+        #(PER/4) SET_B = 1'b1;
+        #(PER/4);
+        cycle(1'b0);
+
+        // ---- recovery violation: SET_B rises 50 ps before the edge -> X -----------
+        #(PER/4) SET_B = 1'b0;
+        #(PER/4 - 0.05) SET_B = 1'b1;
+        #(0.05) CLK = 1'b1;
+        #(1.0) check(1'bx, "recovery violation");
+        #(PER/2 - 1.0) CLK = 1'b0;
+        cycle(1'b0);
+        check(1'b0, "after recovery violation");
+        // legal recovery (1 ns) -> no X
+        #(PER/4) SET_B = 1'b0;
+        #(PER/4 - 1.0) SET_B = 1'b1;
+        #(1.0) CLK = 1'b1;
+        #(1.0) check(1'b0, "legal recovery 1 ns");
+        #(PER/2 - 1.0) CLK = 1'b0;
+
+        // ---- removal violation: SET_B rises 20 ps after the edge -> X -------------
+        #(PER/4) SET_B = 1'b0;
+        #(PER/4) CLK = 1'b1;
+        #(0.02) SET_B = 1'b1;
+        #(1.0) check(1'bx, "removal violation");
+        #(PER/2 - 1.02) CLK = 1'b0;
+        cycle(1'b1);
+        check(1'b1, "after removal violation");
+
+        // ---- too-short SET_B low pulse (50 ps) -> X ---------------------------------
+        cycle(1'b0);
+        #(PER/4) SET_B = 1'b0;
+        #(0.05) SET_B = 1'b1;
+        #(0.5) check(1'bx, "short SET_B pulse");
+        #(PER/4 - 0.55);
+        cycle(1'b0);
+        check(1'b0, "after short SET_B pulse");
+
+        // ---- setup / hold / pulse-width violations with SET_B high -> X -----------
+        #(PER/2 - 0.02) D = 1'b1;
+        #(0.02) CLK = 1'b1;
+        #(1.0) check(1'bx, "setup violation");
+        #(PER/2 - 1.0) CLK = 1'b0;
+        cycle(1'b0);
+        #(PER/2) CLK = 1'b1;
+        #(0.01) D = 1'b1;
+        #(1.0) check(1'bx, "hold violation");
+        #(PER/2 - 1.01) CLK = 1'b0;
+        cycle(1'b1);
+        #(PER/4) D = 1'b0;
+        #(PER/4) CLK = 1'b1;
+        #(0.05) CLK = 1'b0;
+        #(1.0) check(1'bx, "short CLK high pulse");
+        cycle(1'b1);
+        check(1'b1, "after short CLK pulse");
+        // a violation clears on set
+        #(PER/2 - 0.02) D = 1'b0;
+        #(0.02) CLK = 1'b1;
+        #(1.0) check(1'bx, "setup violation (2)");
+        SET_B = 1'b0;
+        #(0.5) check(1'b1, "set clears X");
+        #(PER/2 - 1.5) CLK = 1'b0;
+        #(PER/4) SET_B = 1'b1;
+        #(PER/4);
+
+        // ---- SET_B = X: Q = X unless 1 -------------------------------------------
+        cycle(1'b0);
+        #(PER/4) SET_B = 1'bx;
+        #(0.5) check(1'bx, "SET_B X with Q = 0");
+        SET_B = 1'b0; #(PER/2) check(1'b1, "SET_B back to 0 (Q = 1)");
+        SET_B = 1'bx; #(0.5) check(1'b1, "SET_B X with Q = 1");
+        #(PER/2) SET_B = 1'b1;
+        #(PER/4);
+        cycle(1'b0);
+
+`ifdef USE_POWER_PINS
+        // ---- power: VPWR low -> X, restored -> state again ----------------------
+        cycle(1'b0);
+        vpwr_r = 1'b0; #1 check(1'bx, "VPWR off");
+        vpwr_r = 1'b1; #1 check(1'b0, "VPWR restored");
+`endif
+
+        if (errors == 0) begin
+            $display("PASS tb_rastel__dffs_1 (%0d random cycles, %0d Q rises, %0d Q falls, %0d sets)",
+                     NRAND, rises, falls, sets);
+            $finish;
+        end else
+            $fatal(1, "FAIL tb_rastel__dffs_1: %0d errors", errors);
+    end
+endmodule
