@@ -20,7 +20,12 @@
 #                    (source VR at VDD) in every measurement above; see "Reset" below for the extra
 #                    runs. Without -reset the generated deck is exactly what it was before this option.
 #   -rslews {ns..}   RESET_B slews for recovery/removal (default {0.01 0.6}); -recslews {ns..} the
-#                    CLK slews for recovery/removal (default {0.01 0.6}). Only used with -reset.
+#                    CLK slews for recovery/removal (default {0.01 0.6}). Only used with -reset / -set.
+#   -set PIN         the cell has an asynchronous active-low set (preset) input PIN, third in the pin
+#                    order (CLK D PIN VGND VNB VPB VPWR Q, as the kit's dfstp). PIN is tied high
+#                    (source VS at VDD) in every measurement of sections 1-5; see "Set" below for the
+#                    extra runs. -set and -reset exclude each other. Without -set the generated deck
+#                    is exactly what it was before this option.
 # Exit: 0 ok; 1 bad usage / simulation failure / missing measurement (the .dat is then not written).
 #
 # Conventions (written into the .dat and used by char/liberty.tcl):
@@ -63,6 +68,20 @@
 #   min pulse width low of RESET_B: Q = 1, a RESET_B low pulse of width w (50 %-50 %, slew = first
 #     -rslews value); passes when Q ends below 10 % VDD; bisection with CLK low and with CLK high, the
 #     larger width is reported.
+#
+# Set (-set PIN, active low; PIN is called SET_B here), the mirror of Reset with Q = 0 before the
+# set and D = 0:
+#   SET_B pin capacitance: as RESET_B, with D = 1 and Q already 1 (a first set pulse).
+#   SET_B->Q: Q = 0 captured, SET_B falls; delay SET_B(50 %) to Q(50 %) rise and the Q rise transition
+#     (20-80 %), table SET_B slew (-slews) x Q load (-loads). Measured with CLK low AND with CLK high
+#     (the set path differs between the phases: slave keeper with CLK low, master forward gate and
+#     TG2 with CLK high in rastel__dffs_1); per point the run with the larger delay is reported (its
+#     transition with it).
+#   recovery (SET_B rise before the CLK rise), D = 0: a point passes when Q falls to the captured 0
+#     with CLK->Q <= 1.10 x the relaxed reference and ends at the rail. removal (SET_B rise after the
+#     CLK rise): passes when Q stays above 90 % VDD until the end of the run. Grid as for reset.
+#   min pulse width low of SET_B: Q = 0, a SET_B low pulse of width w; passes when Q ends above 90 %
+#     VDD; bisection with CLK low and with CLK high, the larger width is reported.
 
 set t_start [clock milliseconds]
 
@@ -78,6 +97,7 @@ array set opt {
     -tol 4
     -latency 1
     -reset ""
+    -set ""
     -rslews {0.01 0.6}
     -recslews {0.01 0.6}
 }
@@ -106,7 +126,17 @@ set fh [open $netlist]; set ntext [read $fh]; close $fh
 if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $ntext -> pins]} { die "no .subckt $cell in $netlist" }
 set pins [string toupper [regsub -all {\s+} [string trim $pins] " "]]
 set RP [string toupper $opt(-reset)]
-if {$RP eq ""} {
+set SP [string toupper $opt(-set)]
+if {$SP ne ""} {
+    if {$RP ne ""} { die "-set and -reset exclude each other" }
+    if {![regexp {^[A-Z][A-Z0-9_]*$} $SP] || $SP in {CLK D Q VGND VNB VPB VPWR}} { die "bad -set pin name '$opt(-set)'" }
+    if {[lrange $pins 0 7] ne [list CLK D $SP VGND VNB VPB VPWR Q]} { die "pin order of $cell is '$pins', expected CLK D $SP VGND VNB VPB VPWR Q" }
+    if {$opt(-latency) != 1} { die "-set is only supported with -latency 1" }
+    foreach k {-rslews -recslews} {
+        if {![llength $opt($k)]} { die "$k is empty" }
+        foreach x $opt($k) { if {![string is double -strict $x] || $x <= 0} { die "$k: bad slew '$x'" } }
+    }
+} elseif {$RP eq ""} {
     if {[lrange $pins 0 6] ne {CLK D VGND VNB VPB VPWR Q}} { die "pin order of $cell is '$pins', expected CLK D VGND VNB VPB VPWR Q" }
 } else {
     if {![regexp {^[A-Z][A-Z0-9_]*$} $RP] || $RP in {CLK D Q VGND VNB VPB VPWR}} { die "bad -reset pin name '$opt(-reset)'" }
@@ -588,6 +618,128 @@ if {$RP ne ""} {
         bisect "mpw_reset_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpwr_body $clk $rs0] 1
     }
 }
+# ---------------------------------------------------------------- 7. asynchronous set (-set only)
+# SET_B is driven by source VS (node SB); every run of sections 1-5 keeps it at VDD.
+proc setrecrem_body {kind cs rs} {
+    global V vh v10 v90 ohi olo tstep
+    set rc [expr {$cs * 1e-9 / 0.6}]
+    set rr [expr {$rs * 1e-9 / 0.6}]
+    # CLK rises once (50 % at c1) and stays high; D = 0 throughout; SET_B low from the start (Q = 1)
+    set b [expr {0.2e-9 + $ohi + $rr + 1.0e-9}]
+    set c1 [expr {$b + $rc / 2}]
+    set tail [expr {1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    set out {}
+    append out "alter @vc\[pwl\] = \[ [pwl [list 0 0 $b 0 [expr {$b+$rc}] $V]] \]\n"
+    append out "alter @vd\[pwl\] = \[ 0 0 1e-3 0 \]\n"
+    if {$kind eq "recovery"} {
+        append out "let ts = [g [expr {$c1 - $rr/2}]] - \$o\n"
+        set tstop [expr {$c1 - $olo + $rr + $tail}]
+    } else {
+        append out "let ts = [g [expr {$c1 - $rr/2}]] + \$o\n"
+        set tstop [expr {$c1 + $ohi + $rr + $tail}]
+    }
+    append out "let te = ts + [g $rr]\n"
+    append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"
+    append out "alter @vs\[pwl\] = \[ 0 0 \$ts 0 \$te [g $V] \]\n"
+    append out "[tran_text $tstep $tstop]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    if {$kind eq "recovery"} {
+        append out "let tq = -1\n"
+        append out "meas tran tq WHEN v(q)=[g $vh] FALL=1 TD=[g $b]\n"
+        append out "let d = tq - [g $c1]\n"
+        append out "let pass = (tq gt 0) and (d le 1.1*\$ref) and (qe lt [g $v10])"
+    } else {
+        append out "meas tran qmin MIN v(q) FROM=[g $b] TO=[g [expr {$tstop - 1e-12}]]\n"
+        append out "let d = 0\n"
+        append out "let pass = (qmin gt [g $v90]) and (qe gt [g $v90])"
+    }
+    return $out
+}
+# SET_B low pulse of width o (50 %-50 %) after Q = 0 was captured; CLK low (clk 0) or high (clk 1)
+proc mpws_body {clk rs} {
+    global V vh v10 v90 tstep
+    set rc [expr {0.05e-9 / 0.6}]
+    set rr [expr {$rs * 1e-9 / 0.6}]
+    set cpts [list 0 0 0.2e-9 0 [expr {0.2e-9+$rc}] $V [expr {0.8e-9+$rc}] $V [expr {0.8e-9+2*$rc}] 0]
+    if {$clk} { lappend cpts 1.5e-9 0 [expr {1.5e-9+$rc}] $V }
+    set tp 2.5e-9
+    set tstop [expr {$tp + 1.5e-9 + $rr + 2.0e-9 * (1.8/$V) * (1.8/$V)}]
+    set out {}
+    append out "alter @vc\[pwl\] = \[ [pwl $cpts] \]\n"
+    append out "alter @vd\[pwl\] = \[ 0 0 1e-3 0 \]\n"
+    append out "let t2 = [g $tp] + \$o\nlet t3 = t2 + [g $rr]\nset t2 = \"\$&t2\"\nset t3 = \"\$&t3\"\n"
+    append out "alter @vs\[pwl\] = \[ [pwl [list 0 $V $tp $V [expr {$tp+$rr}] 0]] \$t2 0 \$t3 [g $V] \]\n"
+    append out "[tran_text $tstep $tstop]\n"
+    append out "meas tran q0 FIND v(q) AT=[g [expr {$tp - 1e-12}]]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    append out "let d = 0\n"
+    append out "let pass = (q0 lt [g $v10]) and (qe gt [g $v90])"
+    return $out
+}
+if {$SP ne ""} {
+    # pin capacitance: CLK low, D = 1; a first pulse sets Q, then rise at 1 ns and fall at 3 ns
+    set r [expr {0.05e-9 / 0.6}]
+    emit "echo \"PROGRESS scap\""
+    emit "alter @vc\[pwl\] = \[ 0 0 1e-9 0 \]"
+    emit "alter @vd\[pwl\] = \[ 0 [g $V] 1e-9 [g $V] \]"
+    emit "alter @vs\[pwl\] = \[ [pwl [list 0 $V 0.2e-9 $V [expr {0.2e-9+$r}] 0 1e-9 0 [expr {1e-9+$r}] $V 3e-9 $V [expr {3e-9+$r}] 0]] \]"
+    emit [tran_text 2e-12 5e-9]
+    emit "meas tran qr INTEG i(vs) FROM=0.95n TO=2.95n"
+    emit "meas tran qf INTEG i(vs) FROM=2.95n TO=4.95n"
+    emit "echo \"RES scap \$&qr \$&qf\""
+    emit "destroy all"
+    # SET_B -> Q rise: Q = 0 captured by a CLK pulse; SET_B falls at tsb with CLK low (clk 0) or
+    # with CLK high (clk 1: CLK rises again at 1.2 ns and stays high)
+    set i 0
+    foreach s $opt(-slews) {
+        set j 0
+        foreach c $opt(-loads) {
+            set rr [expr {$s * 1e-9 / 0.6}]
+            set rc [expr {0.05e-9 / 0.6}]
+            set tsb [expr {1.5e-9 + 40.0 * $c * 1e-9}]
+            set tstop [expr {$tsb + $rr + (1.0 + 40.0 * $c) * 1e-9 * (1.8/$V) * (1.8/$V)}]
+            foreach clk {0 1} {
+                set cpts [list 0 0 0.2e-9 0 [expr {0.2e-9+$rc}] $V [expr {0.8e-9+$rc}] $V [expr {0.8e-9+2*$rc}] 0]
+                if {$clk} { lappend cpts 1.2e-9 0 [expr {1.2e-9+$rc}] $V }
+                emit "echo \"PROGRESS set_q slew=$s load=$c clk=$clk\""
+                emit "alter @vc\[pwl\] = \[ [pwl $cpts] \]"
+                emit "alter @vd\[pwl\] = \[ 0 0 1e-3 0 \]"
+                emit "alter @vs\[pwl\] = \[ [pwl [list 0 $V $tsb $V [expr {$tsb+$rr}] 0]] \]"
+                emit "alter cl = [g [expr {$c * 1e-12}]]"
+                emit [tran_text $tstep $tstop]
+                foreach v {tr tq ta tb} { emit "let $v = -1" }
+                emit "meas tran tr WHEN v(sb)=[g $vh] FALL=1"
+                emit "meas tran tq WHEN v(q)=[g $vh] RISE=1 TD=[g $tsb]"
+                emit "meas tran ta WHEN v(q)=[g $v20] RISE=1 TD=[g $tsb]"
+                emit "meas tran tb WHEN v(q)=[g $v80] RISE=1 TD=[g $tsb]"
+                emit "meas tran q0 FIND v(q) AT=[g [expr {$tsb - 1e-12}]]"
+                emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+                emit "echo \"RES sq$clk $i $j \$&tr \$&tq \$&ta \$&tb \$&q0 \$&qend\""
+                emit "destroy all"
+            }
+            incr j
+        }
+        incr i
+    }
+    emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+    foreach kind {recovery removal} {
+        set i 0
+        foreach cs $opt(-recslews) {
+            set j 0
+            foreach rs $opt(-rslews) {
+                emit "echo \"PROGRESS set_${kind} cslew=$cs rslew=$rs\""
+                bisect "set_${kind}_rise $i $j" $olo $ohi [setrecrem_body $kind $cs $rs]
+                incr j
+            }
+            incr i
+        }
+    }
+    set rs0 [lindex $opt(-rslews) 0]
+    foreach clk {0 1} {
+        emit "echo \"PROGRESS mpw_set clk=$clk\""
+        bisect "mpw_set_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpws_body $clk $rs0] 1
+    }
+}
 emit "echo \"DONE\""
 
 # ---------------------------------------------------------------- deck
@@ -601,7 +753,10 @@ puts $fh ".option method=gear"
 puts $fh "VDD VPWR 0 [g $V]"
 puts $fh "VC CLK 0 PWL(0 0 1n 0)"
 puts $fh "VD D 0 PWL(0 0 1n 0)"
-if {$RP ne ""} {
+if {$SP ne ""} {
+    puts $fh "VS SB 0 PWL(0 [g $V] 1n [g $V])"
+    puts $fh "X1 CLK D SB 0 0 VPWR VPWR Q $cell"
+} elseif {$RP ne ""} {
     puts $fh "VR RB 0 PWL(0 [g $V] 1n [g $V])"
     puts $fh "X1 CLK D RB 0 0 VPWR VPWR Q $cell"
 } else {
@@ -763,6 +918,48 @@ if {$RP ne ""} {
     }
     set mpw_reset [expr {max($mpwv(mpw_reset_clk0), $mpwv(mpw_reset_clk1))}]
 }
+if {$SP ne ""} {
+    set k [array names res "scap *"]
+    if {[llength $k] != 1} { die "missing SET_B capacitance result" }
+    lassign $res([lindex $k 0]) sqr sqf
+    set scap_r [expr {-$sqr / $V * 1e12}]
+    set scap_f [expr {$sqf / $V * 1e12}]
+    set tab(set_rise) {}; set tab(set_tr) {}; set setclk {}
+    for {set i 0} {$i < $ni} {incr i} {
+        set r1 {}; set r2 {}; set r3 {}
+        for {set j 0} {$j < $nj} {incr j} {
+            set best {}
+            foreach clk {0 1} {
+                set v [need "sq$clk $i $j"]
+                lassign [lrange $v 2 end] tr tq ta tb q0 qend
+                foreach x [list $tr $tq $ta $tb] {
+                    if {$x <= 0} { die "SET_B->Q run (CLK [expr {$clk ? "high" : "low"}]) slew index $i load index $j: a crossing was not found ($v)" }
+                }
+                if {$q0 > 0.1*$V} { die "SET_B->Q run $i $j clk $clk: Q was not 0 before the set (q0=$q0)" }
+                if {$qend < 0.9*$V} { die "SET_B->Q run $i $j clk $clk: Q did not reach 1 (qend=$qend)" }
+                set dl [expr {($tq - $tr) * 1e9}]
+                if {$best eq "" || $dl > [lindex $best 0]} { set best [list $dl [expr {($tb - $ta) * 1e9}] $clk] }
+            }
+            lappend r1 [lindex $best 0]; lappend r2 [lindex $best 1]; lappend r3 [lindex $best 2]
+        }
+        lappend tab(set_rise) $r1; lappend tab(set_tr) $r2; lappend setclk $r3
+    }
+    set nri [llength $opt(-recslews)]; set nrj [llength $opt(-rslews)]
+    foreach t {set_recovery_rise set_removal_rise} {
+        set tab($t) {}
+        for {set i 0} {$i < $nri} {incr i} {
+            set crow {}
+            for {set j 0} {$j < $nrj} {incr j} { lappend crow [expr {[lindex [need "$t $i $j"] 2] * 1e9}] }
+            lappend tab($t) $crow
+        }
+    }
+    foreach t {mpw_set_clk0 mpw_set_clk1} {
+        set k [array names res "$t *"]
+        if {[llength $k] != 1} { die "missing $t" }
+        set mpwv($t) [expr {[lindex $res([lindex $k 0]) 0] * 1e9}]
+    }
+    set mpw_set [expr {max($mpwv(mpw_set_clk0), $mpwv(mpw_set_clk1))}]
+}
 
 # ---------------------------------------------------------------- write .dat (atomic)
 proc f {x} { return [format %.6g $x] }
@@ -792,6 +989,14 @@ if {$RP ne ""} {   ;# only written with -reset
     append out "recovery_rise [ft $tab(recovery_rise)]\nremoval_rise [ft $tab(removal_rise)]\n"
     append out "mpw_reset_low [f $mpw_reset]\n"
 }
+if {$SP ne ""} {   ;# only written with -set
+    append out "set_pin $SP\nrslews [fl $opt(-rslews)]\nrecslews [fl $opt(-recslews)]\n"
+    append out "cap_set_rise [f $scap_r]\ncap_set_fall [f $scap_f]\n"
+    append out "set_rise [ft $tab(set_rise)]\nset_rise_transition [ft $tab(set_tr)]\n"
+    append out "set_rise_clk [ft $setclk]\n"
+    append out "set_recovery_rise [ft $tab(set_recovery_rise)]\nset_removal_rise [ft $tab(set_removal_rise)]\n"
+    append out "mpw_set_low [f $mpw_set]\n"
+}
 set elapsed [expr {([clock milliseconds] - $t_start) / 1000.0}]
 
 set outf [file normalize $opt(-out)]
@@ -812,4 +1017,10 @@ if {$RP ne ""} {
         $RP [expr {($rcap_r + $rcap_f)/2}] $RP [lindex $tab(reset_fall) [expr {$ni/2}] [expr {$nj/2}]] \
         [lindex $tab(reset_tf) [expr {$ni/2}] [expr {$nj/2}]] [lindex $tab(recovery_rise) 0 0] \
         [lindex $tab(removal_rise) 0 0] $mpw_reset $mpwv(mpw_reset_clk0) $mpwv(mpw_reset_clk1)]
+}
+if {$SP ne ""} {
+    puts [format "  %s: cap %.5f pF; %s->Q rise mid %.4f ns (transition %.4f ns, CLK %s); recovery %.4f ns, removal %.4f ns (first grid point); min pulse low %.4f ns (CLK low %.4f / high %.4f)" \
+        $SP [expr {($scap_r + $scap_f)/2}] $SP [lindex $tab(set_rise) [expr {$ni/2}] [expr {$nj/2}]] \
+        [lindex $tab(set_tr) [expr {$ni/2}] [expr {$nj/2}]] [expr {[lindex $setclk [expr {$ni/2}] [expr {$nj/2}]] ? "high" : "low"}] \
+        [lindex $tab(set_recovery_rise) 0 0] [lindex $tab(set_removal_rise) 0 0] $mpw_set $mpwv(mpw_set_clk0) $mpwv(mpw_set_clk1)]
 }

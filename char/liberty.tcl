@@ -12,7 +12,10 @@
 # A .dat with "reset_pin P" (char.tcl -reset P: asynchronous active-low clear) adds pin P (capacitance,
 # min_pulse_width_low, recovery_rising / removal_rising against CLK), a "clear" timing arc P->Q
 # (positive_unate, cell_fall / fall_transition), clear : "!P" in the ff group and footprint "dffr".
-# Cells without reset_pin are written exactly as before.
+# A .dat with "set_pin P" (char.tcl -set P: asynchronous active-low preset) adds pin P (capacitance,
+# min_pulse_width_low, recovery_rising / removal_rising against CLK), a "preset" timing arc P->Q
+# (negative_unate, cell_rise / rise_transition), preset : "!P" in the ff group and footprint "dffs".
+# Cells without reset_pin or set_pin are written exactly as before.
 
 proc die {msg} { puts stderr "liberty.tcl: ERROR: $msg"; exit 1 }
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -85,6 +88,25 @@ foreach f $dats {
         }
         set ri [llength [dict get $d recslews]]; set rj [llength [dict get $d rslews]]
         foreach t {recovery_rise removal_rise} {
+            set tb [dict get $d $t]
+            if {[llength $tb] != $ri} { die "$f: $t has wrong row count" }
+            foreach r $tb { if {[llength $r] != $rj} { die "$f: $t row has wrong length" } }
+        }
+    }
+    if {[dict exists $d set_pin]} {
+        if {[dict exists $d reset_pin]} { die "$f: both reset_pin and set_pin (not supported)" }
+        foreach k {rslews recslews cap_set_rise cap_set_fall set_rise set_rise_transition
+                   set_recovery_rise set_removal_rise mpw_set_low} {
+            if {![dict exists $d $k]} { die "$f: set_pin given but '$k' missing" }
+        }
+        if {![regexp {^[A-Z][A-Z0-9_]*$} [dict get $d set_pin]]} { die "$f: bad set_pin" }
+        foreach t {set_rise set_rise_transition} {
+            set tb [dict get $d $t]
+            if {[llength $tb] != $ni} { die "$f: $t has [llength $tb] rows, want $ni" }
+            foreach r $tb { if {[llength $r] != $nj} { die "$f: $t row has [llength $r] values, want $nj" } }
+        }
+        set ri [llength [dict get $d recslews]]; set rj [llength [dict get $d rslews]]
+        foreach t {set_recovery_rise set_removal_rise} {
             set tb [dict get $d $t]
             if {[llength $tb] != $ri} { die "$f: $t has wrong row count" }
             foreach r $tb { if {[llength $r] != $rj} { die "$f: $t row has wrong length" } }
@@ -170,7 +192,7 @@ foreach c $names {
     dict set tn $c energy [template energy_template {input_transition_time total_output_net_capacitance} [dict get $d slews] [dict get $d loads]]
     dict set tn $c clkenergy [template energy_template {input_transition_time} [dict get $d slews]]
     dict set tn $c constraint [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d cslews] [dict get $d dslews]]
-    if {[dict exists $d reset_pin]} {
+    if {[dict exists $d reset_pin] || [dict exists $d set_pin]} {
         dict set tn $c recrem [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d recslews] [dict get $d rslews]]
     }
 }
@@ -236,9 +258,10 @@ foreach c $names {
     set sl [dict get $d slews]; set ld [dict get $d loads]
     set l1 [dict get $d leakage_q1]; set l0 [dict get $d leakage_q0]
     set rp [expr {[dict exists $d reset_pin] ? [dict get $d reset_pin] : ""}]
+    set sp [expr {[dict exists $d set_pin] ? [dict get $d set_pin] : ""}]
     w 1 "cell (\"$c\") {"
     w 2 "area : [fmt [dict get $areas $c]];"
-    w 2 "cell_footprint : \"[expr {$rp eq "" ? "dff" : "dffr"}]\";"
+    w 2 "cell_footprint : \"[expr {$sp ne "" ? "dffs" : ($rp eq "" ? "dff" : "dffr")}]\";"
     w 2 "cell_leakage_power : [fmt [expr {($l0 + $l1) / 2.0}]];"
     foreach {val when} [list $l1 Q $l0 !Q] {
         w 2 "leakage_power () {"
@@ -256,6 +279,7 @@ foreach c $names {
     }
     w 2 "ff (\"IQ\", \"IQN\") {"
     if {$rp ne ""} { w 3 "clear : \"!$rp\";" }
+    if {$sp ne ""} { w 3 "preset : \"!$sp\";" }
     w 3 "clocked_on : \"CLK\";"
     w 3 "next_state : \"D\";"
     w 2 "}"
@@ -319,6 +343,27 @@ foreach c $names {
         }
         w 2 "}"
     }
+    # asynchronous active-low preset
+    if {$sp ne ""} {
+        set cr [dict get $d cap_set_rise]; set cf [dict get $d cap_set_fall]
+        w 2 "pin (\"$sp\") {"
+        w 3 "direction : \"input\";"
+        w 3 "related_ground_pin : \"VGND\";"
+        w 3 "related_power_pin : \"VPWR\";"
+        w 3 "capacitance : [fmt [expr {($cr + $cf) / 2.0}]];"
+        w 3 "rise_capacitance : [fmt $cr];"
+        w 3 "fall_capacitance : [fmt $cf];"
+        w 3 "max_transition : [fmt [lindex $sl end]];"
+        w 3 "min_pulse_width_low : [fmt [dict get $d mpw_set_low]];"
+        foreach {tt t} {recovery_rising set_recovery_rise removal_rising set_removal_rise} {
+            w 3 "timing () {"
+            w 4 "related_pin : \"CLK\";"
+            w 4 "timing_type : \"$tt\";"
+            table 4 rise_constraint [dict get $tn $c recrem] [dict get $d recslews] [dict get $d rslews] [dict get $d $t]
+            w 3 "}"
+        }
+        w 2 "}"
+    }
     # Q
     w 2 "pin (\"Q\") {"
     w 3 "direction : \"output\";"
@@ -348,6 +393,15 @@ foreach c $names {
         w 4 "timing_type : \"clear\";"
         table 4 cell_fall $dt $sl $ld [dict get $d reset_fall]
         table 4 fall_transition $dt $sl $ld [dict get $d reset_fall_transition]
+        w 3 "}"
+    }
+    if {$sp ne ""} {
+        w 3 "timing () {"
+        w 4 "related_pin : \"$sp\";"
+        w 4 "timing_sense : \"negative_unate\";"
+        w 4 "timing_type : \"preset\";"
+        table 4 cell_rise $dt $sl $ld [dict get $d set_rise]
+        table 4 rise_transition $dt $sl $ld [dict get $d set_rise_transition]
         w 3 "}"
     }
     w 2 "}"
