@@ -24,8 +24,9 @@
 //   removal : RESET_B rising less than T_REM after a rising CLK edge,
 //   RESET_B min pulse width low.
 //
-// The delay and limit values below are PROVISIONAL round figures at tt 25C 1.8V (clock/data
-// values as rastel__dff_1; RESET_B->Q 0.29 ns, removal 0.25 ns from char.tcl on the extracted
+// The delay and limit values below are PROVISIONAL round figures at tt 25C 1.8V (CLK->Q path
+// delay: ngspice on the RC-extracted netlist, CLK slew 0.12 ns, 7 fF on Q, see notes.md; limits
+// as rastel__dffr_1; RESET_B->Q 0.29 ns, removal 0.25 ns from char.tcl on the extracted
 // netlist, recovery kept at a conservative 0.20 ns where char.tcl measured -0.17 ns); the
 // Liberty files carry the characterised tables.
 `timescale 1ns/1ps
@@ -92,7 +93,7 @@ module rastel__dffr_2 (
     wire rb_hi = (RESET_B === 1'b1);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.33, 0.32);
+        (posedge CLK => (Q +: D)) = (0.48, 0.51);
         (negedge RESET_B => (Q +: RESET_B)) = (0.29, 0.29);
         $setuphold(posedge CLK &&& rb_hi, posedge D, 0.10, 0.05, notifier);
         $setuphold(posedge CLK &&& rb_hi, negedge D, 0.15, 0.05, notifier);
