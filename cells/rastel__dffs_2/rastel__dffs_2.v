@@ -24,10 +24,11 @@
 //   removal : SET_B rising less than T_REM after a rising CLK edge,
 //   SET_B min pulse width low.
 //
-// The delay and limit values below are PROVISIONAL round figures at tt 25C 1.8V (clock/data
-// values as rastel__dff_1; SET_B->Q 0.29 ns, removal 0.25 ns from char.tcl on the extracted
-// netlist, recovery kept at a conservative 0.20 ns where char.tcl measured -0.17 ns); the
-// Liberty files carry the characterised tables.
+// The delay and limit values below are PROVISIONAL round figures at tt 25C 1.8V from char.tcl
+// on the RC-extracted netlist (CLK/SET_B slew 0.2 ns, 6 fF: CLK->Q (0.47, 0.53) ns, SET_B->Q rise
+// 0.49 ns, SET_B min low pulse 0.27-0.30 ns, CLK min low pulse 0.33 ns, removal 0.22 ns;
+// recovery kept at a conservative 0.20 ns where char.tcl measured -0.17 ns; setup/hold as
+// rastel__dff_1); the Liberty files carry the characterised tables.
 `timescale 1ns/1ps
 `celldefine
 module rastel__dffs_2 (
@@ -84,7 +85,7 @@ module rastel__dffs_2 (
     localparam real T_HOLD_R  = 0.05;   // D rising after CLK rising
     localparam real T_HOLD_F  = 0.05;   // D falling after CLK rising
     localparam real T_WH      = 0.30;   // min CLK high pulse
-    localparam real T_WL      = 0.30;   // min CLK low pulse
+    localparam real T_WL      = 0.35;   // min CLK low pulse
     localparam real T_REC     = 0.20;   // SET_B rising before CLK rising (recovery)
     localparam real T_REM     = 0.25;   // SET_B rising after CLK rising (removal)
     localparam real T_WRL     = 0.30;   // min SET_B low pulse
@@ -92,13 +93,13 @@ module rastel__dffs_2 (
     wire sb_hi = (SET_B === 1'b1);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.33, 0.32);
-        (negedge SET_B => (Q -: SET_B)) = (0.36, 0.36);
+        (posedge CLK => (Q +: D)) = (0.47, 0.53);
+        (negedge SET_B => (Q -: SET_B)) = (0.49, 0.49);
         $setuphold(posedge CLK &&& sb_hi, posedge D, 0.10, 0.05, notifier);
         $setuphold(posedge CLK &&& sb_hi, negedge D, 0.15, 0.05, notifier);
         $recrem(posedge SET_B, posedge CLK, 0.20, 0.25, notifier);
         $width(posedge CLK &&& sb_hi, 0.30, 0, notifier);
-        $width(negedge CLK &&& sb_hi, 0.30, 0, notifier);
+        $width(negedge CLK &&& sb_hi, 0.35, 0, notifier);
         $width(negedge SET_B, 0.30, 0, notifier);
     endspecify
 
