@@ -21,7 +21,7 @@
 # c8, then down to T0 and along it to G13); m and s use li1 lanes instead.
 # The lanes cross split gates G5 and G8 between their n and p poly
 # contacts, so those n contacts have their li1 pad widened along x instead
-# of y (proc pcont_h below; li.5 asks the 0.08 enclosure in one direction),
+# of y (proc pcont_h of tech/rastel.tcl; li.5 asks the 0.08 enclosure in one direction),
 # which leaves room for a lane above them, and G8's p contact reaches met1
 # track T3 through an mcon on the contact itself (no li1 riser).
 #   m : c4 -> lane y_hi -> down at cx -> lane y_lo -> G4 contact (pcn)
@@ -29,9 +29,9 @@
 #   s : c7 -> lane y_hi -> G7 contact
 #   sb: s1 (p) -> lane y_sb -> s0 (n); s1 -> lane y_sb -> G10 contact;
 #       s0 -> li1 at track 2 height -> G9 contact
-# New procedure defined here (generic, but used only by this cell):
-#   rastel::cell::pcont_h  poly contact with the li1 pad widened along x
-#   rastel::cell::splitgate_h, railn, railp (variants of the rastel procedures)
+# Procedures first written for this cell, now in tech/rastel.tcl:
+#   rastel::pcont_h  poly contact with the li1 pad widened along x
+#   rastel::splitgate_h, railn, railp (variants of splitgate / railcol)
 namespace eval rastel::cell {
     namespace path ::rastel
     set wn9 0.65                        ;# output inverter nfet width
@@ -44,13 +44,9 @@ namespace eval rastel::cell {
     # a poly contact whose li1 pad is widened along x (pcont_h), to a li1
     # column beside it
     set d_h [expr {[g c]/2.0 + [rule li.5] + [rule li.3] + [rule li.1]/2.0}]
-    # A: clock buffer, CLK gate on a li1 track (its contact pad is the pin)
-    set G1  [track_x 1]
-    set c0  [expr {$G1 - $d_sig}]
-    set c1  [expr {$G1 + $d_rail}]
-    set G2  [expr {$c1 + $d_rail}]
-    set c2  [expr {$G2 + $d_sig}]
-    set xa0 [expr {$c0 - $d_end}]; set xa1 [expr {$c2 + $d_end}]
+    # A: clock buffer (tech/rastel.tcl, as dff_1)
+    set A [clockbuf]
+    dict with A {}
     # B1: input inverter, TG1, master keeper
     set G0  [expr {$xa1 + $d_gap + $d_end + $d_rail}]
     set cr  [expr {$G0 - $d_rail}]
@@ -103,60 +99,29 @@ namespace eval rastel::cell {
     foreach v {y_hi y_lo y_px y_sb y_mb} { set $v [expr {round([set $v] * 200.0) / 200.0}] }
 }
 
-# Poly contact whose li1 pad is widened by li.5 along x (the pad is only the
-# contact high), for n contacts that a li1 lane passes above.
-proc rastel::cell::pcont_h {xc yc} {
-    set c [rule licon.1]; set h [expr {$c/2.0}]
-    set px [expr {$h + [rule licon.8]}]; set py [expr {$h + [rule licon.8a]}]
-    set e [rule li.5]
-    rect poly [expr {$xc-$px}] [expr {$yc-$py}] [expr {$xc+$px}] [expr {$yc+$py}]
-    sq pc $xc $yc $c
-    rect li [expr {$xc-$h-$e}] [expr {$yc-$h}] [expr {$xc+$h+$e}] [expr {$yc+$h}]
-}
-# Split gate as rastel::splitgate, with the n contact drawn by pcont_h.
-proc rastel::cell::splitgate_h {xc} {
-    set e [rule poly.8]; set h [expr {[g L]/2.0}]
-    rect poly [expr {$xc-$h}] [expr {[g ndy0]-$e}] [expr {$xc+$h}] [g pcn]
-    rect poly [expr {$xc-$h}] [g pcp] [expr {$xc+$h}] [expr {[g pdy1]+$e}]
-    pcont_h $xc [g pcn]
-    pcont $xc [g pcp]
-    channels $xc "" "" [g L]
-}
-# Half rail columns: only the n (VGND) or only the p (VPWR) contact.
-proc rastel::cell::railn {x} {
-    set c [g c]; set h [expr {$c/2.0 + [rule li.5]}]
-    dcont ndc $x [g ncy] h
-    rect li [expr {$x-$h}] 0 [expr {$x+$h}] [expr {[g ncy] + $c/2.0}]
-}
-proc rastel::cell::railp {x} {
-    variable ::rastel::cell_h
-    set c [g c]; set h [expr {$c/2.0 + [rule li.5]}]
-    dcont pdc $x [g pcy] h
-    rect li [expr {$x-$h}] [expr {[g pcy] - $c/2.0}] [expr {$x+$h}] $::rastel::cell_h
-}
-
 proc rastel::cell::draw {} {
-    namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 \
-        xa0 xa0 xa1 xa1 xb0 xb0 xb1 xb1 xb2 xb2 xb3 xb3 xc0 xc0 xc1 xc1 \
+    namespace upvar ::rastel::cell W W wn9 wn9 wp9 wp9 A A \
+        xb0 xb0 xb1 xb1 xb2 xb2 xb3 xb3 xc0 xc0 xc1 xc1 \
         y_hi y_hi y_lo y_lo y_px y_px y_sb y_sb y_mb y_mb
-    foreach v {cr cr2 cr3 cx c0 c1 c2 c3 c4 c5 c6 c7 c8 c11 c12 s0 s1
-               G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13} { namespace upvar ::rastel::cell $v $v }
+    dict with A {}
+    foreach v {cr cr2 cr3 cx c3 c4 c5 c6 c7 c8 c11 c12 s0 s1
+               G0 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13} { namespace upvar ::rastel::cell $v $v }
     foreach k {0 1 2 3 4} { set T($k) [g T$k] }
     set c [g c]; set hc [expr {$c/2.0}]; set pcn [g pcn]; set pcp [g pcp]
     set ncy [g ncy]; set pcy [g pcy]; set e5 [rule li.5]
 
     frame $W 4 5 6 7
-    strip $xa0 $xa1
+    draw_clockbuf $A
     strip $xb0 $xb1
     strip $xb2 $xb3
     strip $xc0 $xc1 $wn9 $wp9
 
-    foreach x [list $G0 $G1 $G2 $G4 $G7 $G10 $G11 $G12 $G13] { gate $x }
+    foreach x [list $G0 $G4 $G7 $G10 $G11 $G12 $G13] { gate $x }
     gate $G9 $wn9 $wp9
     foreach x [list $G3 $G6] { splitgate $x }
     foreach x [list $G5 $G8] { splitgate_h $x }
-    foreach x [list $c0 $c2 $c3 $c4 $c6 $c7 $c11] { sigcol $x }
-    foreach x [list $cr $c1 $cr2 $c8 $cr3] { railcol $x }
+    foreach x [list $c3 $c4 $c6 $c7 $c11] { sigcol $x }
+    foreach x [list $cr $cr2 $c8 $cr3] { railcol $x }
     railp $c5
     railn $c12
     # p-only signal contacts (px1 at cx and c12, sb at s1), li1 down to a lane
@@ -167,22 +132,16 @@ proc rastel::cell::draw {} {
     dcont ndc $s0 $ncy v;  livert $s0 [expr {$ncy - $hc - $e5}] [expr {$y_sb + $hc}]
     railp $s0
 
-    # --- clock pair (as dff_1) ------------------------------------------------
-    set clky [track_y [track_ky $pcn]]
-    pcont $G1 $pcn
-    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
-    pcont $G2 $g2y
-    livert $G2 [expr {$T(2)-$hc}] $g2y
-    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
+    # --- clock pair (buffer as dff_1) -----------------------------------------
     # ckb: low track 0 to G3n and G8n, high track 4 to G5p and G6p
-    mcont $c0 $T(0); m1wire $c0 $G8 $T(0)
+    m1wire $c0 $G8 $T(0)
     foreach x [list $G3 $G8] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
-    mcont $c0 $T(4); m1wire $c0 $G6 $T(4)
+    m1wire $c0 $G6 $T(4)
     foreach x [list $G5 $G6] { livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4) }
     # ck: track 1 to G5n and G6n, track 3 to G3p and G8p
-    mcont $c2 $T(1); m1wire $c2 $G6 $T(1)
+    m1wire $c2 $G6 $T(1)
     foreach x [list $G5 $G6] { livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1) }
-    mcont $c2 $T(3); m1wire $c2 $G8 $T(3)
+    m1wire $c2 $G8 $T(3)
     livert $G3 [expr {$T(3)-$hc}] $pcp; mcont $G3 $T(3)
     # G8p: mcon on the poly contact itself, its met1 pad run down to track 3
     # (a li1 riser there would block the s lane)
