@@ -377,29 +377,52 @@ proc rastel::clockbuf {} {
     set c1 [expr {$G1 + $d_rail}]
     set G2 [expr {$c1 + $d_rail}]
     set c2 [expr {$G2 + $d_sig}]
-    return [dict create G1 $G1 c0 $c0 c1 $c1 G2 $G2 c2 $c2 \
+    # Router access to CLK: met1 tracks T0 and T2 pass over G1's pad and T1 is
+    # free; the pad's lower edge sits at T1 - c/2, so that the router's mcon,
+    # aligned to that edge, is centred on T1 and its met1 pad clears T0 and T2
+    # by m1.2 (it then leaves westwards on met1). The pin square is on the li1
+    # track just above the pad and joins it.
+    set g1y [expr {max([g pcn], [g T1] - [g c]/2.0 + [g pad_h]/2.0)}]
+    return [dict create G1 $G1 c0 $c0 c1 $c1 G2 $G2 c2 $c2 g1y $g1y \
         xa0 [expr {$c0 - $d_end}] xa1 [expr {$c2 + $d_end}] \
-        clky [track_y [track_ky [g pcn]]]]
+        clky [track_y [track_ky [expr {$g1y + [g pad_h]/2.0}]]]]
 }
 # Draw the clock buffer of geometry dict a (from rastel::clockbuf): devices,
 # CLK contact (the pin shape; the pin itself is made by the cell), ckb from
-# c0 to G2 on met1 track 2, and the mcons that put ckb on tracks 0 and 4 and
+# c0 to G2 on li1 (met1 track 2 stays free from c0 to the D input, for the
+# router: see draw_dpin), and the mcons that put ckb on tracks 0 and 4 and
 # ck on tracks 1 and 3 (the cell runs those tracks to its clocked gates).
 proc rastel::draw_clockbuf {a} {
     dict with a {}
-    set hc [expr {[g c]/2.0}]; set T2 [g T2]
+    set hc [expr {[g c]/2.0}]
     strip $xa0 $xa1
     gate $G1; gate $G2
     sigcol $c0; sigcol $c2
     railcol $c1
-    pcont $G1 [g pcn]
-    # G2 contact staggered above G1's by poly.2
-    set g2y [expr {[g pcn] + [g pad_h] + [rule poly.2]}]
+    pcont $G1 $g1y
+    # G2 contact at the highest poly contact row, above G1's by more than
+    # pad_h + poly.2; ckb runs to it from c0 on li1 at that height
+    set g2y [g pcp]
+    if {$g2y - $g1y < [g pad_h] + [rule poly.2]} { error "rastel: G2 contact too close to G1's" }
     pcont $G2 $g2y
-    livert $G2 [expr {$T2-$hc}] $g2y
-    mcont $c0 $T2; mcont $G2 $T2; m1wire $c0 $G2 $T2
+    lihorz $g2y $c0 $G2
     mcont $c0 [g T0]; mcont $c0 [g T4]
     mcont $c2 [g T1]; mcont $c2 [g T3]
+}
+# D input of the flip-flops: G0's contact at the highest row, its li1 riser
+# down to T2 - c/2 and a li1 stub to the pin square on li1 track row 4.
+# Router access: the riser's lower edge puts the router's mcon on met1 track
+# T2, which is free from the clock buffer's c0 to the master's c4 (draw_clockbuf
+# runs ckb on li1); the router leaves on T2 westwards to where T1 and T3 are
+# free (left of c2) for its via1.
+proc rastel::draw_dpin {G0} {
+    set hc [expr {[g c]/2.0}]; set pcp [g pcp]
+    set dy [track_y 4]
+    set dx [track_x [track_kx $G0]]
+    pcont $G0 $pcp
+    livert $G0 [expr {[g T2] - $hc}] $pcp
+    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
+    pin D $dx $dy 2 input
 }
 # Master-slave block of rastel__dff_1 (strip B without its strip ends),
 # from its left rail column x0:

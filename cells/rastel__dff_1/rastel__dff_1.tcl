@@ -81,13 +81,8 @@ proc rastel::cell::draw {} {
 
     # --- pins (inputs, VGND VNB VPB VPWR, outputs) ----------------------------
     pin CLK $G1 $clky 1 input
-    # D: G0's contact riser, joined on li1 to the nearest track
-    set dy [track_y 4]
-    set dx [track_x [track_kx $G0]]
-    pcont $G0 $pcp
-    livert $G0 [expr {$dy - $hc}] $pcp
-    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
-    pin D $dx $dy 2 input
+    # D: G0's contact riser to the pin square on li1 track row 4 (draw_dpin)
+    draw_dpin $G0
     # Q: one track higher, clear of G9's contact pad
     set qy [track_y 5]
     set qx [track_x [track_kx $c11]]

@@ -186,12 +186,8 @@ proc rastel::cell::draw {} {
 
     # --- pins (inputs, VGND VNB VPB VPWR, outputs) ----------------------------
     pin CLK $G1 $clky 1 input
-    set dy [track_y 4]
-    set dx [track_x [track_kx $G0]]
-    pcont $G0 $pcp
-    livert $G0 [expr {$dy - $hc}] $pcp
-    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
-    pin D $dx $dy 2 input
+    # D: G0's contact riser to the pin square on li1 track row 4 (draw_dpin)
+    draw_dpin $G0
     # RESET_B: li1 stub from G13's riser at track row 1 to the first track
     # right of G13, short of s0's li1 column
     set ry [track_y 1]

@@ -207,12 +207,8 @@ proc rastel::cell::draw {} {
 
     # --- pins (inputs, VGND VNB VPB VPWR, outputs) ----------------------------
     pin CLK $G1 $clky 1 input
-    set dy [track_y 4]
-    set dx [track_x [track_kx $G0]]
-    pcont $G0 $pcp
-    livert $G0 [expr {$dy - $hc}] $pcp
-    lihorz $dy [expr {min($G0,$dx) - $hc}] [expr {max($G0,$dx) + $hc}]
-    pin D $dx $dy 2 input
+    # D: G0's contact riser to the pin square on li1 track row 4 (draw_dpin)
+    draw_dpin $G0
     # SET_B: on G15's riser (G15 is on a li1 track) at track row 1
     pin SET_B $G15 [track_y 1] 3 input
     set qy [track_y 5]
