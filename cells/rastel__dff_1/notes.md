@@ -46,13 +46,25 @@ four met1 clock tracks across the cell); clk-to-Q 1.25x; area 1.19x.
   wider; the diffusion step sits poly.4 from G7 and poly.7 from G9).
 - Signal diffusion columns join n and p by a vertical li1 strip; every gate
   reaches its net by a poly contact and a li1 riser; the clock pair (ck, ckb)
-  runs on four horizontal met1 tracks across the middle band (ckb and ck each
+  runs on four horizontal met1 tracks across the middle band (ckb reaches
+  G2 on li1) (ckb and ck each
   need one track near the nfets and one near the pfets, because the four
   split gates TG1, TG2 and the two keepers take ckb on one side and ck on
   the other).
 - Pins CLK, D and Q are li1 at li1 track centres (x = 0.23 + 0.46 k,
   y = 0.17 + 0.34 j, read from the kit tech LEF); the layout script refuses a
   pin off the grid.
+- Router access (OpenROAD detailed router, `pin_access` block check): the
+  five internal met1 tracks T0..T4 leave room for the router's mcon + met1
+  pad only where a track is free. CLK: T1 is free above it; G1's pad has its
+  lower edge at T1 - c/2 so that the router's mcon (aligned to that edge) is
+  centred on T1, and the router leaves westwards on met1. D: ckb runs from c0
+  to G2 on li1 (G2 contact at the highest row), so met1 T2 is free from c0 to
+  c4; D's riser reaches down to T2 - c/2, the router's mcon sits on T2 and its
+  wire runs west on T2 to where T1 and T3 are free (left of c2) for a via1.
+  Measured: every signal pin of every cell has an access point, unflipped and
+  flipped, and the demonstration block routes with 0 violations
+  (flow/block/report.md).
 - nsdm, psdm and hvtp are written as full-width bands (MASKHINTS) at the hd
   heights, so abutment to hd cells and to itself (also flipped) is clean in
   both Magic drc(full) and the kit KLayout deck.
