@@ -44,8 +44,7 @@ loaded machine; not measured on a 2-core CI machine.
 Checks shown to fail on damage with the same scripts (earlier runs): gate-level
 sim with two synchroniser inputs swapped in 6_final.v (216 errors, "value out
 of order"); Magic DRC with a 0.1 um met1 square added (met1.1, met1.6); STA
-with rclk at 2 ns (setup -1.491 ns); a routed block with an escaped-name
-netlist not renamed is not used (unescape.tcl renames and refuses clashes).
+with rclk at 2 ns (setup -1.491 ns).
 
 ## Fixes this needed
 
