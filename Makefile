@@ -55,6 +55,9 @@ build/%/layout.done: cells/$$*/$$*.tcl $(LAYOUT_DEPS)
 	    { echo "layout of $* wrote no $*.$$f"; exit 1; }; done
 	@touch $@
 
+# rastel__dffs_2's script runs rastel__dffs_1's layout script with two output fingers
+build/rastel__dffs_2/layout.done: cells/rastel__dffs_1/rastel__dffs_1.tcl
+
 # ---- characterisation: one ngspice session per cell and corner -------------
 # cells/<cell>/char.args, when present, holds extra char.tcl options for the
 # cell (e.g. -latency 2 for a two-stage synchroniser).
@@ -156,10 +159,14 @@ $(R)/faults/.done: $(foreach c,$(CELLS),build/$(c)/layout.done) \
 
 results: $(RESULTS) $(R)/faults/.done
 
+# the demonstration block (issue 4): make block; adds its checks to results
+include flow/block.mk
+
 check:
 	@rm -rf build/results build/times
 	@$(MAKE) -k --no-print-directory results || true
-	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)"
+	@$(if $(CHECK_BLOCK),$(MAKE) --no-print-directory block_report || true)
+	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)" "$(CHECK_BLOCK)"
 
 # Measurement beside the hd counterparts (docs/compare.md; see its method).
 COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2 rastel__dffr_1 rastel__dffr_2 \
