@@ -72,4 +72,20 @@ two changes:
 
 ## Numbers (char/char.tcl -reset RESET_B)
 
-See the results section below (filled from the characterisation run).
+Mid point: CLK / RESET_B slew 0.2 ns, load 6 fF; constraints at the first grid point
+(CLK slew 0.01 ns, D / RESET_B slew 0.01 ns). Values from the char.tcl runs of `make`
+(RC-extracted netlist, combined models).
+
+| | extracted tt_025C_1v80 | extracted ss_100C_1v60 | extracted ff_n40C_1v95 |
+|---|---|---|---|
+| CLK->Q rise / fall (ns) | 0.497 / 0.536 | 0.824 / 0.859 | 0.344 / 0.373 |
+| RESET_B->Q fall / transition (ns) | 0.307 / 0.063 | 0.452 / 0.093 | 0.237 / 0.048 |
+| CLK / D / RESET_B pin cap (fF) | 1.62 / 1.69 / 4.30 | 1.58 / 1.65 / 4.23 | 1.66 / 1.73 / 4.33 |
+| setup rise / fall (ns) | 0.109 / 0.098 | 0.191 / 0.184 | 0.078 / 0.062 |
+| hold rise / fall (ns) | -0.035 / 0.004 | -0.070 / 0.012 | -0.023 / -0.004 |
+| recovery / removal (ns) | -0.164 / 0.227 | -0.238 / 0.395 | -0.117 / 0.152 |
+| RESET_B min pulse low (ns), CLK low / high | 0.217 / 0.274 | 0.363 / 0.469 | 0.153 / 0.188 |
+| CLK min pulse high / low (ns) | 0.191 / 0.320 | 0.357 / 0.550 | 0.119 / 0.222 |
+| leakage Q=1 / Q=0 (nW) | 0.072 / 0.069 | 0.076 / 0.062 | 0.107 / 0.110 |
+| char.tcl run time (s, make -j2 on a shared machine) | 549 | 558 | 552 |
+
