@@ -45,6 +45,9 @@ replaced by a complete file (copy, then rename).
 | `rastel__dff_1` | static positive-edge D flip-flop, 19 sites | all views, all checks |
 | `rastel__dff_2` | as dff_1, output stage doubled, 19 sites | all views, all checks |
 | `rastel__dffr_1` | D flip-flop with asynchronous active-low RESET_B, 24 sites | all views, all checks (the arc re-simulation covers CLK->Q only) |
+| `rastel__dffr_2` | as dffr_1, output stage doubled, 25 sites | all views, all checks (the arc re-simulation covers CLK->Q only) |
+| `rastel__dffs_1` | D flip-flop with asynchronous active-low SET_B, 24 sites | all views, all checks (the arc re-simulation covers CLK->Q only) |
+| `rastel__dffs_2` | as dffs_1, output stage doubled, 25 sites | all views, all checks (the arc re-simulation covers CLK->Q only) |
 | `rastel__sync2_1` | two-stage synchroniser (two flops, one local clock buffer), 29 sites | all views, all checks; Liberty models it as one flop (timing is right, the 2-cycle function is in the Verilog model) |
 
 `make compare` measures our cells beside their hd counterparts (kit cells
