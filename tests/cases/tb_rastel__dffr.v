@@ -1,10 +1,12 @@
-// Self-checking Icarus testbench for cells/rastel__dffr_1/rastel__dffr_1.v.
-// Run through flow/vlog_test.sh rastel__dffr_1. Ends with "PASS tb_rastel__dffr_1"
+// Self-checking Icarus testbench for the D flip-flops with asynchronous reset, rastel__dffr_<N>
+// (cells/rastel__dffr_<N>/rastel__dffr_<N>.v). Parameterised by RASTEL_DUT (module name) and
+// RASTEL_DUT_STR (the same as a string), which flow/vlog_test.sh sets for a cell rastel__dffr_<N>
+// without a tests/cases/tb_<cell>.v. Ends with "PASS tb_rastel__dffr_<N>"
 // ($finish, vvp exit 0) or "FAIL ..." lines and $fatal (vvp exit 1).
 // The DUT is connected by position, so the kit pin order
 // (CLK D RESET_B [VGND VNB VPB VPWR] Q) is checked as well.
 `timescale 1ns/1ps
-module tb_rastel__dffr_1;
+module tb_rastel__dffr;
     localparam real PER = 10.0;          // clock period (ns)
     localparam integer NRAND = 200;      // random cycles
 
@@ -19,9 +21,9 @@ module tb_rastel__dffr_1;
 `ifdef USE_POWER_PINS
     reg  vpwr_r = 1'b1;
     wire VPWR = vpwr_r, VGND = 1'b0;
-    rastel__dffr_1 dut (CLK, D, RESET_B, VGND, VGND, VPWR, VPWR, Q);
+    `RASTEL_DUT dut (CLK, D, RESET_B, VGND, VGND, VPWR, VPWR, Q);
 `else
-    rastel__dffr_1 dut (CLK, D, RESET_B, Q);
+    `RASTEL_DUT dut (CLK, D, RESET_B, Q);
 `endif
 
     task check(input reg expv, input [8*48-1:0] what);
@@ -186,10 +188,10 @@ module tb_rastel__dffr_1;
 `endif
 
         if (errors == 0) begin
-            $display("PASS tb_rastel__dffr_1 (%0d random cycles, %0d Q rises, %0d Q falls, %0d resets)",
-                     NRAND, rises, falls, resets);
+            $display("PASS tb_%0s (%0d random cycles, %0d Q rises, %0d Q falls, %0d resets)",
+                     `RASTEL_DUT_STR, NRAND, rises, falls, resets);
             $finish;
         end else
-            $fatal(1, "FAIL tb_rastel__dffr_1: %0d errors", errors);
+            $fatal(1, "FAIL tb_%0s: %0d errors", `RASTEL_DUT_STR, errors);
     end
 endmodule

@@ -1,10 +1,12 @@
-// Self-checking Icarus testbench for cells/rastel__dffs_1/rastel__dffs_1.v.
-// Run through flow/vlog_test.sh rastel__dffs_1. Ends with "PASS tb_rastel__dffs_1"
+// Self-checking Icarus testbench for the D flip-flops with asynchronous set, rastel__dffs_<N>
+// (cells/rastel__dffs_<N>/rastel__dffs_<N>.v). Parameterised by RASTEL_DUT (module name) and
+// RASTEL_DUT_STR (the same as a string), which flow/vlog_test.sh sets for a cell rastel__dffs_<N>
+// without a tests/cases/tb_<cell>.v. Ends with "PASS tb_rastel__dffs_<N>"
 // ($finish, vvp exit 0) or "FAIL ..." lines and $fatal (vvp exit 1).
 // The DUT is connected by position, so the kit pin order
 // (CLK D SET_B [VGND VNB VPB VPWR] Q, as the kit dfstp) is checked as well.
 `timescale 1ns/1ps
-module tb_rastel__dffs_1;
+module tb_rastel__dffs;
     localparam real PER = 10.0;          // clock period (ns)
     localparam integer NRAND = 200;      // random cycles
 
@@ -19,9 +21,9 @@ module tb_rastel__dffs_1;
 `ifdef USE_POWER_PINS
     reg  vpwr_r = 1'b1;
     wire VPWR = vpwr_r, VGND = 1'b0;
-    rastel__dffs_1 dut (CLK, D, SET_B, VGND, VGND, VPWR, VPWR, Q);
+    `RASTEL_DUT dut (CLK, D, SET_B, VGND, VGND, VPWR, VPWR, Q);
 `else
-    rastel__dffs_1 dut (CLK, D, SET_B, Q);
+    `RASTEL_DUT dut (CLK, D, SET_B, Q);
 `endif
 
     task check(input reg expv, input [8*48-1:0] what);
@@ -186,10 +188,10 @@ module tb_rastel__dffs_1;
 `endif
 
         if (errors == 0) begin
-            $display("PASS tb_rastel__dffs_1 (%0d random cycles, %0d Q rises, %0d Q falls, %0d sets)",
-                     NRAND, rises, falls, sets);
+            $display("PASS tb_%0s (%0d random cycles, %0d Q rises, %0d Q falls, %0d sets)",
+                     `RASTEL_DUT_STR, NRAND, rises, falls, sets);
             $finish;
         end else
-            $fatal(1, "FAIL tb_rastel__dffs_1: %0d errors", errors);
+            $fatal(1, "FAIL tb_%0s: %0d errors", `RASTEL_DUT_STR, errors);
     end
 endmodule
