@@ -33,7 +33,7 @@ missing_src := $(strip $(foreach c,$(CELLS),$(foreach x,tcl cdl v,$(if $(wildcar
 ifneq ($(missing_src),)
 $(error missing cell source(s): $(missing_src))
 endif
-TOOLS := magic netgen ngspice klayout sta iverilog vvp tclsh
+TOOLS := magic netgen ngspice klayout sta iverilog vvp tclsh openroad yosys
 missing_tools := $(strip $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
 ifneq ($(missing_tools),)
 $(error missing tool(s): $(missing_tools) (see README, set-up))
