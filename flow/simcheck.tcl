@@ -58,6 +58,11 @@ set CELLS {
         pins {CLK clock D data RESET_B async_low Q output}
         min_transitions 5
     }
+    rastel__rsync_1 {
+        pins {CLK clock RESET_B async_low Q output}
+        min_transitions 3
+        first_sample 2
+    }
 }
 # Example for later cells (not active until the cell exists):
 #   rastel__dfrtp_1 { pins {CLK clock D data RESET_B async_low Q output} min_transitions 5 }
