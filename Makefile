@@ -59,7 +59,9 @@ build/%/layout.done: cells/$$*/$$*.tcl $(LAYOUT_DEPS)
 # cells/<cell>/char.args, when present, holds extra char.tcl options for the
 # cell (e.g. -latency 2 for a two-stage synchroniser).
 define CHAR_RULE
-build/char/$(1)/$(2).dat: build/$(1)/layout.done char/char.tcl $(wildcard cells/$(1)/char.args)
+# (a reset synchroniser, -rsync in char.args, also depends on char/char_rsync.tcl)
+build/char/$(1)/$(2).dat: build/$(1)/layout.done char/char.tcl $(wildcard cells/$(1)/char.args) \
+    $(if $(findstring -rsync,$(shell cat cells/$(1)/char.args 2>/dev/null)),char/char_rsync.tcl)
 	@mkdir -p build/char/$(1)
 	@flow/timed.sh char_$(2) $(1) - -- tclsh char/char.tcl -cell $(1) \
 	    -netlist build/$(1)/$(1).pex.spice -corner $(2) -out $$@ \
@@ -132,7 +134,8 @@ $(R)/%/vlog.result: cells/$$*/$$*.v flow/vlog_test.sh
 $(R)/%/arccheck.result: build/%/layout.done char/arccheck.tcl
 	@$(RUN) arccheck $* -- tclsh char/arccheck.tcl -cell $* -netlist build/$*/$*.pex.spice \
 	    -lib lib/rastel__tt_025C_1v80.lib -corner tt_025C_1v80 \
-	    $(shell sed -n 's/.*\(-latency [0-9]*\).*/\1/p' cells/$*/char.args 2>/dev/null)
+	    $(shell sed -n 's/.*\(-latency [0-9]*\).*/\1/p' cells/$*/char.args 2>/dev/null) \
+	    $(shell sed -n 's/.*\(-rsync [A-Z_]*\).*/\1/p' cells/$*/char.args 2>/dev/null)
 $(R)/%/lef_equal.result: build/%/layout.done
 	@$(RUN) lef_equal $* -- cmp lef/$*.lef build/$*/$*.lef
 $(R)/%/lefpins.result: build/%/layout.done flow/lefpins.py

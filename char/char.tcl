@@ -21,6 +21,12 @@
 #                    runs. Without -reset the generated deck is exactly what it was before this option.
 #   -rslews {ns..}   RESET_B slews for recovery/removal (default {0.01 0.6}); -recslews {ns..} the
 #                    CLK slews for recovery/removal (default {0.01 0.6}). Only used with -reset.
+#   -rsync PIN       the cell is a reset synchroniser with pins CLK PIN VGND VNB VPB VPWR Q (no D:
+#                    stage 1's D is tied high inside; PIN low clears both stages at once, Q rises at
+#                    the second rising CLK edge after PIN rises). A separate set of runs,
+#                    char/char_rsync.tcl, documents its definitions and writes the .dat; -reset,
+#                    -latency, -cslews and -dslews are not used with it. Without -rsync nothing of
+#                    this file's behaviour changes.
 # Exit: 0 ok; 1 bad usage / simulation failure / missing measurement (the .dat is then not written).
 #
 # Conventions (written into the .dat and used by char/liberty.tcl):
@@ -80,6 +86,7 @@ array set opt {
     -reset ""
     -rslews {0.01 0.6}
     -recslews {0.01 0.6}
+    -rsync ""
 }
 if {[llength $argv] % 2} { die "odd argument list; usage: -cell C -netlist N -corner K -out F" }
 foreach {k v} $argv {
@@ -106,7 +113,17 @@ set fh [open $netlist]; set ntext [read $fh]; close $fh
 if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $ntext -> pins]} { die "no .subckt $cell in $netlist" }
 set pins [string toupper [regsub -all {\s+} [string trim $pins] " "]]
 set RP [string toupper $opt(-reset)]
-if {$RP eq ""} {
+set RSYNC [string toupper $opt(-rsync)]
+if {$RSYNC ne ""} {
+    # reset synchroniser (char/char_rsync.tcl): no D pin
+    if {![regexp {^[A-Z][A-Z0-9_]*$} $RSYNC] || $RSYNC in {CLK D Q VGND VNB VPB VPWR}} { die "bad -rsync pin name '$opt(-rsync)'" }
+    if {[lrange $pins 0 6] ne [list CLK $RSYNC VGND VNB VPB VPWR Q] || [llength $pins] != 7} { die "pin order of $cell is '$pins', expected CLK $RSYNC VGND VNB VPB VPWR Q" }
+    if {$RP ne "" || $opt(-latency) != 1} { die "-rsync excludes -reset and -latency (its latency is 2 by construction)" }
+    foreach k {-rslews -recslews} {
+        if {![llength $opt($k)]} { die "$k is empty" }
+        foreach x $opt($k) { if {![string is double -strict $x] || $x <= 0} { die "$k: bad slew '$x'" } }
+    }
+} elseif {$RP eq ""} {
     if {[lrange $pins 0 6] ne {CLK D VGND VNB VPB VPWR Q}} { die "pin order of $cell is '$pins', expected CLK D VGND VNB VPB VPWR Q" }
 } else {
     if {![regexp {^[A-Z][A-Z0-9_]*$} $RP] || $RP in {CLK D Q VGND VNB VPB VPWR}} { die "bad -reset pin name '$opt(-reset)'" }
@@ -170,6 +187,13 @@ proc tran_text {tstep tstop {retry 2e-12}} {
     append t "  end\n"
     append t "end"
     return $t
+}
+
+# ---------------------------------------------------------------- reset synchroniser (-rsync only)
+# Its runs, deck, post-processing and .dat are in char/char_rsync.tcl (uses the helpers above).
+if {$RSYNC ne ""} {
+    source [file join $repo char char_rsync.tcl]
+    exit 0
 }
 
 # ---------------------------------------------------------------- 1. leakage (Q=1, Q=0)

@@ -1,0 +1,507 @@
+# char/char_rsync.tcl -- characterisation runs of a reset synchroniser (pins CLK R VGND VNB VPB VPWR Q,
+# R = the -rsync pin, called RESET_B below). Sourced by char/char.tcl -rsync R after its option
+# checks and helpers (emit, tran_text, g, pwl, V, thresholds, workdir, tstep); writes the .dat itself.
+#
+# Function assumed (and checked by the runs): RESET_B = 0 clears both stages at once (Q = 0);
+# after RESET_B rises, rising CLK edge 1 loads 1 into stage 1 and edge 2 gives Q = 1.
+# Conventions as char.tcl: delays 50 %, slews 20-80 %, linear ramps (ramp 0-100 % = slew / 0.6),
+# bisection resolution -tol, the passing side reported.
+#
+#   leakage: mean VPWR current x VDD over 4.9-5 us with CLK low, in three states:
+#     q1 (RESET_B = 1, two CLK pulses: Q = 1), q0 (RESET_B released, no edge yet: Q = 0 and stage
+#     1 = 0), reset (RESET_B = 0).
+#   RESET_B pin capacitance: as char.tcl -reset (charge over a 0.05 ns-slew rise and fall / VDD,
+#     CLK low, both stages already cleared).
+#   CLK->Q (release arc), table CLK slew (-slews) x Q load (-loads): RESET_B low during edge E0,
+#     released in the following low phase (0.5 x the low time after the CLK fall, i.e. >= 1 ns
+#     before E1), E1, E2, E3; delay CLK(50 %) -> Q(50 %) rise at E2 and the Q rise transition.
+#     Checked: Q is still below 10 % VDD just before E2 (E1 did not reach Q) and above 90 % at the
+#     end (E3 keeps it). Q never falls at a CLK edge, so there is no CLK->Q fall arc.
+#     Energy (internal, leakage over the window subtracted): E2 minus C_load VDD^2 (energy_q_rise);
+#     E1, stage 1 loading the 1 with Q unchanged (energy_clk_load, noted, not in the Liberty);
+#     E3 rise and fall with every stage held (energy_clk_rise/fall, CLK pin power) and the CLK pin
+#     capacitance from the charge of the CLK source over E3 (slew closest to 0.05 ns).
+#   RESET_B->Q (clear arc), table RESET_B slew (-slews) x Q load (-loads): Q = 1 (two CLK pulses),
+#     CLK low, RESET_B falls; delay RESET_B(50 %) -> Q(50 %) fall and the Q fall transition; the
+#     energy of the fall window (energy_reset_fall; Q discharges to VGND, nothing subtracted but
+#     leakage) and of RESET_B rising again later (energy_reset_rise, no output change).
+#   recovery (RESET_B rise before the E1 CLK rise), table CLK slew (-recslews) x RESET_B slew
+#     (-rslews), bisection on the RESET_B(50 %) to CLK(50 %) offset: CLK E1, one full cycle (high
+#     and low 1.0 ns x (1.8/V)^2), E2, no E3; a point passes when Q rises after E2 with
+#     CLK->Q <= 1.10 x the relaxed reference (offset = upper bound) and ends above 90 %: E1 counted
+#     as the first edge.
+#   removal (RESET_B rise after the E1 rise), same grid and stimulus: a point passes when Q stays
+#     below 10 % VDD to the end (E1 did not count, so E2 cannot reach Q).
+#   min pulse width CLK high: RESET_B released, E1 and E2 both high for w (50 %-50 %, CLK slew =
+#     first -recslews value), 1.0 ns x (1.8/V)^2 low between; passes when Q rises after E2 within
+#     1.10 x the reference and ends above 90 % (each stage captured through a pulse of width w).
+#   min pulse width CLK low: CLK high, RESET_B released while high, then two low pulses of width w
+#     each followed by a rising edge (E1, E2; high 1.0 ns x (1.8/V)^2 between): same criterion.
+#   min pulse width RESET_B low: Q = 1, a RESET_B low pulse of width w (50 %-50 %, slew = first
+#     -rslews value) with CLK low (clk0) or high (clk1); then ONE rising CLK edge (for clk1 after a
+#     1 ns low phase). Passes when Q is below 10 % before that edge AND still below 10 % at the end:
+#     both stages were cleared (a pulse that clears only stage 2 lets Q rise at that one edge).
+#     The larger of the two widths is reported.
+
+set RB $RSYNC
+set tol [expr {$opt(-tol) * 1e-12}]
+if {!($tol > 0)} { die "-tol must be > 0 (ps)" }
+set olo -1.5e-9
+set ohi 2.5e-9
+set sc [expr {(1.8/$V) * (1.8/$V)}]   ;# time scale of the fixed phases with the supply
+set hh [expr {1.0e-9 * $sc}]
+
+# Bisection over $o, as char.tcl's bisect (defined later in char.tcl, so repeated here).
+proc rs_bisect {tag lo hi body {lo_ok 0}} {
+    global tol
+    emit "set ref = 1"
+    emit "set o = [g $hi]"
+    emit $body
+    emit "if pass eq 0"
+    emit "  echo \"ERROR $tag: upper bound [g $hi] does not pass (d=\$&d)\""
+    emit "end"
+    emit "set ref = \"\$&d\""
+    emit "destroy all"
+    emit "set o = [g $lo]"
+    emit $body
+    emit "set lo = [g $lo]"
+    emit "set hi = [g $hi]"
+    emit "if pass"
+    emit "  set lopass = 1"
+    emit "else"
+    emit "  set lopass = 0"
+    emit "end"
+    emit "destroy all"
+    emit "let dif = \$hi - \$lo"
+    emit "let lp = \$lopass"
+    emit "if lp"
+    if {$lo_ok} {
+        emit "  echo \"NOTE $tag: lower bound [g $lo] passes, reported as the result\""
+        emit "  set hi = \$lo"
+        emit "  let dif = 0"
+    } else {
+        emit "  echo \"ERROR $tag: lower bound [g $lo] passes\""
+    }
+    emit "end"
+    emit "while dif gt [g $tol]"
+    emit "  let o = (\$lo + \$hi)/2"
+    emit "  set o = \"\$&o\""
+    emit $body
+    emit "  if pass"
+    emit "    set hi = \$o"
+    emit "  else"
+    emit "    set lo = \$o"
+    emit "  end"
+    emit "  destroy all"
+    emit "  let dif = \$hi - \$lo"
+    emit "end"
+    emit "echo \"RES $tag \$hi \$ref\""
+}
+# PWL text where some times are ngspice variables: items are numbers or "$name"
+proc pwlv {pts} {
+    set o {}
+    foreach x $pts { if {[string match {$*} $x]} { lappend o $x } else { lappend o [g $x] } }
+    return [join $o " "]
+}
+# two CLK pulses (0.05 ns slew) that load Q = 1 while RESET_B is high: ends low at t_ld
+set rq [expr {0.05e-9 / 0.6}]
+set ld_pts [list 0 0]
+foreach t0 [list 0.2e-9 [expr {0.2e-9 + 2*$rq + 2*$hh}]] {
+    lappend ld_pts $t0 0 [expr {$t0+$rq}] $V [expr {$t0+$rq+$hh}] $V [expr {$t0+2*$rq+$hh}] 0
+}
+set t_ld [expr {0.2e-9 + 4*$rq + 3*$hh}]
+
+# ---------------------------------------------------------------- 1. leakage (q1, q0, reset)
+emit "echo \"PROGRESS leakage\""
+emit "alter cl = 1e-15"
+foreach {st cp rp} [list \
+        1 [pwl $ld_pts] "0 [g $V] 1e-3 [g $V]" \
+        0 "0 0 1e-3 0" "0 0 1e-9 0 [g [expr {1e-9+$rq}]] [g $V]" \
+        r "0 0 1e-3 0" "0 0 1e-3 0"] {
+    emit "alter @vc\[pwl\] = \[ $cp \]"
+    emit "alter @vr\[pwl\] = \[ $rp \]"
+    emit [tran_text 1e-9 5e-6 0.2e-9]
+    emit "meas tran i$st AVG i(vdd) FROM=4.9u TO=5u"
+    emit "meas tran q$st FIND v(q) AT=5u"
+    emit "set i$st = \"\$&i$st\""
+    emit "set q$st = \"\$&q$st\""
+    emit "destroy all"
+}
+emit "echo \"RES leak \$i1 \$i0 \$ir \$q1 \$q0 \$qr\""
+
+# ---------------------------------------------------------------- 2. RESET_B pin capacitance
+emit "echo \"PROGRESS rcap\""
+emit "alter @vc\[pwl\] = \[ 0 0 1e-9 0 \]"
+emit "alter @vr\[pwl\] = \[ [pwl [list 0 $V 0.2e-9 $V [expr {0.2e-9+$rq}] 0 1e-9 0 [expr {1e-9+$rq}] $V 3e-9 $V [expr {3e-9+$rq}] 0]] \]"
+emit [tran_text 2e-12 5e-9]
+emit "meas tran qr INTEG i(vr) FROM=0.95n TO=2.95n"
+emit "meas tran qf INTEG i(vr) FROM=2.95n TO=4.95n"
+emit "echo \"RES rcap \$&qr \$&qf\""
+emit "destroy all"
+
+# ---------------------------------------------------------------- 3. CLK->Q after release, CLK power
+set a 0.2e-9
+set w0 50e-12
+set i 0
+foreach s $opt(-slews) {
+    set j 0
+    foreach c $opt(-loads) {
+        set r [expr {$s * 1e-9 / 0.6}]
+        set h [expr {(2.0 + 40.0 * $c) * 1e-9 * $sc}]
+        set P [expr {2.0 * ($r + $h)}]
+        set pts [list 0 0]
+        for {set k 0} {$k < 4} {incr k} {
+            set t0 [expr {$a + $k * $P}]
+            lappend pts $t0 0 [expr {$t0 + $r}] $V [expr {$t0 + $r + $h}] $V [expr {$t0 + 2*$r + $h}] 0
+        }
+        set tstop [expr {$a + 4 * $P}]
+        set trel [expr {$a + 2*$r + 1.5*$h}]
+        set e1 [expr {$a + $P}]; set e2 [expr {$a + 2*$P}]; set e3 [expr {$a + 3*$P}]
+        emit "echo \"PROGRESS clk2q slew=$s load=$c\""
+        emit "alter @vc\[pwl\] = \[ [pwl $pts] \]"
+        emit "alter @vr\[pwl\] = \[ [pwl [list 0 0 $trel 0 [expr {$trel + 20e-12}] $V]] \]"
+        emit "alter cl = [g [expr {$c * 1e-12}]]"
+        emit [tran_text $tstep $tstop]
+        foreach v {tc tq ta tb} { emit "let $v = -1" }
+        emit "meas tran tc WHEN v(clk)=[g $vh] RISE=1 TD=[g $e2]"
+        emit "meas tran tq WHEN v(q)=[g $vh] RISE=1 TD=[g $e2]"
+        emit "meas tran ta WHEN v(q)=[g $v20] RISE=1 TD=[g $e2]"
+        emit "meas tran tb WHEN v(q)=[g $v80] RISE=1 TD=[g $e2]"
+        emit "meas tran qpre FIND v(q) AT=[g $e2]"
+        emit "meas tran e2 INTEG i(vdd) FROM=[g [expr {$e2 - $w0}]] TO=[g [expr {$e2 + $r + $h}]]"
+        emit "meas tran e1 INTEG i(vdd) FROM=[g [expr {$e1 - $w0}]] TO=[g [expr {$e1 + $r + $h}]]"
+        emit "meas tran ecr INTEG i(vdd) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h}]]"
+        emit "meas tran ecf INTEG i(vdd) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
+        emit "meas tran qcr INTEG i(vc) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h - $w0}]]"
+        emit "meas tran qcf INTEG i(vc) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
+        emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+        emit "echo \"RES cq $i $j \$&tc \$&tq \$&ta \$&tb \$&qpre \$&e2 \$&e1 \$&ecr \$&ecf \$&qcr \$&qcf \$&qend\""
+        emit "destroy all"
+        set win($i,$j) [list [expr {$r + $h + $w0}] [expr {$tstop - $w0 - ($e3 + $r + $h - $w0)}]]
+        incr j
+    }
+    incr i
+}
+
+# ---------------------------------------------------------------- 4. RESET_B->Q fall (clear arc)
+set i 0
+foreach s $opt(-slews) {
+    set j 0
+    foreach c $opt(-loads) {
+        set rr [expr {$s * 1e-9 / 0.6}]
+        set trb [expr {$t_ld + 1.5e-9 + 40.0 * $c * 1e-9}]
+        set wf [expr {$rr + (1.0 + 40.0 * $c) * 1e-9 * $sc}]
+        set trr [expr {$trb + $wf}]
+        set wr [expr {$rr + 1.0e-9 * $sc}]
+        set tstop [expr {$trr + $wr}]
+        emit "echo \"PROGRESS reset_q slew=$s load=$c\""
+        emit "alter @vc\[pwl\] = \[ [pwl $ld_pts] \]"
+        emit "alter @vr\[pwl\] = \[ [pwl [list 0 $V $trb $V [expr {$trb+$rr}] 0 $trr 0 [expr {$trr+$rr}] $V]] \]"
+        emit "alter cl = [g [expr {$c * 1e-12}]]"
+        emit [tran_text $tstep $tstop]
+        foreach v {tr tq ta tb} { emit "let $v = -1" }
+        emit "meas tran tr WHEN v(rb)=[g $vh] FALL=1"
+        emit "meas tran tq WHEN v(q)=[g $vh] FALL=1 TD=[g $trb]"
+        emit "meas tran ta WHEN v(q)=[g $v80] FALL=1 TD=[g $trb]"
+        emit "meas tran tb WHEN v(q)=[g $v20] FALL=1 TD=[g $trb]"
+        emit "meas tran q0 FIND v(q) AT=[g [expr {$trb - 1e-12}]]"
+        emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+        emit "meas tran ef INTEG i(vdd) FROM=[g [expr {$trb - $w0}]] TO=[g $trr]"
+        emit "meas tran er INTEG i(vdd) FROM=[g [expr {$trr - $w0}]] TO=[g [expr {$tstop - 1e-12}]]"
+        emit "echo \"RES rq $i $j \$&tr \$&tq \$&ta \$&tb \$&q0 \$&qend \$&ef \$&er\""
+        emit "destroy all"
+        set rwin($i,$j) [list [expr {$wf + $w0}] [expr {$wr + $w0 - 1e-12}]]
+        incr j
+    }
+    incr i
+}
+
+# ---------------------------------------------------------------- 5. recovery / removal
+set cl_mid [lindex $opt(-loads) [expr {[llength $opt(-loads)] / 2}]]
+emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+proc rs_recrem_body {kind cs rs} {
+    global V vh v10 v90 ohi olo tstep hh
+    set rc [expr {$cs * 1e-9 / 0.6}]
+    set rr [expr {$rs * 1e-9 / 0.6}]
+    set b [expr {0.2e-9 + $ohi + $rr + 1.0e-9}]
+    set c1 [expr {$b + $rc / 2}]
+    set b2 [expr {$b + 2*$rc + 2*$hh}]
+    set c2 [expr {$b2 + $rc / 2}]
+    set tstop [expr {$c2 + $rc + 1.5 * $hh}]
+    if {$kind eq "removal"} { set tstop [expr {max($tstop, $c1 + $ohi + $rr + 1.5 * $hh)}] }
+    set out {}
+    append out "alter @vc\[pwl\] = \[ [pwl [list 0 0 $b 0 [expr {$b+$rc}] $V [expr {$b+$rc+$hh}] $V [expr {$b+2*$rc+$hh}] 0 $b2 0 [expr {$b2+$rc}] $V]] \]\n"
+    if {$kind eq "recovery"} {
+        append out "let ts = [g [expr {$c1 - $rr/2}]] - \$o\n"
+    } else {
+        append out "let ts = [g [expr {$c1 - $rr/2}]] + \$o\n"
+    }
+    append out "let te = ts + [g $rr]\n"
+    append out "set ts = \"\$&ts\"\nset te = \"\$&te\"\n"
+    append out "alter @vr\[pwl\] = \[ 0 0 \$ts 0 \$te [g $V] \]\n"
+    append out "[tran_text $tstep $tstop]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    if {$kind eq "recovery"} {
+        append out "let tq = -1\n"
+        append out "meas tran tq WHEN v(q)=[g $vh] RISE=1 TD=[g $b2]\n"
+        append out "let d = tq - [g $c2]\n"
+        append out "let pass = (tq gt 0) and (d le 1.1*\$ref) and (qe gt [g $v90])"
+    } else {
+        append out "meas tran qmax MAX v(q) FROM=[g $b] TO=[g [expr {$tstop - 1e-12}]]\n"
+        append out "let d = 0\n"
+        append out "let pass = (qmax lt [g $v10]) and (qe lt [g $v10])"
+    }
+    return $out
+}
+foreach kind {recovery removal} {
+    set i 0
+    foreach cs $opt(-recslews) {
+        set j 0
+        foreach rs $opt(-rslews) {
+            emit "echo \"PROGRESS ${kind} cslew=$cs rslew=$rs\""
+            rs_bisect "${kind}_rise $i $j" $olo $ohi [rs_recrem_body $kind $cs $rs]
+            incr j
+        }
+        incr i
+    }
+}
+
+# ---------------------------------------------------------------- 6. minimum pulse widths
+set mpw_cs [lindex $opt(-recslews) 0]
+proc rs_mpw_clk_body {kind cs} {
+    global V vh v90 tstep hh
+    set rc [expr {$cs * 1e-9 / 0.6}]
+    set out {}
+    if {$kind eq "high"} {
+        # RESET_B released at 0.3 ns; E1 at 1.5 ns high for o, low hh, E2 high for o, then low
+        set b1 1.5e-9
+        append out "let f1 = [g $b1] + \$o\nlet f1e = f1 + [g $rc]\n"
+        append out "let b2 = f1e + [g $hh]\nlet b2e = b2 + [g $rc]\n"
+        append out "let f2 = b2 + \$o\nlet f2e = f2 + [g $rc]\n"
+        foreach v {f1 f1e b2 b2e f2 f2e} { append out "set $v = \"\$&$v\"\n" }
+        append out "alter @vc\[pwl\] = \[ [pwlv [list 0 0 $b1 0 [expr {$b1+$rc}] $V {$f1} $V {$f1e} 0 {$b2} 0 {$b2e} $V {$f2} $V {$f2e} 0]] \]\n"
+        append out "alter @vr\[pwl\] = \[ 0 0 0.3e-9 0 0.32e-9 [g $V] \]\n"
+    } else {
+        # CLK high from 0.1 ns, RESET_B released at 0.5 ns (CLK high); low for o from 1.5 ns,
+        # E1, high hh, low for o, E2, high to the end
+        set f1 1.5e-9
+        append out "let b1 = [g [expr {$f1 + $rc}]] + \$o\nlet b1e = b1 + [g $rc]\n"
+        append out "let f2 = b1e + [g $hh]\nlet f2e = f2 + [g $rc]\n"
+        append out "let b2 = f2e + \$o\nlet b2e = b2 + [g $rc]\n"
+        foreach v {b1 b1e f2 f2e b2 b2e} { append out "set $v = \"\$&$v\"\n" }
+        append out "alter @vc\[pwl\] = \[ [pwlv [list 0 0 0.1e-9 0 [expr {0.1e-9+$rc}] $V $f1 $V [expr {$f1+$rc}] 0 {$b1} 0 {$b1e} $V {$f2} $V {$f2e} 0 {$b2} 0 {$b2e} $V]] \]\n"
+        append out "alter @vr\[pwl\] = \[ 0 0 0.5e-9 0 0.52e-9 [g $V] \]\n"
+    }
+    # E2 starts at most at 1.5 ns + 2 x 1.5 ns (upper bound) + ramps + hh
+    set tstop [expr {1.5e-9 + 3.0e-9 + 4*$rc + $hh + 2.0e-9 * (1.8/$V) * (1.8/$V)}]
+    append out "[tran_text $tstep $tstop]\n"
+    append out "let tq = -1\nlet tc = -1\n"
+    append out "meas tran tc WHEN v(clk)=[g $vh] RISE=2 TD=1e-9\n"
+    append out "meas tran tq WHEN v(q)=[g $vh] RISE=1\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    append out "let d = tq - tc\n"
+    append out "let pass = (tq gt 0) and (tc gt 0) and (d gt 0) and (d le 1.1*\$ref) and (qe gt [g $v90])"
+    return $out
+}
+foreach kind {high low} {
+    emit "echo \"PROGRESS mpw_$kind\""
+    rs_bisect "mpw_$kind" [expr {max(0.03e-9, $mpw_cs * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [rs_mpw_clk_body $kind $mpw_cs] 1
+}
+proc rs_mpwr_body {clk rs} {
+    global V v10 v90 tstep hh ld_pts t_ld
+    set rc [expr {0.05e-9 / 0.6}]
+    set rr [expr {$rs * 1e-9 / 0.6}]
+    set tp [expr {$t_ld + 1.0e-9}]
+    set out {}
+    append out "let t2 = [g $tp] + \$o\nlet t3 = t2 + [g $rr]\nset t2 = \"\$&t2\"\nset t3 = \"\$&t3\"\n"
+    # the one CLK edge after the pulse: 1.0 ns after the latest release (upper bound 1.5 ns)
+    set te [expr {$tp + 1.5e-9 + 2*$rr + 1.0e-9}]
+    set cpts $ld_pts
+    if {$clk} {
+        lappend cpts [expr {$tp - 0.5e-9}] 0 [expr {$tp - 0.5e-9 + $rc}] $V $te $V [expr {$te+$rc}] 0
+        set te [expr {$te + $rc + $hh}]
+    }
+    lappend cpts $te 0 [expr {$te+$rc}] $V
+    set tstop [expr {$te + $rc + 1.5e-9 * (1.8/$V) * (1.8/$V)}]
+    append out "alter @vc\[pwl\] = \[ [pwl $cpts] \]\n"
+    append out "alter @vr\[pwl\] = \[ [pwl [list 0 $V $tp $V [expr {$tp+$rr}] 0]] \$t2 0 \$t3 [g $V] \]\n"
+    append out "[tran_text $tstep $tstop]\n"
+    append out "meas tran q0 FIND v(q) AT=[g [expr {$tp - 1e-12}]]\n"
+    append out "meas tran qm FIND v(q) AT=[g [expr {$te - 1e-12}]]\n"
+    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    append out "let d = 0\n"
+    append out "let pass = (q0 gt [g $v90]) and (qm lt [g $v10]) and (qe lt [g $v10])"
+    return $out
+}
+set rs0 [lindex $opt(-rslews) 0]
+foreach clk {0 1} {
+    emit "echo \"PROGRESS mpw_reset clk=$clk\""
+    rs_bisect "mpw_reset_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [rs_mpwr_body $clk $rs0] 1
+}
+emit "echo \"DONE\""
+
+# ---------------------------------------------------------------- deck and run
+set deck [file join $workdir deck.sp]
+set fh [open $deck w]
+puts $fh "* generated by char/char.tcl -rsync (char/char_rsync.tcl): $cell $opt(-corner)"
+puts $fh ".lib $modellib $section"
+puts $fh ".include $netlist"
+puts $fh ".temp $temp"
+puts $fh ".option method=gear"
+puts $fh "VDD VPWR 0 [g $V]"
+puts $fh "VC CLK 0 PWL(0 0 1n 0)"
+puts $fh "VR RB 0 PWL(0 [g $V] 1n [g $V])"
+puts $fh "X1 CLK RB 0 0 VPWR VPWR Q $cell"
+puts $fh "CL Q 0 1f"
+puts $fh ".control"
+puts -nonewline $fh $ctl
+puts $fh ".endc"
+puts $fh ".end"
+close $fh
+
+if {![info exists env(OMP_NUM_THREADS)]} { set env(OMP_NUM_THREADS) 1 }
+puts "char.tcl -rsync: $cell $opt(-corner) (section $section, ${temp}C, ${V}V) deck $deck"
+set log [open [file join $workdir ngspice.log] w]
+set cwd [pwd]
+cd $workdir
+set pipe [open "|ngspice -b deck.sp 2>@1" r]
+cd $cwd
+set errors {}
+set done 0
+while {[gets $pipe line] >= 0} {
+    puts $log $line
+    if {[regexp {^PROGRESS (.*)$} $line -> what]} {
+        puts [format "  %6.1f s  %s" [expr {([clock milliseconds] - $t_start) / 1000.0}] $what]
+        flush stdout
+    } elseif {[regexp {^RES (\S+) (.*)$} $line -> tag rest]} {
+        set res([string trim "$tag [lindex $rest 0] [lindex $rest 1]"]) $rest
+    } elseif {[regexp {^ERROR } $line] || ([regexp -nocase {error} $line] && ![regexp {measure} $line]) || [regexp {no such vector|not available} $line]} {
+        lappend errors $line
+    } elseif {[regexp {^NOTE } $line]} {
+        puts "  $line"
+    } elseif {$line eq "DONE"} {
+        set done 1
+    }
+}
+close $log
+if {[catch {close $pipe} err]} { lappend errors "ngspice exit: $err" }
+if {[llength $errors]} {
+    foreach e [lrange $errors 0 19] { puts stderr "  $e" }
+    die "[llength $errors] simulation error(s); see [file join $workdir ngspice.log]"
+}
+if {!$done} { die "ngspice did not reach the end of the deck; see [file join $workdir ngspice.log]" }
+
+# ---------------------------------------------------------------- post-process (ns pF pJ nW)
+proc rs_need {pat} {
+    global res
+    set k [array names res $pat]
+    if {[llength $k] != 1} { die "missing result '$pat'" }
+    return $res([lindex $k 0])
+}
+lassign [rs_need "leak *"] i1 i0 ir q1 q0 qr
+if {$q1 < 0.9*$V || $q0 > 0.1*$V || $qr > 0.1*$V} { die "leakage runs: Q not in the expected states (q1=$q1 q0=$q0 reset=$qr)" }
+set leak1 [expr {-$i1 * $V}]; set leak0 [expr {-$i0 * $V}]; set leakr [expr {-$ir * $V}]
+set pleak [expr {($leak0 + $leak1) / 2}]
+lassign [rs_need "rcap *"] rqr rqf
+set rcap_r [expr {-$rqr / $V * 1e12}]
+set rcap_f [expr {$rqf / $V * 1e12}]
+
+set ni [llength $opt(-slews)]; set nj [llength $opt(-loads)]
+foreach t {cr tr er rf rtf ref} { set tab($t) {} }
+set e1l {}; set ecr {}; set ecf {}; set ccr {}; set ccf {}; set rer {}
+for {set i 0} {$i < $ni} {incr i} {
+    foreach t {cr tr er rf rtf ref} { set row($t) {} }
+    for {set j 0} {$j < $nj} {incr j} {
+        set v [rs_need "cq $i $j"]
+        lassign [lrange $v 2 end] tc tq ta tb qpre e2 e1 ec_r ec_f qc_r qc_f qend
+        foreach x [list $tc $tq $ta $tb] {
+            if {$x <= 0} { die "CLK->Q run slew index $i load index $j: a crossing was not found ($v)" }
+        }
+        if {$qpre > 0.1*$V} { die "CLK->Q run $i $j: Q was already up before the second edge after the release (v=$qpre): not a 2-edge release" }
+        if {$qend < 0.9*$V} { die "CLK->Q run $i $j: Q did not stay high (qend=$qend)" }
+        set c [expr {[lindex $opt(-loads) $j] * 1e-12}]
+        lassign $win($i,$j) wq wcf
+        lappend row(cr) [expr {($tq - $tc) * 1e9}]
+        lappend row(tr) [expr {($tb - $ta) * 1e9}]
+        lappend row(er) [expr {(-$V * $e2 - $pleak * $wq - $c * $V * $V) * 1e12}]
+        if {$j == 0} {
+            lappend e1l [expr {(-$V * $e1 - $pleak * $wq) * 1e12}]
+            lappend ecr [expr {(-$V * $ec_r - $pleak * $wq) * 1e12}]
+            lappend ecf [expr {(-$V * $ec_f - $pleak * $wcf) * 1e12}]
+            lappend ccr [expr {-$qc_r / $V * 1e12}]
+            lappend ccf [expr {$qc_f / $V * 1e12}]
+        }
+        set v [rs_need "rq $i $j"]
+        lassign [lrange $v 2 end] tr tq ta tb q0 qend ef er
+        foreach x [list $tr $tq $ta $tb] {
+            if {$x <= 0} { die "$RB->Q run slew index $i load index $j: a crossing was not found ($v)" }
+        }
+        if {$q0 < 0.9*$V} { die "$RB->Q run $i $j: Q was not 1 before the reset (q0=$q0)" }
+        if {$qend > 0.1*$V} { die "$RB->Q run $i $j: Q did not stay 0 after the release (qend=$qend)" }
+        lassign $rwin($i,$j) wf wr
+        lappend row(rf) [expr {($tq - $tr) * 1e9}]
+        lappend row(rtf) [expr {($tb - $ta) * 1e9}]
+        lappend row(ref) [expr {(-$V * $ef - $pleak * $wf) * 1e12}]
+        if {$j == 0} { lappend rer [expr {(-$V * $er - $pleak * $wr) * 1e12}] }
+    }
+    foreach t {cr tr er rf rtf ref} { lappend tab($t) $row($t) }
+}
+set best 0; set bd 1e9
+for {set i 0} {$i < $ni} {incr i} {
+    set dd [expr {abs([lindex $opt(-slews) $i] - 0.05)}]
+    if {$dd < $bd} { set bd $dd; set best $i }
+}
+set ccap_r [lindex $ccr $best]; set ccap_f [lindex $ccf $best]
+set nri [llength $opt(-recslews)]; set nrj [llength $opt(-rslews)]
+foreach t {recovery_rise removal_rise} {
+    set tab($t) {}
+    for {set i 0} {$i < $nri} {incr i} {
+        set crow {}
+        for {set j 0} {$j < $nrj} {incr j} { lappend crow [expr {[lindex [rs_need "$t $i $j"] 2] * 1e9}] }
+        lappend tab($t) $crow
+    }
+}
+foreach t {mpw_high mpw_low mpw_reset_clk0 mpw_reset_clk1} {
+    set mpwv($t) [expr {[lindex [rs_need "$t *"] 0] * 1e9}]
+}
+set mpw_reset [expr {max($mpwv(mpw_reset_clk0), $mpwv(mpw_reset_clk1))}]
+
+# ---------------------------------------------------------------- write .dat (atomic)
+proc f {x} { return [format %.6g $x] }
+proc fl {l} { set o {}; foreach x $l { lappend o [f $x] }; return "{[join $o { }]}" }
+proc ft {t} { set o {}; foreach r $t { lappend o [fl $r] }; return "{[join $o { }]}" }
+set out {}
+append out "# char.tcl -rsync results; units: time ns, cap pF, energy pJ, power nW\n"
+append out "cell $cell\ncorner $opt(-corner)\nprocess $section\ntemperature [f $temp]\nvoltage [f $V]\n"
+append out "thresholds {delay 50 slew_lower 20 slew_upper 80 slew_derate 1}\n"
+append out "kind rsync\nreset_pin $RB\nlatency 2\n"
+append out "slews [fl $opt(-slews)]\nloads [fl $opt(-loads)]\n"
+append out "rslews [fl $opt(-rslews)]\nrecslews [fl $opt(-recslews)]\n"
+append out "constraint_load [f $cl_mid]\nmpw_clk_slew [f $mpw_cs]\nmpw_reset_slew [f $rs0]\n"
+append out "cap_clk_rise [f $ccap_r]\ncap_clk_fall [f $ccap_f]\n"
+append out "cap_reset_rise [f $rcap_r]\ncap_reset_fall [f $rcap_f]\n"
+append out "cell_rise [ft $tab(cr)]\nrise_transition [ft $tab(tr)]\n"
+append out "energy_q_rise [ft $tab(er)]\nenergy_clk_load [fl $e1l]\n"
+append out "energy_clk_rise [fl $ecr]\nenergy_clk_fall [fl $ecf]\n"
+append out "reset_fall [ft $tab(rf)]\nreset_fall_transition [ft $tab(rtf)]\n"
+append out "energy_reset_fall [ft $tab(ref)]\nenergy_reset_rise [fl $rer]\n"
+append out "recovery_rise [ft $tab(recovery_rise)]\nremoval_rise [ft $tab(removal_rise)]\n"
+append out "mpw_high [f $mpwv(mpw_high)]\nmpw_low [f $mpwv(mpw_low)]\n"
+append out "mpw_reset_low [f $mpw_reset]\nmpw_reset_clk0 [f $mpwv(mpw_reset_clk0)]\nmpw_reset_clk1 [f $mpwv(mpw_reset_clk1)]\n"
+append out "leakage_q1 [f [expr {$leak1 * 1e9}]]\nleakage_q0 [f [expr {$leak0 * 1e9}]]\nleakage_reset [f [expr {$leakr * 1e9}]]\n"
+set elapsed [expr {([clock milliseconds] - $t_start) / 1000.0}]
+set outf [file normalize $opt(-out)]
+file mkdir [file dirname $outf]
+set tmp "$outf.tmp[pid]"
+set fh [open $tmp w]; puts -nonewline $fh $out; close $fh
+file rename -force $tmp $outf
+puts [format "char.tcl -rsync: wrote %s (%.1f s)" $opt(-out) $elapsed]
+set mi [expr {$ni/2}]; set mj [expr {$nj/2}]
+puts [format "  CLK->Q rise (2nd edge after release) mid (slew %s ns, load %s pF): %.4f ns, transition %.4f ns; CLK cap %.5f pF" \
+    [lindex $opt(-slews) $mi] [lindex $opt(-loads) $mj] [lindex $tab(cr) $mi $mj] [lindex $tab(tr) $mi $mj] [expr {($ccap_r + $ccap_f)/2}]]
+puts [format "  %s->Q fall mid %.4f ns (transition %.4f ns); %s cap %.5f pF; recovery %.4f ns, removal %.4f ns (first grid point)" \
+    $RB [lindex $tab(rf) $mi $mj] [lindex $tab(rtf) $mi $mj] $RB [expr {($rcap_r + $rcap_f)/2}] \
+    [lindex $tab(recovery_rise) 0 0] [lindex $tab(removal_rise) 0 0]]
+puts [format "  mpw CLK high %.4f low %.4f ns; %s low %.4f ns (CLK low %.4f / high %.4f); leakage Q1 %.4f Q0 %.4f reset %.4f nW" \
+    $mpwv(mpw_high) $mpwv(mpw_low) $RB $mpw_reset $mpwv(mpw_reset_clk0) $mpwv(mpw_reset_clk1) \
+    [expr {$leak1*1e9}] [expr {$leak0*1e9}] [expr {$leakr*1e9}]]
