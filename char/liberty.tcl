@@ -13,6 +13,11 @@
 # min_pulse_width_low, recovery_rising / removal_rising against CLK), a "clear" timing arc P->Q
 # (positive_unate, cell_fall / fall_transition), clear : "!P" in the ff group and footprint "dffr".
 # Cells without reset_pin are written exactly as before.
+# A .dat with "kind rsync" (char.tcl -rsync P: reset synchroniser, pins CLK P Q, no D) is written by
+# its own branch (write_rsync below): an ff with clear "!P", next_state "1", clocked_on "CLK"; Q has
+# a rising_edge CLK->Q arc with rise tables only (the second edge after the release, measured as
+# such) and a clear arc P->Q; P has recovery/removal against CLK and min_pulse_width_low. The
+# two-edge latency is not in the ff (see cells/rastel__rsync_1/notes.md).
 
 proc die {msg} { puts stderr "liberty.tcl: ERROR: $msg"; exit 1 }
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -51,6 +56,37 @@ foreach f $dats {
         if {![regexp {^(\S+)\s+(.*)$} $line -> k v]} { die "$f: bad line '$line'" }
         if {[catch {llength $v} n] || $n != 1} { die "$f: bad value for $k" }
         dict set d $k [lindex $v 0]
+    }
+    if {[dict exists $d kind] && [dict get $d kind] eq "rsync"} {
+        # reset synchroniser (char.tcl -rsync)
+        foreach k {cell corner process temperature voltage thresholds reset_pin slews loads rslews recslews
+                   cap_clk_rise cap_clk_fall cap_reset_rise cap_reset_fall cell_rise rise_transition
+                   energy_q_rise energy_clk_rise energy_clk_fall reset_fall reset_fall_transition
+                   energy_reset_fall energy_reset_rise recovery_rise removal_rise mpw_high mpw_low
+                   mpw_reset_low leakage_q1 leakage_q0 leakage_reset} {
+            if {![dict exists $d $k]} { die "$f: missing '$k'" }
+        }
+        if {[dict get $d corner] ne $corner} { die "$f is for corner [dict get $d corner], not $corner" }
+        if {![regexp {^[A-Z][A-Z0-9_]*$} [dict get $d reset_pin]]} { die "$f: bad reset_pin" }
+        set ni [llength [dict get $d slews]]; set nj [llength [dict get $d loads]]
+        foreach t {cell_rise rise_transition energy_q_rise reset_fall reset_fall_transition energy_reset_fall} {
+            set tb [dict get $d $t]
+            if {[llength $tb] != $ni} { die "$f: $t has [llength $tb] rows, want $ni" }
+            foreach r $tb { if {[llength $r] != $nj} { die "$f: $t row has [llength $r] values, want $nj" } }
+        }
+        foreach t {energy_clk_rise energy_clk_fall energy_reset_rise} {
+            if {[llength [dict get $d $t]] != $ni} { die "$f: $t has wrong length" }
+        }
+        set ri [llength [dict get $d recslews]]; set rj [llength [dict get $d rslews]]
+        foreach t {recovery_rise removal_rise} {
+            set tb [dict get $d $t]
+            if {[llength $tb] != $ri} { die "$f: $t has wrong row count" }
+            foreach r $tb { if {[llength $r] != $rj} { die "$f: $t row has wrong length" } }
+        }
+        set c [dict get $d cell]
+        if {[dict exists $cells $c]} { die "cell $c given twice" }
+        dict set cells $c $d
+        continue
     }
     foreach k $need { if {![dict exists $d $k]} { die "$f: missing '$k'" } }
     if {[dict get $d corner] ne $corner} { die "$f is for corner [dict get $d corner], not $corner" }
@@ -169,6 +205,10 @@ foreach c $names {
     dict set tn $c delay [template delay_template {input_net_transition total_output_net_capacitance} [dict get $d slews] [dict get $d loads]]
     dict set tn $c energy [template energy_template {input_transition_time total_output_net_capacitance} [dict get $d slews] [dict get $d loads]]
     dict set tn $c clkenergy [template energy_template {input_transition_time} [dict get $d slews]]
+    if {[dict exists $d kind] && [dict get $d kind] eq "rsync"} {
+        dict set tn $c recrem [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d recslews] [dict get $d rslews]]
+        continue
+    }
     dict set tn $c constraint [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d cslews] [dict get $d dslews]]
     if {[dict exists $d reset_pin]} {
         dict set tn $c recrem [template constraint_template {related_pin_transition constrained_pin_transition} [dict get $d recslews] [dict get $d rslews]]
@@ -231,8 +271,114 @@ foreach {key name} $templates {
 }
 
 # ---------------------------------------------------------------- cells
+# reset synchroniser (kind rsync): its own cell group
+proc write_rsync {c d} {
+    global tn areas
+    set sl [dict get $d slews]; set ld [dict get $d loads]; set rp [dict get $d reset_pin]
+    set l1 [dict get $d leakage_q1]; set l0 [dict get $d leakage_q0]; set lr [dict get $d leakage_reset]
+    w 1 "cell (\"$c\") {"
+    w 2 "area : [fmt [dict get $areas $c]];"
+    w 2 "cell_footprint : \"rsync\";"
+    w 2 "cell_leakage_power : [fmt [expr {($l0 + $l1 + $lr) / 3.0}]];"
+    foreach {val when} [list $l1 "$rp&Q" $l0 "$rp&!Q" $lr "!$rp"] {
+        w 2 "leakage_power () {"
+        w 3 "value : [fmt $val];"
+        w 3 "when : \"$when\";"
+        w 3 "related_pg_pin : \"VPWR\";"
+        w 2 "}"
+    }
+    foreach {p t} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        w 2 "pg_pin (\"$p\") {"
+        w 3 "pg_type : \"$t\";"
+        if {$t in {pwell nwell}} { w 3 "physical_connection : \"device_layer\";" }
+        w 3 "voltage_name : \"$p\";"
+        w 2 "}"
+    }
+    # one flop standing for the two stages: clear, constant next state; the CLK->Q table is the
+    # second edge after the release (the edge at which Q rises)
+    w 2 "ff (\"IQ\", \"IQN\") {"
+    w 3 "clear : \"!$rp\";"
+    w 3 "clocked_on : \"CLK\";"
+    w 3 "next_state : \"1\";"
+    w 2 "}"
+    set cr [dict get $d cap_clk_rise]; set cf [dict get $d cap_clk_fall]
+    w 2 "pin (\"CLK\") {"
+    w 3 "direction : \"input\";"
+    w 3 "clock : \"true\";"
+    w 3 "related_ground_pin : \"VGND\";"
+    w 3 "related_power_pin : \"VPWR\";"
+    w 3 "capacitance : [fmt [expr {($cr + $cf) / 2.0}]];"
+    w 3 "rise_capacitance : [fmt $cr];"
+    w 3 "fall_capacitance : [fmt $cf];"
+    w 3 "max_transition : [fmt [lindex $sl end]];"
+    w 3 "min_pulse_width_high : [fmt [dict get $d mpw_high]];"
+    w 3 "min_pulse_width_low : [fmt [dict get $d mpw_low]];"
+    w 3 "internal_power () {"
+    w 4 "related_pg_pin : \"VPWR\";"
+    table 4 rise_power [dict get $tn $c clkenergy] $sl "" [dict get $d energy_clk_rise]
+    table 4 fall_power [dict get $tn $c clkenergy] $sl "" [dict get $d energy_clk_fall]
+    w 3 "}"
+    w 2 "}"
+    set cr [dict get $d cap_reset_rise]; set cf [dict get $d cap_reset_fall]
+    w 2 "pin (\"$rp\") {"
+    w 3 "direction : \"input\";"
+    w 3 "related_ground_pin : \"VGND\";"
+    w 3 "related_power_pin : \"VPWR\";"
+    w 3 "capacitance : [fmt [expr {($cr + $cf) / 2.0}]];"
+    w 3 "rise_capacitance : [fmt $cr];"
+    w 3 "fall_capacitance : [fmt $cf];"
+    w 3 "max_transition : [fmt [lindex $sl end]];"
+    w 3 "min_pulse_width_low : [fmt [dict get $d mpw_reset_low]];"
+    foreach {tt t} {recovery_rising recovery_rise removal_rising removal_rise} {
+        w 3 "timing () {"
+        w 4 "related_pin : \"CLK\";"
+        w 4 "timing_type : \"$tt\";"
+        table 4 rise_constraint [dict get $tn $c recrem] [dict get $d recslews] [dict get $d rslews] [dict get $d $t]
+        w 3 "}"
+    }
+    # release (no output change); the assert energy is on Q's clear arc
+    w 3 "internal_power () {"
+    w 4 "related_pg_pin : \"VPWR\";"
+    table 4 rise_power [dict get $tn $c clkenergy] $sl "" [dict get $d energy_reset_rise]
+    w 3 "}"
+    w 2 "}"
+    set dt [dict get $tn $c delay]
+    w 2 "pin (\"Q\") {"
+    w 3 "direction : \"output\";"
+    w 3 "function : \"IQ\";"
+    w 3 "related_ground_pin : \"VGND\";"
+    w 3 "related_power_pin : \"VPWR\";"
+    w 3 "max_capacitance : [fmt [lindex $ld end]];"
+    w 3 "max_transition : [fmt $::maxtran];"
+    w 3 "timing () {"
+    w 4 "related_pin : \"CLK\";"
+    w 4 "timing_type : \"rising_edge\";"
+    table 4 cell_rise $dt $sl $ld [dict get $d cell_rise]
+    table 4 rise_transition $dt $sl $ld [dict get $d rise_transition]
+    w 3 "}"
+    w 3 "internal_power () {"
+    w 4 "related_pin : \"CLK\";"
+    w 4 "related_pg_pin : \"VPWR\";"
+    table 4 rise_power [dict get $tn $c energy] $sl $ld [dict get $d energy_q_rise]
+    w 3 "}"
+    w 3 "timing () {"
+    w 4 "related_pin : \"$rp\";"
+    w 4 "timing_sense : \"positive_unate\";"
+    w 4 "timing_type : \"clear\";"
+    table 4 cell_fall $dt $sl $ld [dict get $d reset_fall]
+    table 4 fall_transition $dt $sl $ld [dict get $d reset_fall_transition]
+    w 3 "}"
+    w 3 "internal_power () {"
+    w 4 "related_pin : \"$rp\";"
+    w 4 "related_pg_pin : \"VPWR\";"
+    table 4 fall_power [dict get $tn $c energy] $sl $ld [dict get $d energy_reset_fall]
+    w 3 "}"
+    w 2 "}"
+    w 1 "}"
+}
 foreach c $names {
     set d [dict get $cells $c]
+    if {[dict exists $d kind] && [dict get $d kind] eq "rsync"} { write_rsync $c $d; continue }
     set sl [dict get $d slews]; set ld [dict get $d loads]
     set l1 [dict get $d leakage_q1]; set l0 [dict get $d leakage_q0]
     set rp [expr {[dict exists $d reset_pin] ? [dict get $d reset_pin] : ""}]
