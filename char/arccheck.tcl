@@ -5,6 +5,10 @@
 #   tclsh char/arccheck.tcl -cell rastel__dff_1 -netlist build/rastel__dff_1/rastel__dff_1.pex.spice \
 #        -lib lib/rastel__tt_025C_1v80.lib -corner tt_025C_1v80 [-tol 0.10] [-i N -j M] [-workdir DIR]
 #        [-latency N]   (rising CLK edges from D to Q, as in char/char.tcl; 2 for a synchroniser)
+#        [-rsync PIN]   reset synchroniser (char.tcl -rsync PIN, pins CLK PIN ... Q, no D): checks
+#                       the CLK->Q rise at the second edge after PIN is released (cell_rise,
+#                       rise_transition of the rising_edge group) and the PIN->Q clear arc (cell_fall,
+#                       fall_transition of the clear group) at the same table point.
 # Reads the cell's Q pin rising_edge timing group (related_pin CLK) from the Liberty file, takes the
 # table point (index_1 = CLK slew, index_2 = Q load) at the middle of the tables unless -i/-j are
 # given, simulates that point in a fresh ngspice run (own deck, own stimulus: linear CLK ramp of
@@ -15,7 +19,7 @@
 
 proc die {msg} { puts stderr "arccheck.tcl: ERROR: $msg"; puts "FAIL arccheck: $msg"; exit 1 }
 set repo [file dirname [file dirname [file normalize [info script]]]]
-array set opt {-cell "" -netlist "" -lib "" -corner "" -tol 0.10 -i "" -j "" -workdir "" -latency 1}
+array set opt {-cell "" -netlist "" -lib "" -corner "" -tol 0.10 -i "" -j "" -workdir "" -latency 1 -rsync ""}
 if {[llength $argv] % 2} { die "odd argument list" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k" }
@@ -122,6 +126,116 @@ foreach {a b} [groups $qbody timing] {
     if {[attr $b related_pin] eq "CLK" && [attr $b timing_type] eq "rising_edge"} { set tg $b }
 }
 if {$tg eq ""} { die "no rising_edge timing from CLK on Q" }
+if {$opt(-rsync) ne ""} {
+    # ---- reset synchroniser: own stimulus, two arcs, then exit
+    set RB $opt(-rsync)
+    if {$opt(-latency) != 1} { die "-rsync excludes -latency" }
+    if {$subpins ne [list CLK $RB VGND VNB VPB VPWR Q]} { die "pins of $cell are '$subpins', expected CLK $RB VGND VNB VPB VPWR Q" }
+    set cg ""
+    foreach {a b} [groups $qbody timing] {
+        if {[attr $b related_pin] eq $RB && [attr $b timing_type] eq "clear"} { set cg $b }
+    }
+    if {$cg eq ""} { die "no clear timing from $RB on Q" }
+    foreach t {cell_rise rise_transition} { set tab($t) [ltable $tg $t] }
+    foreach t {cell_fall fall_transition} { set tab($t) [ltable $cg $t] }
+    lassign $tab(cell_rise) i1 i2
+    foreach t {cell_fall rise_transition fall_transition} {
+        if {[lrange $tab($t) 0 1] ne [list $i1 $i2]} { die "$t has other indices than cell_rise" }
+    }
+    set i [expr {$opt(-i) eq "" ? [llength $i1] / 2 : $opt(-i)}]
+    set j [expr {$opt(-j) eq "" ? [llength $i2] / 2 : $opt(-j)}]
+    if {$i < 0 || $i >= [llength $i1] || $j < 0 || $j >= [llength $i2]} { die "table point $i,$j out of range" }
+    set slew [expr {[lindex $i1 $i] * $tscale}]
+    set load [expr {[lindex $i2 $j] * $cscale}]
+    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+        set libv($t) [expr {[lindex $tab($t) 2 $i $j] * $tscale}]
+    }
+    set workdir $opt(-workdir)
+    if {$workdir eq ""} { set workdir [file join $repo build arccheck $cell $opt(-corner)] }
+    file mkdir $workdir
+    set workdir [file normalize $workdir]
+    file copy -force $spinit [file join $workdir .spiceinit]
+    set fh_ [open [file join $workdir .spiceinit] a]; puts $fh_ "set num_threads=1"; close $fh_
+    proc g {x} { return [format %.6g $x] }
+    set r [expr {$slew * $derate / (($hi - $lo) / 100.0)}]
+    set h [expr {(2.0 + 40.0 * $load / 1e-12) * 1e-9 * (1.8/$V) * (1.8/$V)}]
+    # one run: RESET_B low from the start, CLK edges E0..E3 (slew under test), RESET_B released
+    # (30 ps ramp) in the low phase after E0; Q rises at E2. Then, CLK low after E3, RESET_B falls
+    # with the slew under test (clear arc) and Q falls.
+    set a 0.3e-9
+    set P [expr {2.0 * ($r + $h)}]
+    set cp [list 0 0]
+    for {set k 0} {$k < 4} {incr k} {
+        set t0 [expr {$a + $k * $P}]
+        lappend cp $t0 0 [expr {$t0+$r}] $V [expr {$t0+$r+$h}] $V [expr {$t0+2*$r+$h}] 0
+    }
+    set trel [expr {$a + 2*$r + 1.5*$h}]
+    set e2 [expr {$a + 2*$P}]
+    set trb [expr {$a + 4*$P + 1.0e-9}]
+    set tstop [expr {$trb + $r + $h}]
+    set rp [list 0 0 $trel 0 [expr {$trel+30e-12}] $V $trb $V [expr {$trb+$r}] 0]
+    set vlo [expr {$lo / 100.0 * $V}]; set vhi [expr {$hi / 100.0 * $V}]; set vm [expr {0.5 * $V}]
+    set pl {}; foreach x $cp { lappend pl [g $x] }
+    set rl {}; foreach x $rp { lappend rl [g $x] }
+    set deck [file join $workdir arccheck.sp]
+    set fh [open $deck w]
+    puts $fh "* char/arccheck.tcl -rsync: $cell $opt(-corner) slew [g $slew] load [g $load]"
+    puts $fh ".lib $modellib $section"
+    puts $fh ".include $netlist"
+    puts $fh ".temp $temp"
+    puts $fh ".option method=gear"
+    puts $fh "VDD VPWR 0 [g $V]"
+    puts $fh "VC CLK 0 PWL([join $pl " "])"
+    puts $fh "VR RB 0 PWL([join $rl " "])"
+    puts $fh "X1 CLK RB 0 0 VPWR VPWR Q $cell"
+    puts $fh "CL Q 0 [g $load]"
+    puts $fh ".control"
+    puts $fh "tran 2p [g $tstop]"
+    puts $fh "meas tran qpre FIND v(q) AT=[g $e2]"
+    puts $fh "meas tran cr WHEN v(clk)=[g $vm] RISE=1 TD=[g $e2]"
+    puts $fh "meas tran qr WHEN v(q)=[g $vm] RISE=1 TD=[g $e2]"
+    puts $fh "meas tran lr WHEN v(q)=[g $vlo] RISE=1 TD=[g $e2]"
+    puts $fh "meas tran hr WHEN v(q)=[g $vhi] RISE=1 TD=[g $e2]"
+    puts $fh "meas tran cf WHEN v(rb)=[g $vm] FALL=1 TD=[g $trb]"
+    puts $fh "meas tran qf WHEN v(q)=[g $vm] FALL=1 TD=[g $trb]"
+    puts $fh "meas tran lf WHEN v(q)=[g $vlo] FALL=1 TD=[g $trb]"
+    puts $fh "meas tran hf WHEN v(q)=[g $vhi] FALL=1 TD=[g $trb]"
+    puts $fh "echo \"ARC \$&qpre \$&cr \$&qr \$&lr \$&hr \$&cf \$&qf \$&lf \$&hf\""
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    set cwd [pwd]
+    cd $workdir
+    catch {exec ngspice -b arccheck.sp 2>@1} outp
+    cd $cwd
+    set fh [open [file join $workdir arccheck.log] w]; puts $fh $outp; close $fh
+    if {![regexp -line {^ARC (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $outp -> qpre cr qr lr hr cf qf lf hf]} {
+        die "simulation did not produce all crossings; see [file join $workdir arccheck.log]"
+    }
+    foreach x [list $qpre $cr $qr $lr $hr $cf $qf $lf $hf] {
+        if {![string is double -strict $x]} { die "simulation measurement missing ($x); see [file join $workdir arccheck.log]" }
+    }
+    if {$qpre > 0.1 * $V} { die "Q was already up before the second CLK edge after the release ($qpre V)" }
+    set sim(cell_rise) [expr {$qr - $cr}]
+    set sim(rise_transition) [expr {($hr - $lr) / $derate}]
+    set sim(cell_fall) [expr {$qf - $cf}]
+    set sim(fall_transition) [expr {($lf - $hf) / $derate}]
+    set fail 0
+    puts [format "arccheck %s %s -rsync %s: table point index_1\[%d\]=%.4f ns (CLK / %s slew), index_2\[%d\]=%.5f pF (Q load), tol %.0f %%" \
+        $cell $opt(-corner) $RB $i [expr {$slew*1e9}] $RB $j [expr {$load*1e12}] [expr {$opt(-tol)*100}]]
+    foreach {t what} [list cell_rise "CLK->Q (2nd edge)" rise_transition "CLK->Q (2nd edge)" cell_fall "$RB->Q clear" fall_transition "$RB->Q clear"] {
+        set err [expr {($sim($t) - $libv($t)) / $libv($t)}]
+        set ok [expr {abs($err) <= $opt(-tol)}]
+        if {!$ok} { incr fail }
+        puts [format "  %-16s %-18s lib %.4f ns  sim %.4f ns  diff %+6.1f %%  %s" $t $what [expr {$libv($t)*1e9}] [expr {$sim($t)*1e9}] [expr {$err*100}] [expr {$ok ? "ok" : "OUT OF TOLERANCE"}]]
+    }
+    if {$fail} {
+        puts "FAIL arccheck $cell $opt(-corner): $fail of 4 values differ from [file tail $opt(-lib)] by more than [expr {$opt(-tol)*100}] %"
+        exit 1
+    }
+    puts "PASS arccheck $cell $opt(-corner): simulation within [expr {$opt(-tol)*100}] % of [file tail $opt(-lib)] (CLK->Q release and $RB clear arcs)"
+    exit 0
+}
 foreach t {cell_rise cell_fall rise_transition fall_transition} { set tab($t) [ltable $tg $t] }
 lassign $tab(cell_rise) i1 i2
 set i [expr {$opt(-i) eq "" ? [llength $i1] / 2 : $opt(-i)}]
