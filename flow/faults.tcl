@@ -275,12 +275,14 @@ proc job {row cell out} {
             lefpins {
                 set r [run $log {} klayout -b -r flow/lefpins.py -rd lef=$lef -rd gds=$gds -rd cell=$cell] }
             arccheck {
-                # the cell's -latency from cells/<cell>/char.args, as the Makefile passes it
+                # the cell's -latency (and -rsync) from cells/<cell>/char.args, as the Makefile passes them
                 set lat {}
                 set ca [file join cells $cell char.args]
                 if {[file readable $ca]} {
                     set fh [open $ca]; set cat [read $fh]; close $fh
                     regexp -- {-latency\s+\d+} $cat lat
+                    # a reset synchroniser's -rsync PIN (char.args), as the Makefile passes it
+                    if {[regexp -- {-rsync\s+[A-Z_]+} $cat rs]} { lappend lat {*}$rs }
                 }
                 set r [run $log {} tclsh char/arccheck.tcl -cell $cell -netlist $pex -lib $lib \
                            -corner $LIBCORNER -workdir $work/arccheck {*}$lat] }
