@@ -40,6 +40,10 @@
 #   first_sample (default 1): first compared sample; a cell whose output needs N rising edges to
 #   be defined (latency N, e.g. a 2-stage synchroniser) sets N, so the model's X before that is
 #   not compared.
+#   async_mid (default 0): 1 gives the async pins, in about one cycle of six, an extra change at
+#   t_mid (CLK high, 0.25P after the edge): asserts and releases in the high phase as well (a
+#   release there is 0.25P after the edge, beyond removal, and 0.75P before the next edge).
+#   Only cells that set it draw the extra random numbers, so other cells' vectors are unchanged.
 set CELLS {
     rastel__dff_1 {
         pins {CLK clock D data Q output}
@@ -62,6 +66,7 @@ set CELLS {
         pins {CLK clock RESET_B async_low Q output}
         min_transitions 3
         first_sample 2
+        async_mid 1
     }
 }
 # Example for later cells (not active until the cell exists):
@@ -106,6 +111,7 @@ set tcell  [dict get $CELLS $cell]
 set pinkind [dict get $tcell pins]
 set mintr  [expr {[dict exists $tcell min_transitions] ? [dict get $tcell min_transitions] : 5}]
 set k0     [expr {[dict exists $tcell first_sample] ? [dict get $tcell first_sample] : 1}]
+set amid   [expr {[dict exists $tcell async_mid] ? [dict get $tcell async_mid] : 0}]
 if {![string is integer -strict $k0] || $k0 < 1 || $k0 > 3} { die "first_sample of $cell must be 1..3" }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -275,6 +281,9 @@ foreach p $inputs {
     for {set k 0} {$k < $ntot} {incr k} {
         if {$k > 0} { lappend evl [list [t_in $k] [lindex $seq $k]] }
         if {[dict get $pinkind $p] eq "data" && [rnd 2]} { lappend evl [list [t_mid $k] [rnd 2]] }
+        if {$amid && [dict get $pinkind $p] in {async_low async_high} && $k >= 2 && [rnd 6] == 0} {
+            lappend evl [list [t_mid $k] [expr {1 - [lindex $seq $k]}]]
+        }
     }
     dict set pev $p $evl
 }
