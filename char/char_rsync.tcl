@@ -35,7 +35,8 @@
 #   min pulse width CLK high: RESET_B released, E1 and E2 both high for w (50 %-50 %, CLK slew =
 #     first -recslews value), 1.0 ns x (1.8/V)^2 low between; passes when Q rises after E2 within
 #     1.10 x the reference and ends above 90 % (each stage captured through a pulse of width w).
-#   min pulse width CLK low: CLK high, RESET_B released while high, then two low pulses of width w
+#   min pulse width CLK low: CLK high, RESET_B released while high (0.9 ns after the CLK rise, beyond
+#     removal: at ss_100C_1v60 a release 0.39 ns after it let that rise count), then two low pulses of width w
 #     each followed by a rising edge (E1, E2; high 1.0 ns x (1.8/V)^2 between): same criterion.
 #   min pulse width RESET_B low: Q = 1, a RESET_B low pulse of width w (50 %-50 %, slew = first
 #     -rslews value) with CLK low (clk0) or high (clk1); then ONE rising CLK edge (for clk1 after a
@@ -282,18 +283,18 @@ proc rs_mpw_clk_body {kind cs} {
         append out "alter @vc\[pwl\] = \[ [pwlv [list 0 0 $b1 0 [expr {$b1+$rc}] $V {$f1} $V {$f1e} 0 {$b2} 0 {$b2e} $V {$f2} $V {$f2e} 0]] \]\n"
         append out "alter @vr\[pwl\] = \[ 0 0 0.3e-9 0 0.32e-9 [g $V] \]\n"
     } else {
-        # CLK high from 0.1 ns, RESET_B released at 0.5 ns (CLK high); low for o from 1.5 ns,
+        # CLK high from 0.1 ns, RESET_B released at 1.0 ns (CLK high); low for o from 2.0 ns,
         # E1, high hh, low for o, E2, high to the end
-        set f1 1.5e-9
+        set f1 2.0e-9
         append out "let b1 = [g [expr {$f1 + $rc}]] + \$o\nlet b1e = b1 + [g $rc]\n"
         append out "let f2 = b1e + [g $hh]\nlet f2e = f2 + [g $rc]\n"
         append out "let b2 = f2e + \$o\nlet b2e = b2 + [g $rc]\n"
         foreach v {b1 b1e f2 f2e b2 b2e} { append out "set $v = \"\$&$v\"\n" }
         append out "alter @vc\[pwl\] = \[ [pwlv [list 0 0 0.1e-9 0 [expr {0.1e-9+$rc}] $V $f1 $V [expr {$f1+$rc}] 0 {$b1} 0 {$b1e} $V {$f2} $V {$f2e} 0 {$b2} 0 {$b2e} $V]] \]\n"
-        append out "alter @vr\[pwl\] = \[ 0 0 0.5e-9 0 0.52e-9 [g $V] \]\n"
+        append out "alter @vr\[pwl\] = \[ 0 0 1.0e-9 0 1.02e-9 [g $V] \]\n"
     }
-    # E2 starts at most at 1.5 ns + 2 x 1.5 ns (upper bound) + ramps + hh
-    set tstop [expr {1.5e-9 + 3.0e-9 + 4*$rc + $hh + 2.0e-9 * (1.8/$V) * (1.8/$V)}]
+    # E2 starts at most at 2.0 ns + 2 x 1.5 ns (upper bound) + ramps + hh
+    set tstop [expr {2.0e-9 + 3.0e-9 + 4*$rc + $hh + 2.0e-9 * (1.8/$V) * (1.8/$V)}]
     append out "[tran_text $tstep $tstop]\n"
     append out "let tq = -1\nlet tc = -1\n"
     append out "meas tran tc WHEN v(clk)=[g $vh] RISE=2 TD=1e-9\n"
