@@ -28,8 +28,12 @@
 //   Verilog 13 does NOT execute specify timing checks (see rastel__dff_1.v); the model also
 //   carries equivalent behavioural checks that toggle the same notifiers.
 //
-// The delay and limit values below are round figures at tt 25C 1.8V from char/char.tcl on the
-// extracted netlist (see notes.md); the Liberty files carry the characterised tables.
+// The delay and limit values below are round figures at tt 25C 1.8V from char/char.tcl -rsync on
+// the extracted netlist (mid table point: slew 0.2 ns, load 6 fF; see notes.md), rounded up for
+// the limits; the Liberty files carry the characterised tables and corners. Recovery: char.tcl
+// measured -0.23 ns (a release up to 0.23 ns AFTER the edge still lets that edge count); the model
+// keeps a small positive 0.05 ns so that a release at the edge itself is flagged. Removal: measured
+// 0.24 ns at the fastest slews (0.62 ns at 0.6 ns slews), 0.30 ns here.
 `timescale 1ns/1ps
 `celldefine
 module rastel__rsync_1 (
@@ -97,19 +101,19 @@ module rastel__rsync_1 (
 
 `ifndef FUNCTIONAL
     // limits (ns)
-    localparam real T_WH  = 0.30;   // min CLK high pulse
-    localparam real T_WL  = 0.45;   // min CLK low pulse
-    localparam real T_REC = 0.10;   // RESET_B rising before CLK rising (recovery)
-    localparam real T_REM = 0.25;   // RESET_B rising after CLK rising (removal)
-    localparam real T_WRL = 0.30;   // min RESET_B low pulse
+    localparam real T_WH  = 0.20;   // min CLK high pulse (char: 0.199)
+    localparam real T_WL  = 0.45;   // min CLK low pulse (char: 0.435)
+    localparam real T_REC = 0.05;   // RESET_B rising before CLK rising (recovery; char: -0.23)
+    localparam real T_REM = 0.30;   // RESET_B rising after CLK rising (removal; char: 0.24)
+    localparam real T_WRL = 0.30;   // min RESET_B low pulse (char: 0.257)
 
     wire rb_hi = (RESET_B === 1'b1);
 
     specify
-        (posedge CLK => (Q +: 1'b1)) = (0.50, 0.50);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.29, 0.29);
-        $recrem(posedge RESET_B, posedge CLK, 0.10, 0.25, notifier_rr);
-        $width(posedge CLK &&& rb_hi, 0.30, 0, notifier_w);
+        (posedge CLK => (Q +: 1'b1)) = (0.55, 0.55);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.28, 0.28);
+        $recrem(posedge RESET_B, posedge CLK, 0.05, 0.30, notifier_rr);
+        $width(posedge CLK &&& rb_hi, 0.20, 0, notifier_w);
         $width(negedge CLK &&& rb_hi, 0.45, 0, notifier_w);
         $width(negedge RESET_B, 0.30, 0, notifier_w);
     endspecify

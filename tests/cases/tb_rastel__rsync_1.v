@@ -113,10 +113,10 @@ module tb_rastel__rsync_1;
         #(PER/4) CLK = 1'b1; #(PER/2) CLK = 1'b0; #(PER/4);
         cycle(1'b1, "settled to 1");
 
-        // ---- recovery violation: RESET_B rises 50 ps before the edge ---------------
+        // ---- recovery violation: RESET_B rises 20 ps before the edge ---------------
         RESET_B = 1'b0;
-        #(PER/4 - 0.05) RESET_B = 1'b1;
-        #(0.05) CLK = 1'b1;
+        #(PER/4 - 0.02) RESET_B = 1'b1;
+        #(0.02) CLK = 1'b1;
         #(1.0) check(1'b0, "recovery violation: stage 2 still cleared");
         #(PER/2 - 1.0) CLK = 1'b0;
         #(PER/4);
