@@ -80,7 +80,14 @@ foreach lib $libs {
     set qpin [group_after $g "pin (\"Q\")"]
     if {$qpin eq ""} { set qpin [group_after $g "pin (Q)"] }
     lassign [table $qpin cell_rise] s1 l1 cr
-    lassign [table $qpin cell_fall] - - cf
+    # CLK->Q fall from the rising_edge group only (a reset synchroniser's Q never falls at CLK:
+    # its only cell_fall is the clear arc, printed below, not as CLK->Q)
+    set cf {}
+    set a [string first "timing_type : \"rising_edge\"" $qpin]
+    if {$a >= 0} {
+        set b [string last "timing ()" $qpin $a]
+        lassign [table [group_after [string range $qpin $b end] "timing ()"] cell_fall] - - cf
+    }
     if {![llength $cr]} { die "no cell_rise table for $cell in $lib" }
     set si [expr {[llength $s1] / 2}]; set li [expr {[llength $l1] / 2}]
     set dpin [group_after $g "pin (\"D\")"]

@@ -46,6 +46,7 @@ replaced by a complete file (copy, then rename).
 | `rastel__dff_2` | as dff_1, output stage doubled, 19 sites | all views, all checks |
 | `rastel__dffr_1` | D flip-flop with asynchronous active-low RESET_B, 24 sites | all views, all checks (the arc re-simulation covers CLK->Q only) |
 | `rastel__sync2_1` | two-stage synchroniser (two flops, one local clock buffer), 29 sites | all views, all checks; Liberty models it as one flop (timing is right, the 2-cycle function is in the Verilog model) |
+| `rastel__rsync_1` | reset synchroniser (asynchronous assert, release at the second CLK edge; two reset flops, one local clock buffer, no D pin), 39 sites | all views, all checks; characterised by `char/char.tcl -rsync RESET_B`; Liberty models it as one flop with clear and next_state 1 (the 2-edge release is in the Verilog model) |
 
 `make compare` measures our cells beside their hd counterparts (kit cells
 extracted by Magic from the kit's own layout, same benches) and writes
