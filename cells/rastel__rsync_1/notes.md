@@ -102,8 +102,8 @@ rastel__dffr_1 (extracted tt, its notes) for comparison.
 | RESET_B release energy (fJ) | -6.4 | -4.8 | -7.9 | |
 | leakage Q=1 / Q=0 released / in reset (nW) | 0.104 / 0.101 / 0.092 | 0.109 / 0.095 / 0.089 | 0.156 / 0.148 / 0.140 | 0.069 / 0.063 |
 
-- Recovery is negative and removal positive with a window of 4-8 ps between them (the bisection
-  resolution is 4 ps): a release up to 0.23 ns after the edge (tt, fast slews) still lets that
+- Recovery is negative and removal positive, 4 ps apart at every corner and grid point (the
+  bisection resolution; the true window is narrower): a release up to 0.23 ns after the edge (tt, fast slews) still lets that
   edge count, a release 0.24 ns or more after it does not. A release inside that window is the
   metastable case of this cell; its resolution time is not characterised.
 - CLK->Q is 0.06 ns slower than dffr_1's: ck/ckb drive both stages and 15 um of met1 (as
