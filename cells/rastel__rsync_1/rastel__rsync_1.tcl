@@ -15,6 +15,10 @@
 #     the output of stage 1's slave NAND, reached on the y_sb lane;
 #   stage 2 and the output inverter are dffr_1's strips B1, B2, C.
 #
+# The clock buffer is the shared block of tech/rastel.tcl (clockbuf,
+# draw_clockbuf: ckb c0 -> G2 on li1, CLK pad lower edge at T1 - c/2 for
+# router access, pin square on the li1 track above it).
+#
 # Floor plan (x left to right; c = diffusion contact column, G = gate):
 #   A:    [c0 ckb] G1 CLK [c1 rail] G2 ckb [c2 ck]                 (shared)
 #   S1a:  [c3 VGND, n only] G3 TG1 (n only, ckb) [c4 m1] G5 keeper
@@ -24,7 +28,8 @@
 #   S2a:  [c3b q1] G3b TG1 [c4b m2] G5b [cxb] G12b [c5b] G11b [c12b]
 #   S2b:  [cr2b] G4b [c6b] G6b [c7b s2] G8b G10b [c8b] G13b [s1b] G7b [s0b]
 #   C:    [cr3 rail] G9 sb2 (output, wider) [c11 Q]
-# met1: T0/T3 ckb/ck to TG1 and slave keepers of both stages, T1/T4 ck/ckb
+# met1: T0/T4 ckb, T1/T3 ck leave the clock buffer (draw_clockbuf); T0/T3 ckb/ck
+# to TG1 and slave keepers of both stages, T1/T4 ck/ckb
 # to master keepers and TG2 of both stages, T2 RESET_B from G12 over G13
 # and G12b to c8b, down to T0 (free right of G8b) and to G13b (as dffr_1).
 # Procedures pcont_h, splitgate_h, railn, railp: as in rastel__dffr_1.tcl
@@ -38,13 +43,9 @@ namespace eval rastel::cell {
     set d_gap [g d_gap]; set d_ser [g d_ser]
     set d_pad [expr {[g pad_w] + [rule poly.2]}]
     set d_h [expr {[g c]/2.0 + [rule li.5] + [rule li.3] + [rule li.1]/2.0}]
-    # A: clock buffer (as dff_1)
-    set G1  [track_x 1]
-    set c0  [expr {$G1 - $d_sig}]
-    set c1  [expr {$G1 + $d_rail}]
-    set G2  [expr {$c1 + $d_rail}]
-    set c2  [expr {$G2 + $d_sig}]
-    set xa0 [expr {$c0 - $d_end}]; set xa1 [expr {$c2 + $d_end}]
+    # A: clock buffer (tech/rastel.tcl clockbuf, as dff_1)
+    set A [clockbuf]
+    dict with A {}
     # S1a: TG1 nfet from the VGND column, master keeper
     set c3  [expr {$xa1 + $d_gap + $d_end}]
     set G3  [expr {$c3 + $d_h}]
@@ -163,7 +164,7 @@ proc rastel::cell::draw {} {
     set mx [expr {$hc + [rule m1.5]}]; set my [expr {$hc + [rule m1.4]}]
 
     frame $W 3 4 5 6
-    strip $xa0 $xa1
+    draw_clockbuf $A
     # S1a: ndiff from c3, pdiff from c4 (TG1 has no p half)
     rect ndiff $xb0n [g ndy0] $xb1 [g ndy1]
     rect pdiff $xb0p [g pdy0] $xb1 [g pdy1]
@@ -172,14 +173,14 @@ proc rastel::cell::draw {} {
     strip $xb6 $xb7
     strip $xc0 $xc1 $wn9 $wp9
 
-    foreach x [list $G1 $G2 $G4 $G7 $G10 $G11 $G12 $G13 \
+    foreach x [list $G4 $G7 $G10 $G11 $G12 $G13 \
                     $G4b $G7b $G10b $G11b $G12b $G13b] { gate $x }
     gate $G9 $wn9 $wp9
     ngate $G3
     foreach x [list $G6 $G3b $G6b] { splitgate $x }
     foreach x [list $G5 $G8 $G5b $G8b] { splitgate_h $x }
-    foreach x [list $c0 $c2 $c4 $c6 $c7 $c3b $c4b $c6b $c7b $c11] { sigcol $x }
-    foreach x [list $c1 $cr2 $c8 $cr2b $c8b $cr3] { railcol $x }
+    foreach x [list $c4 $c6 $c7 $c3b $c4b $c6b $c7b $c11] { sigcol $x }
+    foreach x [list $cr2 $c8 $cr2b $c8b $cr3] { railcol $x }
     railn $c3
     foreach x [list $c5 $c5b] { railp $x }
     foreach x [list $c12 $c12b] { railn $x }
@@ -197,20 +198,15 @@ proc rastel::cell::draw {} {
     }
 
     # --- clock pair (both stages) ------------------------------------------------
-    set clky [track_y [track_ky $pcn]]
-    pcont $G1 $pcn
-    set g2y [expr {$pcn + [g pad_h] + [rule poly.2]}]
-    pcont $G2 $g2y
-    livert $G2 [expr {$T(2)-$hc}] $g2y
-    mcont $c0 $T(2); mcont $G2 $T(2); m1wire $c0 $G2 $T(2)
+    # (draw_clockbuf: CLK contact at g1y, ckb c0 -> G2 on li1, the mcons of
+    # ckb on T0/T4 at c0 and of ck on T1/T3 at c2)
     # ckb: T0 to the n halves of TG1 and slave keepers, T4 to the p halves of
     # master keepers and TG2
-    mcont $c0 $T(0); m1wire $c0 $G8b $T(0)
+    m1wire $c0 $G8b $T(0)
     foreach x [list $G3 $G8 $G3b $G8b] { livert $x [expr {$T(0)-$hc}] $pcn; mcont $x $T(0) }
     # (T4 runs on past stage 1's G8, whose p-half pad reaches up from T3 to
     # pcp: there it bridges above the pad, m1.2 from the pad and from the
     # VPWR rail, and joins T4 again at both ends)
-    mcont $c0 $T(4)
     set yb0 [expr {$pcp + $my + [rule m1.2]}]
     set yb1 [expr {$yb0 + 2*$my}]
     if {$yb1 > $::rastel::cell_h - [bandv rail_m1_half] - [rule m1.2]} { error "no room for the T4 bridge over G8" }
@@ -224,9 +220,9 @@ proc rastel::cell::draw {} {
     foreach x [list $G5 $G6 $G5b $G6b] { livert $x $pcp [expr {$T(4)+$hc}]; mcont $x $T(4) }
     # ck: T1 to the n halves of master keepers and TG2, T3 to the p halves of
     # TG1 (stage 2) and slave keepers
-    mcont $c2 $T(1); m1wire $c2 $G6b $T(1)
+    m1wire $c2 $G6b $T(1)
     foreach x [list $G5 $G6 $G5b $G6b] { livert $x [expr {$T(1)-$hc}] $pcn; mcont $x $T(1) }
-    mcont $c2 $T(3); m1wire $c2 $G8b $T(3)
+    m1wire $c2 $G8b $T(3)
     livert $G3b [expr {$T(3)-$hc}] $pcp; mcont $G3b $T(3)
     foreach x [list $G8 $G8b] {
         mcont $x $pcp

@@ -54,7 +54,15 @@ rastel__sync2_1 is two rastel__dff_1:
   TG1 column c3b (label `q1`).
 - Pins CLK, RESET_B, Q on li1 track centres (RESET_B a stub from stage 2's NAND gate riser, as
   dffr_1). Procedures pcont_h, splitgate_h, railn, railp are cell-local copies of dffr_1's;
-  `ngate` (n-only gate) is new and cell-local; tech/rastel.tcl is unchanged.
+  `ngate` (n-only gate) is new and cell-local.
+- Router access (branch rsync-pins): the clock buffer is now the shared block of tech/rastel.tcl
+  (`clockbuf` / `draw_clockbuf`, as every other Rastel flop): CLK pad lower edge at T1 - c/2, pin
+  square on the li1 track above it, ckb c0 -> G2 on li1 (met1 T2 free over the buffer). With the
+  old cell-local buffer (CLK pad at pcn, ckb c0 -> G2 on met1 T2) the OpenROAD router found no
+  access point for CLK (flow/block/pin_access.sh: "0 of 2 orientations"); RESET_B and Q were
+  already reachable. After the change: `flow/block/pin_access.sh /tmp/pa "<all 8 cells>"` ->
+  PASS, 33 pins (hd controls included) reachable in R0 and MX. The characterised figures below
+  are from the old clock buffer layout (not re-run on this branch).
 
 ## Checks (make CELLS="rastel__rsync_1 rastel__dffr_1 rastel__sync2_1" -j2 check)
 
