@@ -31,6 +31,10 @@ proc die {msg {code 1}} { puts stderr "compare.tcl: ERROR: $msg"; exit $code }
 # Bench "sync2": two-stage synchroniser (latency 2: D captured at rising edge k reaches Q at
 #   edge k+1) against TWO kit cells in series on one clock (kit D <- d, kit Q -> kit D of the
 #   second copy, second Q <- q; ties applied to both copies); kit area counted twice.
+# Bench "rsync": reset synchroniser (pins CLK RESET_B Q, no D: stage 1's D is tied high inside;
+#   RESET_B low clears Q at once, after RESET_B rises Q rises at the 2nd rising CLK edge) against
+#   TWO kit cells in series: first kit D tied to VDD, both kit RESET_B pins and our RESET_B on the
+#   one source that drives D in the other benches (node d). The tie {RESET_B d} does that.
 # A pair is run only when our cell exists in cells/ (default -pairs: every such line).
 set PAIRS {
     {rastel__dff_1   sky130_fd_sc_hd__dfxtp_1 dff   {}}
@@ -40,10 +44,10 @@ set PAIRS {
     {rastel__dffs_1  sky130_fd_sc_hd__dfstp_1 dff   {SET_B vdd}}
     {rastel__dffs_2  sky130_fd_sc_hd__dfstp_1 dff   {SET_B vdd}}
     {rastel__sync2_1 sky130_fd_sc_hd__dfxtp_1 sync2 {}}
-    {rastel__rsync_1 sky130_fd_sc_hd__dfrtp_1 sync2 {RESET_B vdd}}
+    {rastel__rsync_1 sky130_fd_sc_hd__dfrtp_1 rsync {RESET_B d}}
 }
 # bench -> {latency, number of kit cells in series}
-array set BENCH {dff {1 1} sync2 {2 2}}
+array set BENCH {dff {1 1} sync2 {2 2} rsync {2 2}}
 proc kit_label {kit bench} {
     global BENCH
     set n [lindex $BENCH($bench) 1]
@@ -153,6 +157,8 @@ proc inline_cell {file cell ties {pinmap {}} {prefix ""}} {
     array set map {CLK clk D d VGND 0 VNB 0 VPB vdd VPWR vdd Q q}
     foreach {p v} $ties { set map([string toupper $p]) $v }
     foreach {p v} $pinmap { set map([string toupper $p]) $v }
+    # a pin mapped to "-" is not connected by the bench and must not exist (rsync: our cell has no D)
+    foreach p [array names map] { if {$map($p) eq "-"} { unset map($p) } }
     set upins [string toupper $pins]
     foreach p $upins { if {![info exists map($p)]} { die "$cell: pin $p has no bench connection" } }
     foreach p [array names map] { if {[lsearch -exact $upins $p] < 0} { die "$cell: bench pin $p missing from .subckt ($pins)" } }
@@ -225,22 +231,26 @@ proc bench_times {V} {
     return [dict create T $T r $r a $a ncyc $ncyc \
         wA0 [expr {$a + 2*$T - 0.1*$T}] wA1 [expr {$a + 4*$T - 0.1*$T}] \
         wB0 [expr {$a + 4*$T - 0.1*$T}] wB1 [expr {$a + 6*$T - 0.1*$T}] \
-        tstop [expr {$a + 6*$T - 0.1*$T + 1e-12}]]
+        tstop [expr {$a + 6*$T - 0.1*$T + 1e-12}] \
+        rsync_ta 0.375 rsync_tr 0.75]
 }
 
 # lat: rising CLK edges from D to Q (1 flop, 2 synchroniser); ncopy: copies of the cell in series
 # (D -> q1 -> ... -> Q; 2 kit flops as the reference of a synchroniser)
-proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
+# bench rsync: the source on node d is RESET_B (via the tie), our cell has no D pin and the first
+# kit copy's D is tied to VDD; the cycling runs use d as RESET_B (see the rsync notes below)
+proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1} {bench dff}} {
     global modellib opt ctl
     regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $corner -> section neg tabs vi vf
     set temp [expr {($neg eq "n" ? -1 : 1) * [scan $tabs %d]}]
     set V [expr {double("$vi.$vf")}]
+    set rs [expr {$bench eq "rsync"}]
     if {$ncopy == 1} {
-        lassign [inline_cell $netfile $cell $ties] body rep ndev
+        lassign [inline_cell $netfile $cell $ties [expr {$rs ? {D -} : {}}]] body rep ndev
     } else {
         set body ""; set rep [dict create]; set ndev 0
         for {set k 1} {$k <= $ncopy} {incr k} {
-            set pm [list D [expr {$k == 1 ? "d" : "q[expr {$k-1}]"}] Q [expr {$k == $ncopy ? "q" : "q$k"}]]
+            set pm [list D [expr {$k == 1 ? ($rs ? "vdd" : "d") : "q[expr {$k-1}]"}] Q [expr {$k == $ncopy ? "q" : "q$k"}]]
             lassign [inline_cell $netfile $cell $ties $pm "s${k}_"] b r n
             append body $b
             set rep [dict merge $rep $r]
@@ -280,6 +290,18 @@ proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
             d0 { set dpts [list 0 0 1 0] }
             d1 { set dpts [list 0 $V 1 $V] }
             tog {
+              if {$rs} {
+                # rsync release/assert run (d = RESET_B): low from 0 (reset), released at a + 1.75 T
+                # (CLK low, 0.25 T before edge 2), so Q rises at edge 3; then every two cycles
+                # asserted 0.375 T after an odd edge (CLK still high; Q falls at once) and released
+                # 0.75 T after it, so Q rises again at the next odd edge: period 2 T, the same in
+                # windows A and B. (rsync_ta/rsync_tr: fractions of T, see bench_times)
+                set dpts [list 0 0 [expr {$a + (1+$rsync_tr)*$T}] 0 [expr {$a + (1+$rsync_tr)*$T + $r}] $V]
+                foreach k {3 5} {
+                    set ta [expr {$a + ($k+$rsync_ta)*$T}]; set tr [expr {$a + ($k+$rsync_tr)*$T}]
+                    lappend dpts $ta $V [expr {$ta + $r}] 0 $tr 0 [expr {$tr + $r}] $V
+                }
+              } else {
                 # value captured at edge k: k odd -> 1; D changes 0.625 T after edge k-1 (also after the
                 # last edge, so that both energy windows see the same D activity)
                 set dpts [list 0 0]
@@ -289,6 +311,7 @@ proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
                     set to   [expr {($k % 2) ? $V : 0}]
                     lappend dpts $tc $from [expr {$tc + $r}] $to
                 }
+              }
             }
         }
         emit "echo \"PROGRESS cycle $case\""
@@ -304,7 +327,8 @@ proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
             emit "meas tran ed$w INTEG vd_p FROM=[g [set w${w}0]] TO=[g [set w${w}1]]"
         }
         set out "\$&qvA \$&qvB \$&qcA \$&qcB \$&ecA \$&ecB \$&edA \$&edB"
-        if {$case eq "d0"} {
+        if {$case eq ($rs ? "d1" : "d0")} {
+            # (rsync: in the released state, Q = 1 held; RESET_B low would hold the flops in reset)
             # CLK pin charge over a rising edge (whole high phase) and a falling edge (whole low phase)
             set e [expr {$a + 3*$T}]
             emit "meas tran qcr INTEG i(vc) FROM=[g [expr {$e - 0.1*$T}]] TO=[g [expr {$e + 0.4*$T}]]"
@@ -316,11 +340,18 @@ proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
             # for an odd edge: latency 1: Q rises at edge 3 and falls at 2; latency 2: rises at 2
             set er [expr {(3 - ($lat - 1)) % 2 ? 3 : 2}]
             set ef [expr {5 - $er}]
-            foreach {nm k dirn} [list r $er RISE f $ef FALL] {
-                set e [expr {$a + $k*$T}]
+            # references: te(r|f) = start of the search; rsync: Q rises at edge 3 (2nd after the
+            # release), Q falls at the RESET_B assertion rsync_ta T after edge 3 (reference RESET_B 50 %)
+            set ter [expr {$a + $er*$T}]; set tef [expr {$a + $ef*$T}]
+            if {$rs} { set ter [expr {$a + 3*$T}]; set tef [expr {$a + (3+$rsync_ta)*$T}] }
+            foreach {nm e dirn} [list r $ter RISE f $tef FALL] {
                 emit "let tc$nm = -1"
                 emit "let tq$nm = -1"
-                emit "meas tran tc$nm WHEN v(clk)=[g $vh] RISE=1 TD=[g [expr {$e - 0.05*$T}]]"
+                if {$rs && $nm eq "f"} {
+                    emit "meas tran tc$nm WHEN v(d)=[g $vh] FALL=1 TD=[g [expr {$e - 0.05*$T}]]"
+                } else {
+                    emit "meas tran tc$nm WHEN v(clk)=[g $vh] RISE=1 TD=[g [expr {$e - 0.05*$T}]]"
+                }
                 emit "meas tran tq$nm WHEN v(q)=[g $vh] $dirn=1 TD=[g [expr {$e - 0.05*$T}]]"
                 # slew of Q 20-80 %
                 emit "meas tran ta$nm WHEN v(q)=[g [expr {0.2*$V}]] $dirn=1 TD=[g [expr {$e - 0.05*$T}]]"
@@ -330,13 +361,20 @@ proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
             # 50 % crossing of every net after the two edges (path timeline for the report)
             set k 0
             foreach n $nodes {
-                foreach {nm e} [list r [expr {$a + $er*$T}] f [expr {$a + $ef*$T}]] {
+                foreach {nm e} [list r $ter f $tef] {
                     emit "let x$nm$k = -1"
                     emit "meas tran x$nm$k WHEN v($n)=[g $vh] CROSS=1 TD=[g [expr {$e - 0.05*$T}]]"
                     append out " \$&x$nm$k"
                 }
                 incr k
             }
+        }
+        if {$rs && $case eq "tog"} {
+            # Q must rise at the 2nd edge after the release, not earlier: low 0.05 T before edge 3,
+            # high 0.02 T before the assertion
+            emit "meas tran qpre FIND v(q) AT=[g [expr {$a + 2.95*$T}]]"
+            emit "meas tran qhi FIND v(q) AT=[g [expr {$a + (3+$rsync_ta-0.02)*$T}]]"
+            append out " \$&qpre \$&qhi"
         }
         emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 2e-12}]]"
         append out " \$&qend"
@@ -391,12 +429,13 @@ proc make_deck {cell netfile ties corner dir {lat 1} {ncopy 1}} {
     emit "alter vcdc dc = 0"
     emit "alter vddc dc = 0"
     # ---- 4. setup / hold (bisection, criterion as char/char.tcl; see method_text)
-    constraint_runs $V $lat
+    # (rsync: no D pin, no setup/hold)
+    if {!$rs} { constraint_runs $V $lat }
     emit "echo \"DONE\""
     emit "quit"
     append deck ".control\n$ctl.endc\n.end\n"
     writef [file join $dir deck.sp] $deck
-    return [dict create V $V temp $temp section $section nets $rep ndev $ndev bt $bt lat $lat]
+    return [dict create V $V temp $temp section $section nets $rep ndev $ndev bt $bt lat $lat bench $bench]
 }
 
 # Setup/hold: the bench and the bisection are char/char.tcl's own (char/bench.tcl: bisect,
@@ -509,7 +548,15 @@ proc analyse {cell corner dir info log} {
             die "$cell $corner $case: Q ends at [g $qend] V, expected [expr {$want ? {VDD} : 0}]"
         }
     }
-    lassign [dict get $R cyc d0] - - - - - - - - qcr qcf
+    set rs [expr {$bench eq "rsync"}]
+    if {$rs} {
+        lassign [lrange [dict get $R cyc tog] end-2 end-1] qpre qhi
+        num $qpre "$cell $corner qpre"; num $qhi "$cell $corner qhi"
+        if {$qpre > 0.1*$V || $qhi < 0.9*$V} {
+            die "$cell $corner: RESET_B pulsed run: Q = [g $qpre] V before edge 3 and [g $qhi] V before the assertion (expected 0 and VDD: Q rises at the 2nd edge after the release)"
+        }
+    }
+    lassign [dict get $R cyc [expr {$rs ? "d1" : "d0"}]] - - - - - - - - qcr qcf
     num $qcr "$cell $corner qcr"; num $qcf "$cell $corner qcf"
     dict set res cclk_r [expr {-$qcr / $V}]
     dict set res cclk_f [expr {$qcf / $V}]
@@ -528,7 +575,8 @@ proc analyse {cell corner dir info log} {
     if {$tqr < $tcr || $tqf < $tcf} { die "$cell $corner: Q did not toggle after the measured CLK edges" }
     dict set res tcq_r [expr {$tqr - $tcr}]
     dict set res tcq_f [expr {$tqf - $tcf}]
-    dict set res tcq [expr {($tqr - $tcr + $tqf - $tcf) / 2}]
+    # rsync: tcq_r = release CLK->Q, tcq_f = RESET_B->Q fall; D of the merits = release CLK->Q
+    dict set res tcq [expr {$rs ? $tqr - $tcr : ($tqr - $tcr + $tqf - $tcf) / 2}]
     dict set res sq_r [expr {$tbr - $tar}]
     dict set res sq_f [expr {$taf - $tbf}]
     # ---- leakage
@@ -600,6 +648,8 @@ proc analyse {cell corner dir info log} {
     }
     foreach kind {setup hold} {
         foreach dir {rise fall} {
+            # rsync: no D pin, no setup/hold runs
+            if {$rs} { dict set res ${kind}_$dir ""; continue }
             lassign [dict get $R cons ${kind}_$dir] v ref
             dict set res ${kind}_$dir [num $v "$cell $corner ${kind}_$dir"]
         }
@@ -619,13 +669,13 @@ foreach p $run_pairs {
     if {![file readable $nf]} { die "$nf not readable (build it: make CELLS=$ours build/$ours/layout.done)" 2 }
     set nk [kit_netlist $kit]
     foreach c $opt(-corners) {
-        lappend jobs [list $ours $nf $ties $c $ours $ours $lat 1]
-        lappend jobs [list $kit $nk $ties $c $ours kit $lat $ncopy]
+        lappend jobs [list $ours $nf $ties $c $ours $ours $lat 1 $bench]
+        lappend jobs [list $kit $nk $ties $c $ours kit $lat $ncopy $bench]
     }
 }
 set sessions {}
 foreach j $jobs {
-    lassign $j cell nf ties corner pair side lat ncopy
+    lassign $j cell nf ties corner pair side lat ncopy bench
     set dir [file join $workroot $pair $corner $cell]
     if {$opt(-reuse)} {
         if {![file exists [file join $dir ngspice.log]]} { die "-reuse 1: no [file join $dir ngspice.log]" 2 }
@@ -637,7 +687,7 @@ foreach j $jobs {
     # ngspice's OpenMP build runs 2 threads per session unless told: make -j
     # already runs one session per core
     set fh_ [open [file join $dir .spiceinit] a]; puts $fh_ "set num_threads=1"; close $fh_
-    set info [make_deck $cell $nf $ties $corner $dir $lat $ncopy]
+    set info [make_deck $cell $nf $ties $corner $dir $lat $ncopy $bench]
     lappend sessions [list $cell $corner $dir $info $pair $side $nf]
 }
 # launch at most -jobs sessions at a time
@@ -685,9 +735,9 @@ foreach d $done {
 }
 
 # ------------------------------------------------------------------ report
-proc clocked_summary {r} {
+proc clocked_summary {r {case d0}} {
     set c 0.0; set e 0.0; set names {}
-    foreach {net x} [dict get $r swing_d0] {
+    foreach {net x} [dict get $r swing_$case] {
         lassign $x sw en
         if {$sw > 0.5 * [dict get $r V]} {
             set c [expr {$c + [dict get $r caps $net C]}]; set e [expr {$e + $en}]; lappend names [string tolower $net]
@@ -712,6 +762,11 @@ proc chain {r which} {
 }
 proc rel {p} { global repo; set n [file normalize $p]; if {[string first "$repo/" $n] == 0} { return [string range $n [string length "$repo/"] end] }; return $n }
 proc f1 {x} { format %.1f $x }
+# held-state part of E (Esw, Esc, Eleak): mean of D held 0/1, or (rsync) the released state alone
+proc heldx {r pre rs} {
+    if {$rs} { return [dict get $r ${pre}_d1] }
+    return [expr {([dict get $r ${pre}_d0] + [dict get $r ${pre}_d1]) / 2}]
+}
 proc f2 {x} { format %.2f $x }
 proc f3 {x} { format %.3f $x }
 
@@ -732,12 +787,14 @@ append md "  - switching = sum over the cell's internal nets and Q of C_net x VD
 append md "  - leakage = static VPWR current x VDD x T, with the clock stopped in the same data state: one CLK pulse captures D, then CLK stays low (or high after a second edge); mean current over 4.8-5 us. Held-D cases use the mean of CLK low and CLK high for that D; the toggling case the mean of all four.\n"
 append md "  - short-circuit = E - switching - leakage (by construction the three parts add up to E). A negative value is flagged: it means the switching estimate (C x swing) is too high.\n"
 append md "- Merits: E = mean of the D-held-0 and D-held-1 energies per cycle; D = mean clock-to-Q; E x D and E^2 x D reported as ratios ours/kit.\n"
-append md "- Synchronisers (latency 2: D captured at rising edge k reaches Q at edge k+1), our cell against two kit flops in series: the same bench with these changes, applied to both sides. Toggling run: Q rises at edge 2 and falls at edge 3 (clock-to-Q measured there, CLK 50 % to Q 50 % of the edge that moves Q) and the run ends with Q = 0. Leakage: two CLK pulses before the quiet interval, so that Q = D. Setup/hold: D constrained against the first edge, Q observed at the next edge (CLK high and low 1.0 ns x (1.8/V)^2 in between), criterion as for a flop on that later edge (the setup/hold within which stage 1 settles in that interval; no metastability time is counted). Energy, capacitances and switching split: every net of both stages (the net between the two kit flops included, its capacitance being the first Q plus the second D), same rules. Node capacitances come from a DC operating point, at which the second stage of either side is in whatever state the solver finds.\n\n"
+append md "- Synchronisers (latency 2: D captured at rising edge k reaches Q at edge k+1), our cell against two kit flops in series: the same bench with these changes, applied to both sides. Toggling run: Q rises at edge 2 and falls at edge 3 (clock-to-Q measured there, CLK 50 % to Q 50 % of the edge that moves Q) and the run ends with Q = 0. Leakage: two CLK pulses before the quiet interval, so that Q = D. Setup/hold: D constrained against the first edge, Q observed at the next edge (CLK high and low 1.0 ns x (1.8/V)^2 in between), criterion as for a flop on that later edge (the setup/hold within which stage 1 settles in that interval; no metastability time is counted). Energy, capacitances and switching split: every net of both stages (the net between the two kit flops included, its capacitance being the first Q plus the second D), same rules. Node capacitances come from a DC operating point, at which the second stage of either side is in whatever state the solver finds.\n"
+append md "- Reset synchroniser (rsync bench: our cell has pins CLK RESET_B Q and no D; against two kit flops with reset in series, VDD on the first D, both kit RESET_B pins and ours on one source): the synchroniser bench with the source that drives D elsewhere driving RESET_B (same ramps). Cases: RESET_B held low (Q = 0, clock running); released and held (RESET_B high, Q = 1, clock running: the held figure E of the merits and targets); RESET_B pulsed: low from the start until 0.75 T after edge 1, released there (CLK low, 0.25 T before edge 2) so that Q rises at the 2nd following rising edge (edge 3), then every two cycles asserted 0.375 T after an odd edge (CLK still high; Q falls at once) and released 0.75 T after it (low for 0.375 T, released 0.25 T before the next edge), so that Q rises again at the next odd edge; period 2 T, the same activity in both energy windows, Q = 0 at the end; the script checks that Q is low just before edge 3 and high just before the assertion. Release CLK->Q: CLK 50 % of edge 3 (2nd rising edge after RESET_B rises) to Q 50 % rising; RESET_B->Q fall: RESET_B 50 % falling (0.375 T after edge 3) to Q 50 % falling. CLK capacitance measured in the released state (Q = 1 held), not with RESET_B low. Leakage: RESET_B low (Q = 0), and released after two CLK pulses (Q = 1). Node capacitances: static states (CLK, RESET_B) in {0,1}^2. No setup/hold (no D pin; recovery/removal not measured here). Merits: E = released-and-held energy, D = release CLK->Q.\n\n"
 
 set targets {cclk {CLK capacitance} 1.0 Eheld {energy per cycle, D held (mean of 0/1)} 0.6 tcq {clock-to-Q (mean)} 1.2 area {area} 1.15}
 set ratio_md ""
 foreach p $run_pairs {
     lassign $p ours kit bench
+    set rs [expr {$bench eq "rsync"}]
     set lo [lef_area [expr {[file exists [file join $repo lef $ours.lef]] ? [file join $repo lef $ours.lef] : [file join $repo build $ours $ours.lef]}] $ours]
     # n kit cells in series: abutted in one row, n x the width
     set ncopy [lindex $BENCH($bench) 1]
@@ -746,7 +803,7 @@ foreach p $run_pairs {
     set kit [kit_label $kit $bench]
     if {$ncopy > 1} {
         append md "## $ours vs $kit\n\n"
-        append md "Reference: $ncopy copies of [lindex $p 1] in series on one clock (D -> first copy -> ... -> Q, nets of copy k prefixed s<k>_, the nets between copies named q<k>), extracted once and inlined $ncopy times; both sides run the latency-$ncopy bench (see Method). Area: $ncopy x the kit cell.\n\n"
+        append md "Reference: $ncopy copies of [lindex $p 1] in series on one clock ([expr {$rs ? "VDD -> D of the first copy" : "D -> first copy"}] -> ... -> Q, nets of copy k prefixed s<k>_, the nets between copies named q<k>), extracted once and inlined $ncopy times; both sides run the [expr {$rs ? "reset-synchroniser (rsync) bench, RESET_B of both kit copies and ours on one source" : "latency-$ncopy bench"}] (see Method). Area: $ncopy x the kit cell.\n\n"
     } else {
         append md "## $ours vs $kit\n\n"
     }
@@ -756,7 +813,8 @@ foreach p $run_pairs {
         set k [dict get $results $ours $c kit]
         foreach side {o k} {
             set r [set $side]
-            dict set r Eheld [expr {([dict get $r E_d0] + [dict get $r E_d1]) / 2}]
+            # rsync: the held figure is the released state (Q = 1, clock running)
+            dict set r Eheld [heldx $r E $rs]
             set $side $r
         }
         dict set o area [lindex $lo 2]; dict set k area [lindex $lk 2]
@@ -773,24 +831,29 @@ foreach p $run_pairs {
         row "CLK cap, mean (fF)" cclk 1e15 %.3f
         row "CLK cap, rise edge (fF)" cclk_r 1e15 %.3f
         append md "| CLK cap, fall edge (fF) | [f3 [expr {[dict get $o cclk_f]*1e15}]] | [f3 [expr {[dict get $k cclk_f]*1e15}]] | |\n"
-        row "clk-to-Q rise (ps)" tcq_r 1e12 %.1f
-        row "clk-to-Q fall (ps)" tcq_f 1e12 %.1f
-        row "clk-to-Q mean (ps)" tcq 1e12 %.1f
+        if {$rs} {
+            row "release CLK->Q rise, 2nd edge after RESET_B rises (ps)" tcq_r 1e12 %.1f
+            row "RESET_B->Q fall, assert (ps)" tcq_f 1e12 %.1f
+        } else {
+            row "clk-to-Q rise (ps)" tcq_r 1e12 %.1f
+            row "clk-to-Q fall (ps)" tcq_f 1e12 %.1f
+            row "clk-to-Q mean (ps)" tcq 1e12 %.1f
+        }
         row "Q slew 20-80 % rise (ps)" sq_r 1e12 %.1f
         row "Q slew 20-80 % fall (ps)" sq_f 1e12 %.1f
-        foreach kk {setup_rise setup_fall hold_rise hold_fall} {
+        foreach kk [expr {$rs ? {} : {setup_rise setup_fall hold_rise hold_fall}}] {
             append md "| $kk (ps) | [f1 [expr {[dict get $o $kk]*1e12}]] | [f1 [expr {[dict get $k $kk]*1e12}]] | |\n"
         }
-        foreach case {d0 d1 tog} lbl {"D held 0" "D held 1" "D toggling"} {
+        foreach case {d0 d1 tog} lbl [expr {$rs ? {"RESET_B held low (Q = 0)" "released, Q held at 1" "RESET_B pulsed (release/assert every 2nd cycle)"} : {"D held 0" "D held 1" "D toggling"}}] {
             row "E/cycle $lbl (fJ)" E_$case 1e15 %.2f
             row "  switching (fJ)" Esw_$case 1e15 %.2f
             row "  short-circuit (fJ)" Esc_$case 1e15 %.2f
             row "  leakage (fJ)" Eleak_$case 1e15 %.4f
-            append md "|   input energy CLK / D source (fJ, not in E) | [f2 [expr {[dict get $o Eclk_$case]*1e15}]] / [f2 [expr {[dict get $o Ed_$case]*1e15}]] | [f2 [expr {[dict get $k Eclk_$case]*1e15}]] / [f2 [expr {[dict get $k Ed_$case]*1e15}]] | |\n"
+            append md "|   input energy CLK / [expr {$rs ? "RESET_B" : "D"}] source (fJ, not in E) | [f2 [expr {[dict get $o Eclk_$case]*1e15}]] / [f2 [expr {[dict get $o Ed_$case]*1e15}]] | [f2 [expr {[dict get $k Eclk_$case]*1e15}]] / [f2 [expr {[dict get $k Ed_$case]*1e15}]] | |\n"
         }
-        row "E held (mean 0/1) (fJ)" Eheld 1e15 %.2f
-        row "leakage power D=0 (nW)" Pleak_d0 1e9 %.3f
-        row "leakage power D=1 (nW)" Pleak_d1 1e9 %.3f
+        row [expr {$rs ? "E held (released, Q = 1) (fJ)" : "E held (mean 0/1) (fJ)"}] Eheld 1e15 %.2f
+        row [expr {$rs ? "leakage power RESET_B=0 (nW)" : "leakage power D=0 (nW)"}] Pleak_d0 1e9 %.3f
+        row [expr {$rs ? "leakage power released, Q=1 (nW)" : "leakage power D=1 (nW)"}] Pleak_d1 1e9 %.3f
         set edo [expr {[dict get $o Eheld]*[dict get $o tcq]}]; set edk [expr {[dict get $k Eheld]*[dict get $k tcq]}]
         set e2o [expr {[dict get $o Eheld]**2*[dict get $o tcq]}]; set e2k [expr {[dict get $k Eheld]**2*[dict get $k tcq]}]
         append md "| E x D (fJ ns) | [format %.3f [expr {$edo*1e24}]] | [format %.3f [expr {$edk*1e24}]] | [f3 [expr {$edo/$edk}]] |\n"
@@ -824,7 +887,7 @@ foreach p $run_pairs {
             }
             append md [join $txt "; "] "\n"
         }
-        append md "\nPath timeline (ps after the CLK 50 % point at which each net crosses 50 %, toggling run; nets that do not cross before the CLK falling edge are omitted):\n\n"
+        append md "\nPath timeline (ps after the [expr {$rs ? "CLK 50 % point (Q rising, 2nd edge after the release) or RESET_B 50 % point (Q falling, assert)" : "CLK 50 % point"}] at which each net crosses 50 %, [expr {$rs ? "RESET_B pulsed run" : "toggling run"}]; nets that do not cross within 0.5 T are omitted):\n\n"
         foreach side {o k} nm [list $ours $kit] {
             foreach which {0 1} lbl {"Q rising" "Q falling"} {
                 set items {}
@@ -842,6 +905,7 @@ foreach p $run_pairs {
     append md "### Ratios vs targets ($ours / $kit)\n\n| quantity | target | [join $opt(-corners) { | }] | verdict |\n|---|---:|[string repeat ---:| [llength $opt(-corners)]]---|\n"
     set misses {}
     foreach {key name tgt} $targets {
+        if {$rs} { set name [dict get {cclk {CLK capacitance} Eheld {energy per cycle, released and held (Q = 1)} tcq {release CLK->Q} area area} $key] }
         set cells {}; set worst 0
         foreach c $opt(-corners) {
             set rt [expr {[dict get [set $c,o] $key] / [dict get [set $c,k] $key]}]
@@ -865,13 +929,13 @@ foreach p $run_pairs {
                 set o [set $c,o]; set k [set $c,k]
                 switch $key {
                     Eheld {
-                        append md "- energy ($c): ours [f2 [expr {[dict get $o Eheld]*1e15}]] fJ vs [f2 [expr {[dict get $k Eheld]*1e15}]] fJ; switching [f2 [expr {([dict get $o Esw_d0]+[dict get $o Esw_d1])/2*1e15}]] vs [f2 [expr {([dict get $k Esw_d0]+[dict get $k Esw_d1])/2*1e15}]] fJ, short-circuit [f2 [expr {([dict get $o Esc_d0]+[dict get $o Esc_d1])/2*1e15}]] vs [f2 [expr {([dict get $k Esc_d0]+[dict get $k Esc_d1])/2*1e15}]] fJ, leakage [format %.4f [expr {([dict get $o Eleak_d0]+[dict get $o Eleak_d1])/2*1e15}]] vs [format %.4f [expr {([dict get $k Eleak_d0]+[dict get $k Eleak_d1])/2*1e15}]] fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours [clocked_summary $o], kit [clocked_summary $k]. Meeting 0.6 needs ours <= [f2 [expr {0.6*[dict get $k Eheld]*1e15}]] fJ per cycle.\n"
+                        append md "- energy ($c): ours [f2 [expr {[dict get $o Eheld]*1e15}]] fJ vs [f2 [expr {[dict get $k Eheld]*1e15}]] fJ; switching [f2 [expr {[heldx $o Esw $rs]*1e15}]] vs [f2 [expr {[heldx $k Esw $rs]*1e15}]] fJ, short-circuit [f2 [expr {[heldx $o Esc $rs]*1e15}]] vs [f2 [expr {[heldx $k Esc $rs]*1e15}]] fJ, leakage [format %.4f [expr {[heldx $o Eleak $rs]*1e15}]] vs [format %.4f [expr {[heldx $k Eleak $rs]*1e15}]] fJ. The held-D energy is almost all the clocked nets (nets swinging every cycle with D held): ours [clocked_summary $o [expr {$rs ? {d1} : {d0}}]], kit [clocked_summary $k [expr {$rs ? {d1} : {d0}}]]. Meeting 0.6 needs ours <= [f2 [expr {0.6*[dict get $k Eheld]*1e15}]] fJ per cycle.\n"
                     }
                     cclk {
                         append md "- CLK capacitance ($c): ours [f3 [expr {[dict get $o cclk]*1e15}]] fF vs [f3 [expr {[dict get $k cclk]*1e15}]] fF.\n"
                     }
                     tcq {
-                        append md "- clock-to-Q ($c): ours [f1 [expr {[dict get $o tcq_r]*1e12}]]/[f1 [expr {[dict get $o tcq_f]*1e12}]] ps vs [f1 [expr {[dict get $k tcq_r]*1e12}]]/[f1 [expr {[dict get $k tcq_f]*1e12}]] ps (rise/fall); Q slew ours [f1 [expr {[dict get $o sq_r]*1e12}]]/[f1 [expr {[dict get $o sq_f]*1e12}]] ps vs [f1 [expr {[dict get $k sq_r]*1e12}]]/[f1 [expr {[dict get $k sq_f]*1e12}]] ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours [chain $o 0], kit [chain $k 0]; Q falling ours [chain $o 1], kit [chain $k 1].\n"
+                        append md "- clock-to-Q ($c): ours [f1 [expr {[dict get $o tcq_r]*1e12}]]/[f1 [expr {[dict get $o tcq_f]*1e12}]] ps vs [f1 [expr {[dict get $k tcq_r]*1e12}]]/[f1 [expr {[dict get $k tcq_f]*1e12}]] ps ([expr {$rs ? "release CLK->Q / RESET_B->Q fall" : "rise/fall"}]); Q slew ours [f1 [expr {[dict get $o sq_r]*1e12}]]/[f1 [expr {[dict get $o sq_f]*1e12}]] ps vs [f1 [expr {[dict get $k sq_r]*1e12}]]/[f1 [expr {[dict get $k sq_f]*1e12}]] ps. Stage by stage (net +increment ps, from the path timeline): Q rising ours [chain $o 0], kit [chain $k 0]; Q falling ours [chain $o 1], kit [chain $k 1].\n"
                     }
                     area {
                         set so [expr {round([lindex $lo 0] / 0.46)}]; set sk [expr {round([lindex $lk 0] / 0.46)}]
