@@ -17,20 +17,20 @@ Key figures per corner: CLK->Q at CLK slew 200 ps and Q load 6.0 fF (the middle 
 
 | corner | CLK cap (fF) | D cap (fF) | CLK->Q rise (ps) | CLK->Q fall (ps) | setup (ps) | hold (ps) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.62 | 1.69 | 442 | 502 | 125 | -39 | 64.0 |
-| ss_100C_1v60 | 1.58 | 1.64 | 713 | 817 | 199 | -31 | 65.1 |
-| ff_n40C_1v95 | 1.66 | 1.72 | 313 | 350 | 102 | -35 | 97.2 |
+| tt_025C_1v80 | 1.65 | 1.73 | 442 | 502 | 124 | -40 | 63.9 |
+| ss_100C_1v60 | 1.60 | 1.68 | 714 | 817 | 196 | -30 | 65.0 |
+| ff_n40C_1v95 | 1.68 | 1.77 | 313 | 350 | 103 | -34 | 97.1 |
 
 Beside sky130_fd_sc_hd__dfxtp_1 (ratios ours/hd, measured with identical benches on both extracted layouts; method in docs/compare.md):
 
 | quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
 |---|---:|---:|---:|---|
-| CLK capacitance | <= 1.0 | 0.843 | 0.836 | met |
-| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.159 | 1.161 | MISSED by 93.5 % |
-| clock-to-Q (mean) | <= 1.2 | 1.254 | 1.313 | MISSED by 9.4 % |
+| CLK capacitance | <= 1.0 | 0.854 | 0.847 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.162 | 1.164 | MISSED by 94.0 % |
+| clock-to-Q (mean) | <= 1.2 | 1.255 | 1.314 | MISSED by 9.5 % |
 | area | <= 1.15 | 1.188 | 1.188 | MISSED by 3.3 % |
-| E x D (tt_025C_1v80) | | 1.454 | | |
-| E^2 x D (tt_025C_1v80) | | 1.686 | | |
-| E x D (ss_100C_1v60) | | 1.525 | | |
-| E^2 x D (ss_100C_1v60) | | 1.770 | | |
+| E x D (tt_025C_1v80) | | 1.459 | | |
+| E^2 x D (tt_025C_1v80) | | 1.696 | | |
+| E x D (ss_100C_1v60) | | 1.530 | | |
+| E^2 x D (ss_100C_1v60) | | 1.781 | | |
 

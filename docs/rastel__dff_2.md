@@ -17,20 +17,20 @@ Key figures per corner: CLK->Q at CLK slew 200 ps and Q load 6.0 fF (the middle 
 
 | corner | CLK cap (fF) | D cap (fF) | CLK->Q rise (ps) | CLK->Q fall (ps) | setup (ps) | hold (ps) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.62 | 1.69 | 455 | 487 | 125 | -39 | 69.9 |
-| ss_100C_1v60 | 1.58 | 1.64 | 743 | 774 | 199 | -27 | 71.9 |
-| ff_n40C_1v95 | 1.66 | 1.72 | 317 | 342 | 105 | -35 | 110.6 |
+| tt_025C_1v80 | 1.65 | 1.73 | 455 | 487 | 124 | -36 | 69.9 |
+| ss_100C_1v60 | 1.60 | 1.68 | 744 | 774 | 198 | -30 | 72.0 |
+| ff_n40C_1v95 | 1.68 | 1.77 | 317 | 342 | 103 | -34 | 110.6 |
 
 Beside sky130_fd_sc_hd__dfxtp_1 (ratios ours/hd, measured with identical benches on both extracted layouts; method in docs/compare.md):
 
 | quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
 |---|---:|---:|---:|---|
-| CLK capacitance | <= 1.0 | 0.843 | 0.836 | met |
-| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.162 | 1.164 | MISSED by 94.1 % |
-| clock-to-Q (mean) | <= 1.2 | 1.259 | 1.310 | MISSED by 9.2 % |
+| CLK capacitance | <= 1.0 | 0.854 | 0.847 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.165 | 1.167 | MISSED by 94.5 % |
+| clock-to-Q (mean) | <= 1.2 | 1.260 | 1.311 | MISSED by 9.3 % |
 | area | <= 1.15 | 1.188 | 1.188 | MISSED by 3.3 % |
-| E x D (tt_025C_1v80) | | 1.463 | | |
-| E^2 x D (tt_025C_1v80) | | 1.701 | | |
-| E x D (ss_100C_1v60) | | 1.526 | | |
-| E^2 x D (ss_100C_1v60) | | 1.776 | | |
+| E x D (tt_025C_1v80) | | 1.468 | | |
+| E^2 x D (tt_025C_1v80) | | 1.711 | | |
+| E x D (ss_100C_1v60) | | 1.531 | | |
+| E^2 x D (ss_100C_1v60) | | 1.787 | | |
 

@@ -17,20 +17,20 @@ Key figures per corner: CLK->Q at CLK slew 200 ps and Q load 6.0 fF (the middle 
 
 | corner | CLK cap (fF) | D cap (fF) | CLK->Q rise (ps) | CLK->Q fall (ps) | setup (ps) | hold (ps) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.62 | 1.69 | 495 | 534 | 121 | -20 | 69.4 |
-| ss_100C_1v60 | 1.58 | 1.65 | 810 | 871 | 195 | -4 | 68.9 |
-| ff_n40C_1v95 | 1.66 | 1.73 | 347 | 373 | 98 | -31 | 105.2 |
+| tt_025C_1v80 | 1.65 | 1.73 | 495 | 535 | 120 | -18 | 69.7 |
+| ss_100C_1v60 | 1.60 | 1.69 | 810 | 872 | 196 | -2 | 69.1 |
+| ff_n40C_1v95 | 1.68 | 1.77 | 348 | 373 | 99 | -31 | 105.5 |
 
 Beside sky130_fd_sc_hd__dfrtp_1 (ratios ours/hd, measured with identical benches on both extracted layouts; method in docs/compare.md):
 
 | quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
 |---|---:|---:|---:|---|
-| CLK capacitance | <= 1.0 | 0.840 | 0.833 | met |
-| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.252 | 1.253 | MISSED by 108.9 % |
-| clock-to-Q (mean) | <= 1.2 | 1.198 | 1.230 | MISSED by 2.5 % |
+| CLK capacitance | <= 1.0 | 0.851 | 0.844 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 1.255 | 1.256 | MISSED by 109.4 % |
+| clock-to-Q (mean) | <= 1.2 | 1.199 | 1.231 | MISSED by 2.6 % |
 | area | <= 1.15 | 1.200 | 1.200 | MISSED by 4.3 % |
-| E x D (tt_025C_1v80) | | 1.500 | | |
-| E^2 x D (tt_025C_1v80) | | 1.878 | | |
-| E x D (ss_100C_1v60) | | 1.542 | | |
-| E^2 x D (ss_100C_1v60) | | 1.933 | | |
+| E x D (tt_025C_1v80) | | 1.505 | | |
+| E^2 x D (tt_025C_1v80) | | 1.888 | | |
+| E x D (ss_100C_1v60) | | 1.547 | | |
+| E^2 x D (ss_100C_1v60) | | 1.943 | | |
 

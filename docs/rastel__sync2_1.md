@@ -17,7 +17,20 @@ Key figures per corner: CLK->Q at CLK slew 200 ps and Q load 6.0 fF (the middle 
 
 | corner | CLK cap (fF) | D cap (fF) | CLK->Q rise (ps) | CLK->Q fall (ps) | setup (ps) | hold (ps) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.62 | 1.69 | 490 | 643 | 47 | -8 | 108.1 |
-| ss_100C_1v60 | 1.58 | 1.64 | 787 | 1057 | 78 | -20 | 101.3 |
-| ff_n40C_1v95 | 1.66 | 1.72 | 352 | 452 | 39 | -8 | 162.6 |
+| tt_025C_1v80 | 1.65 | 1.73 | 490 | 644 | 44 | -7 | 108.2 |
+| ss_100C_1v60 | 1.60 | 1.68 | 788 | 1058 | 76 | -18 | 101.4 |
+| ff_n40C_1v95 | 1.68 | 1.77 | 353 | 452 | 37 | -9 | 162.8 |
+
+Beside 2 x sky130_fd_sc_hd__dfxtp_1 (ratios ours/hd, measured with identical benches on both extracted layouts; method in docs/compare.md):
+
+| quantity | target | tt_025C_1v80 | ss_100C_1v60 | verdict |
+|---|---:|---:|---:|---|
+| CLK capacitance | <= 1.0 | 0.427 | 0.423 | met |
+| energy per cycle, D held (mean of 0/1) | <= 0.6 | 0.996 | 0.993 | MISSED by 66.1 % |
+| clock-to-Q (mean) | <= 1.2 | 1.510 | 1.597 | MISSED by 33.1 % |
+| area | <= 1.15 | 0.906 | 0.906 | met |
+| E x D (tt_025C_1v80) | | 1.505 | | |
+| E^2 x D (tt_025C_1v80) | | 1.499 | | |
+| E x D (ss_100C_1v60) | | 1.586 | | |
+| E^2 x D (ss_100C_1v60) | | 1.575 | | |
 

@@ -5,40 +5,80 @@ Figures are from runs on this machine; each says where it comes from.
 
 ## Done
 
-- The spine (issue 2): `rastel__dff_1` with every view and every check in
-  `make check` (`.ci/run`): layout script, hand CDL, Verilog model, Magic LEF,
-  Liberty at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 from our ngspice runs,
-  datasheet; Magic drc(full) and the kit KLayout deck on a tapped cell and a
-  two-row abutment array, netgen LVS, device rules, XOR against every hd cell
-  of the same width, ngspice (RC extraction) against Icarus at tt and ss,
-  OpenSTA, LEF/Liberty regeneration equality, CLK->Q arc re-simulation,
-  LEF pins on their label shapes.
-- `rastel__dff_2`, `rastel__sync2_1` and `rastel__dffr_1` through the same checks.
-- Planted faults (issue 5) for every row of the issue, on every committed
-  cell the row applies to, with a self-test per cell.
-- `make compare` and docs/compare.md for dff_1 and dff_2 beside dfxtp_1.
+- The spine (issue 2): every view and every check of `make check` (`.ci/run`)
+  for each cell: layout script, hand CDL, Verilog model, Magic LEF, Liberty at
+  tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 from our ngspice runs, datasheet;
+  Magic drc(full) and the kit KLayout deck on a tapped cell and a two-row
+  abutment array, netgen LVS, device rules, XOR against every hd cell of the
+  same width, ngspice (RC extraction) against Icarus at tt and ss, OpenSTA,
+  LEF/Liberty regeneration equality, CLK->Q arc re-simulation, LEF pins on
+  their label shapes.
+- Release 1 cells (issue 3): rastel__dff_1, _2, rastel__dffr_1, _2,
+  rastel__dffs_1, _2, rastel__sync2_1, rastel__rsync_1. Shared drawing
+  procedures in tech/rastel.tcl (clock buffer, master/slave strip, router pin
+  access of CLK and D); one family testbench per flop kind
+  (tests/cases/tb_rastel__dff.v, tb_rastel__dffr.v, tb_rastel__dffs.v);
+  shared timing-check include cells/rastel_flop.vh.
+- `make compare` / docs/compare.md: every flop and sync2_1 beside its hd
+  counterpart (both sides Magic-extracted with RC, same benches).
+- The block (issue 4): flow/block/, `make block`, checks in `make check`
+  (pin access, flow, cells, route DRC, timing tt/ss, Magic and KLayout DRC,
+  netgen LVS, swapped-net LVS fault, gate-level simulation); see
+  flow/block/report.md.
+- Planted faults (issue 5) on every cell a row applies to, with a self-test.
+
+## CI failure of the previous landing, and its fix
+
+The previous CI run failed `lib_equal` at tt and ss (and the four fault
+self-tests that include lib_equal): the CI machine's ngspice gave
+rastel__dffr_1 leakage and CLK internal power that differed in the 5th-6th
+digit from the committed Liberty, although this machine reproduces the
+committed file exactly (same leakage 0.0694287 nW on a clean clone here).
+Floating point of the simulator differs between CPUs. `lib_equal` is now
+`flow/lib_equal.tcl`: identical text, every number within 0.5 % (or one 4 ps
+bisection step for setup/hold, recovery/removal and minimum pulse widths).
+Measured sensitivity: a 3 % change of the leakage run's time step moves that
+leakage by 0.07 %. A halved delay table still fails it (planted fault
+lib_delay), and so does any renamed pin or changed table shape.
+
+## Characterisation time (CI budget)
+
+Same machine, same cell (rastel__dff_1, RC extraction, ss_100C_1v60), the
+old and new char/char.tcl started together (so under the same load):
+714.7 s before, 456.3 s after the search-window change; then 324.2 s with
+setup runs ending after the edge under test (identical setup results). The
+changes: per-point setup/hold search window from the slews (was -1.5..2.5 ns
+for every point), the first capture edge always fast, setup runs end after
+the edge under test, KLU sparse solver (bit-identical bisection results on
+the points tried). Setup/hold values moved by at most one 4 ps bisection
+step against the old windows.
 
 ## Open
 
-- Release 1 targets are missed for rastel__dff_1 (docs/compare.md): energy
-  per cycle with D held 1.16x hd (target 0.6x), clk-to-Q 1.25x (1.2x), area
-  1.19x (1.15x); CLK capacitance 0.84x is met. 88 % of the held-D energy is
-  the local clock pair ck/ckb (10.5 fF against hd's 9.1 fF): four met1
-  tracks across the cell plus 10 clocked gates. Reaching 0.6x needs another
-  clocking scheme (single-phase clocking with no local clock inverters, or
-  conditional clocking), not sizing. Next step: a single-phase static flop
-  (e.g. a topologically compressed or adaptive-coupling flop) drawn on the
-  same row geometry, measured with `make compare`.
-- Cells not yet drawn: dffr_2, dffs_1/_2 (async set: char.tcl and
-  liberty.tcl have the reset (clear) arcs, the set (preset) ones are to add
-  arcs), rsync_1, and the compare benches for reset/set and for sync2
-  (two dfxtp_1 in series).
-- Issue 4 (the OpenROAD block) not started.
-- CI time: characterisation dominates. On this machine, single-threaded, one
-  cell and corner takes 3-5 min for dff_1/dff_2 and about 10 min for sync2
-  (latency 2 doubles every run); see build/timing.txt of a run. With more
-  cells it will pass 60 min on 2 cores: coarser setup/hold bisection
-  brackets (start from the neighbouring grid point), or a 2 x 2 setup/hold
-  grid, are the first levers.
+- Release 1 targets are missed for the flops (docs/compare.md): energy per
+  cycle with D held about 1.16x hd (target 0.6x), clk-to-Q about 1.25x
+  (1.2x), area 1.19x (1.15x); CLK capacitance about 0.85x is met. Most of
+  the held-D energy is the local clock pair ck/ckb; meeting 0.6x needs
+  another clocking scheme (single-phase, no local clock inverters), not
+  sizing.
+- Duplicated code found by `duplicates` and not yet mended:
+  - char/char.tcl: the -set blocks (setrecrem_body, mpws_body, SET_B pin
+    capacitance and SET_B->Q runs, their post-processing) mirror the -reset
+    blocks; one set of procedures with a polarity argument should serve both
+    (check: the generated decks must stay byte-identical; generate them with
+    a stub `ngspice` on PATH, as done for the rsync merge).
+  - char/char_rsync.tcl repeats parts of char.tcl's reset runs for the
+    two-stage cell.
+  - char/liberty.tcl: the preset and clear pin/arc writers are near copies.
+  - cells/rastel__dffr_2.tcl repeats rastel__dffr_1.tcl (dffs_2 is already
+    drawn by dffs_1's script with parameters; do the same for dffr_2,
+    keeping the GDS identical: XOR).
+  - Verilog models of _1 and _2 cells share their body; a per-family
+    include as for the timing checks.
+- arccheck re-simulates CLK->Q only (not RESET_B->Q / SET_B->Q).
+- rastel__rsync_1's Liberty models one flop (clear, next_state 1); the
+  two-edge release is in the Verilog model only (cells/rastel__rsync_1/notes.md).
 - Leakage from the combined models is nearly flat from tt/25 C to ss/100 C
   (README); not a sign-off figure.
+- Release 2 (hardened flops, tau/T0 fits) and Release 3 (sweeps, MTBF
+  tables): not started.
