@@ -61,8 +61,16 @@ rastel__sync2_1 is two rastel__dff_1:
   old cell-local buffer (CLK pad at pcn, ckb c0 -> G2 on met1 T2) the OpenROAD router found no
   access point for CLK (flow/block/pin_access.sh: "0 of 2 orientations"); RESET_B and Q were
   already reachable. After the change: `flow/block/pin_access.sh /tmp/pa "<all 8 cells>"` ->
-  PASS, 33 pins (hd controls included) reachable in R0 and MX. The characterised figures below
-  are from the old clock buffer layout (not re-run on this branch).
+  PASS, 33 pins (hd controls included) reachable in R0 and MX. The table below is from the old
+  clock buffer layout. Re-run with this layout (`make build/char/rastel__rsync_1/{tt_025C_1v80,
+  ss_100C_1v60}.dat`, extracted, mid table point slew 0.2 ns / load 6 fF, as printed by char.tcl):
+  tt CLK->Q rise 0.5536 / transition 0.1191 ns, RESET_B->Q fall 0.2826 / 0.0685 ns, CLK / RESET_B
+  cap 1.65 / 8.90 fF, mpw CLK high / low 0.1994 / 0.4377 ns, RESET_B low 0.2568 ns; ss CLK->Q
+  0.9046 / 0.1672 ns, RESET_B->Q 0.4057 / 0.1009 ns, caps 1.60 / 8.84 fF, mpw 0.3688 / 0.7736 ns,
+  RESET_B low 0.4607 ns; recovery / removal first grid point tt -0.2344 / 0.2383 ns, ss
+  -0.4141 / 0.4180 ns (unchanged). arccheck at tt against a Liberty built from that .dat: PASS,
+  all four arcs within 2 % (cell_rise -0.1 %, rise_transition -0.3 %, cell_fall -0.2 %,
+  fall_transition -1.9 %).
 
 ## Checks (make CELLS="rastel__rsync_1 rastel__dffr_1 rastel__sync2_1" -j2 check)
 
