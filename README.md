@@ -8,8 +8,10 @@ Tcl scripts, Liberty by our own ngspice runs.
 ## Set-up and use (fresh machine)
 
 The machine needs magic, netgen, ngspice, klayout, sta (OpenSTA), iverilog,
-tclsh and make on PATH and the sky130A kit in `$PDK_ROOT` (default
-`/opt/pdk`); the `chip` machine kind has all of them. Nothing else is
+tclsh, make, openroad and yosys on PATH, the sky130A kit in `$PDK_ROOT`
+(default `/opt/pdk`) and OpenROAD-flow-scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`, for the demonstration block); the `chip` machine kind has
+all of them. Nothing else is
 installed: the project uses no Python package beyond KLayout's own Python.
 
 ```sh
@@ -31,6 +33,7 @@ replaced by a complete file (copy, then rename).
 |---|---|
 | `tech/rastel.tcl` | design rules (kit rule names), hd template bands, pin grid read from the kit tech LEF, drawing procedures |
 | `cells/<cell>/` | `<cell>.tcl` layout script, `<cell>.cdl` hand schematic, `<cell>.v` model, `notes.md` |
+| `flow/block/`, `flow/block.mk` | the demonstration block (issue 4): RTL, ORFS configuration, its checks |
 | `flow/` | layout driver, DRC (Magic `drc(full)`, kit KLayout deck), LVS (netgen), device-rule check, XOR against hd cells, ngspice-vs-Icarus check, OpenSTA check, check runner |
 | `char/` | ngspice deck generator and runner (`char.tcl`), Liberty writer, arc re-simulation, datasheet writer |
 | `lef/`, `lib/`, `docs/` | committed views: Magic LEF per cell, one Liberty per corner, datasheets |

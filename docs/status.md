@@ -53,6 +53,26 @@ the edge under test, KLU sparse solver (bit-identical bisection results on
 the points tried). Setup/hold values moved by at most one 4 ps bisection
 step against the old windows.
 
+## Last full check (this session, before landing)
+
+`make -j8 check` on this tree (8 cells, block included), on the shared
+8-core machine with characterisation already built: **203 passed, 0
+failed**, 20 min 11 s wall, 50.6 min user CPU for everything except
+characterisation. The 24 characterisation sessions (8 cells x 3 corners,
+run before under `make -j4` with other work on the machine, load about 8)
+took 148.6 session-minutes in all: 174-459 s for a flop corner, 507-682 s
+for sync2_1 and rsync_1 (latency 2: longer runs).
+
+CI budget, estimated, not measured on 2 cores: the previous landing's CI
+run took 1174 s for work that took 68 CPU-minutes here under the same kind
+of load, a ratio of 3.5. This tree is about 200 CPU-minutes here, so about
+57 minutes on that CI machine: inside the 60 minutes but with little room.
+Before adding cells, cut characterisation again (the next levers: the
+latency-2 CLK->Q runs hold each phase for 2 ns + 40 ns/pF of load, which is
+most of a sync2/rsync session; the recovery/removal searches still use the
+fixed -1.5..2.5 ns window; ngspice model loading is about 9 s per session,
+about 90 sessions per check).
+
 ## Open
 
 - Release 1 targets are missed for the flops (docs/compare.md): energy per
