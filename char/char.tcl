@@ -323,8 +323,6 @@ foreach s $opt(-slews) {
 
 # ---------------------------------------------------------------- 4. setup / hold bisection
 # Generic bisection over a variable $o (ngspice variable); the body must set vectors 'pass' and 'd'.
-set olo -1.5e-9
-set ohi 2.5e-9
 set tol [expr {$opt(-tol) * 1e-12}]
 if {!($tol > 0)} { die "-tol must be > 0 (ps)" }
 # bisect and constraint_body: shared with char/compare.tcl
@@ -423,8 +421,10 @@ foreach kind {high low} {
 
 # ---------------------------------------------------------------- 6. asynchronous reset (-reset only)
 # RESET_B is driven by source VR (node RB); every run above keeps it at VDD.
-proc recrem_body {kind cs rs} {
-    global V vh v10 v90 ohi olo tstep
+proc recrem_body {kind cs rs hi} {
+    global V vh v10 v90 tstep
+    # search window +-hi (constraint_window, char/bench.tcl)
+    set ohi $hi; set olo [expr {-$hi}]
     set rc [expr {$cs * 1e-9 / 0.6}]
     set rr [expr {$rs * 1e-9 / 0.6}]
     # CLK rises once (50 % at c1) and stays high; D = 1 throughout; RESET_B low from the start
@@ -530,7 +530,8 @@ if {$RP ne ""} {
             set j 0
             foreach rs $opt(-rslews) {
                 emit "echo \"PROGRESS ${kind} cslew=$cs rslew=$rs\""
-                bisect "${kind}_rise $i $j" $olo $ohi [recrem_body $kind $cs $rs]
+                set hi [constraint_window $cs $rs]
+                bisect "${kind}_rise $i $j" [expr {-$hi}] $hi [recrem_body $kind $cs $rs $hi]
                 incr j
             }
             incr i
@@ -544,8 +545,10 @@ if {$RP ne ""} {
 }
 # ---------------------------------------------------------------- 7. asynchronous set (-set only)
 # SET_B is driven by source VS (node SB); every run of sections 1-5 keeps it at VDD.
-proc setrecrem_body {kind cs rs} {
-    global V vh v10 v90 ohi olo tstep
+proc setrecrem_body {kind cs rs hi} {
+    global V vh v10 v90 tstep
+    # search window +-hi (constraint_window, char/bench.tcl)
+    set ohi $hi; set olo [expr {-$hi}]
     set rc [expr {$cs * 1e-9 / 0.6}]
     set rr [expr {$rs * 1e-9 / 0.6}]
     # CLK rises once (50 % at c1) and stays high; D = 0 throughout; SET_B low from the start (Q = 1)
@@ -652,7 +655,8 @@ if {$SP ne ""} {
             set j 0
             foreach rs $opt(-rslews) {
                 emit "echo \"PROGRESS set_${kind} cslew=$cs rslew=$rs\""
-                bisect "set_${kind}_rise $i $j" $olo $ohi [setrecrem_body $kind $cs $rs]
+                set hi [constraint_window $cs $rs]
+                bisect "set_${kind}_rise $i $j" [expr {-$hi}] $hi [setrecrem_body $kind $cs $rs $hi]
                 incr j
             }
             incr i

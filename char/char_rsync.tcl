@@ -47,8 +47,6 @@
 set RB $RSYNC
 set tol [expr {$opt(-tol) * 1e-12}]
 if {!($tol > 0)} { die "-tol must be > 0 (ps)" }
-set olo -1.5e-9
-set ohi 2.5e-9
 set sc [expr {(1.8/$V) * (1.8/$V)}]   ;# time scale of the fixed phases with the supply
 set hh [expr {1.0e-9 * $sc}]
 
@@ -176,8 +174,10 @@ foreach s $opt(-slews) {
 # ---------------------------------------------------------------- 5. recovery / removal
 set cl_mid [lindex $opt(-loads) [expr {[llength $opt(-loads)] / 2}]]
 emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
-proc rs_recrem_body {kind cs rs} {
-    global V vh v10 v90 ohi olo tstep hh
+proc rs_recrem_body {kind cs rs hi} {
+    global V vh v10 v90 tstep hh
+    # search window +-hi (constraint_window, char/bench.tcl)
+    set ohi $hi; set olo [expr {-$hi}]
     set rc [expr {$cs * 1e-9 / 0.6}]
     set rr [expr {$rs * 1e-9 / 0.6}]
     set b [expr {0.2e-9 + $ohi + $rr + 1.0e-9}]
@@ -216,7 +216,8 @@ foreach kind {recovery removal} {
         set j 0
         foreach rs $opt(-rslews) {
             emit "echo \"PROGRESS ${kind} cslew=$cs rslew=$rs\""
-            bisect "${kind}_rise $i $j" $olo $ohi [rs_recrem_body $kind $cs $rs]
+            set hi [constraint_window $cs $rs]
+            bisect "${kind}_rise $i $j" [expr {-$hi}] $hi [rs_recrem_body $kind $cs $rs $hi]
             incr j
         }
         incr i
