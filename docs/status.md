@@ -58,7 +58,9 @@ step against the old windows.
 `make -j8 check` on this tree (8 cells, block included), on the shared
 8-core machine with characterisation already built: **203 passed, 0
 failed**, 20 min 11 s wall, 50.6 min user CPU for everything except
-characterisation. The 24 characterisation sessions (8 cells x 3 corners,
+characterisation. Repeated after the recovery/removal change below (same
+tree otherwise, 15 reset/set/rsync sessions re-run): 203 passed, 0 failed,
+15 min 11 s wall, 42.9 min user CPU. The 24 characterisation sessions (8 cells x 3 corners,
 run before under `make -j4` with other work on the machine, load about 8)
 took 148.6 session-minutes in all: 174-459 s for a flop corner, 507-682 s
 for sync2_1 and rsync_1 (latency 2: longer runs).
@@ -67,10 +69,12 @@ CI budget, estimated, not measured on 2 cores: the previous landing's CI
 run took 1174 s for work that took 68 CPU-minutes here under the same kind
 of load, a ratio of 3.5. This tree is about 200 CPU-minutes here, so about
 57 minutes on that CI machine: inside the 60 minutes but with little room.
-Before adding cells, cut characterisation again (the next levers: the
+After that check the recovery/removal searches got the same per-slew window
+(dffr, dffs, rsync re-run: recovery/removal within one 4 ps step; rsync_1
+sessions 361-468 s against 507-682 s before, not a paired measurement: the
+machine load differed). Before adding cells, cut characterisation again (the next levers: the
 latency-2 CLK->Q runs hold each phase for 2 ns + 40 ns/pF of load, which is
-most of a sync2/rsync session; the recovery/removal searches still use the
-fixed -1.5..2.5 ns window; ngspice model loading is about 9 s per session,
+most of a sync2/rsync session; ngspice model loading is about 9 s per session,
 about 90 sessions per check).
 
 ## Open
