@@ -1,50 +1,91 @@
-# Block report (issue 4): status on 2026-12-16
+# Block report: rastel_gray_cross (sky130hd, OpenROAD-flow-scripts)
 
-Machine: `chip` kind, 8 cores, shared with other sessions (ngspice runs were
-going on); the flow runs with NUM_CORES=2. Figures are read by
-`flow/block/report.sh` from the run's own files (stage logs, route log, check
-logs); wall times from `flow/run_check.sh`.
+Run: 2026-12-16 08:09 UTC, 8 cores on the machine (flow NUM_CORES=2), commit 16909ed.
+All figures below are read from this run's files by flow/block/report.sh.
 
-## What `make block` / `make check` says today on this branch
+## Cells (routed netlist 6_final.v)
 
-- `FAIL inputs block: rastel__rsync_1 is not in cells/` - each domain's reset
-  comes through rastel__rsync_1, which another helper is drawing; the later
-  block checks then report "not run". (After the merge of cells-rs the inputs
-  check will also ask for dffr_2, dffs_1, dffs_2 in the committed Liberty.)
-- `PASS pin_access block`: 30 signal pins (7 Rastel cells and the hd controls
-  dfxtp_1, dfrtp_1), each with a router access point unflipped and flipped,
-  25.4 s.
-
-## Run with the Rastel cells and an hd stand-in for rastel__rsync_1
-
-Local run, not committed: wrappers generated for dff_1, dff_2, dffr_1,
-sync2_1 (the cells in the committed Liberty) plus a two-flop
-`sky130_fd_sc_hd__dfrtp_1` stand-in as `rx_rsync_1`; all block checks through
-make (`make -j2 -k -o build/results/block/inputs.result BLOCK_CELLS="..."
-<block results>`), after the li1 pin-access change below.
-
-| check | result |
+| cell | instances |
 |---|---|
-| pin_access | PASS |
-| flow | PASS, 132 s wall (stage logs: CTS 11.7, global route 13.0, detailed route 52.7, merge 3.7, report 2.6; the other 14 stages 0.7-2.2 s each) |
-| cells | FAIL, as it must with a stand-in (its hd flops are not Rastel cells); with the stand-in replaced by an empty module: dff_1 4/4, dff_2 1/1, dffr_1 4/4, sync2_1 4/4 (routed/RTL) PASS |
-| route | PASS: 0 violations (router iterations 27, 12, 13, 1, 1, 0), wire length 1304 um, 520 vias |
-| timing_tt (hd tt + lib/rastel__tt_025C_1v80) | PASS: wclk (10 ns) setup +6.590 ns, hold +0.153; rclk (7 ns) setup +3.478, hold +0.154 |
-| timing_ss (hd ss_100C_1v60 + lib/rastel__ss_100C_1v60) | PASS: wclk setup +5.583, hold +0.520; rclk setup +1.870, hold +0.524 |
-| drc_magic (drc(full) on 6_final.gds) | PASS: 0, 3.1 s |
-| drc_klayout (sky130A_mr.drc, feol/beol/offgrid) | PASS: 0 items in 236 categories, 7.1 s |
-| lvs (Magic extraction 37.1 s, netgen 0.9 s) | PASS: "Circuits match uniquely", 87 / 87 instances |
-| lvs_fault (D nets of two Rastel instances swapped) | PASS: "Netlists do not match" |
-| gatesim (Icarus on 6_final.v) | PASS: 400 writes, 400 values seen in order over 936 read clocks, at most 1 Gray bit per read clock |
+| rastel__dff_1 | 4 |
+| rastel__dff_2 | 1 |
+| rastel__dffr_1 | 4 |
+| rastel__dffr_2 | 1 |
+| rastel__dffs_1 | 1 |
+| rastel__dffs_2 | 1 |
+| rastel__rsync_1 | 2 |
+| rastel__sync2_1 | 4 |
+| sky130_fd_sc_hd__and2_1 | 1 |
+| sky130_fd_sc_hd__clkbuf_1 | 2 |
+| sky130_fd_sc_hd__clkbuf_4 | 6 |
+| sky130_fd_sc_hd__clkdlybuf4s50_1 | 22 |
+| sky130_fd_sc_hd__dfrtp_1 | 8 |
+| sky130_fd_sc_hd__ha_1 | 6 |
+| sky130_fd_sc_hd__inv_1 | 2 |
+| sky130_fd_sc_hd__mux2_2 | 2 |
+| sky130_fd_sc_hd__nor4_1 | 1 |
+| sky130_fd_sc_hd__o41ai_1 | 1 |
+| sky130_fd_sc_hd__o41ai_4 | 1 |
+| sky130_fd_sc_hd__xnor2_1 | 3 |
+| sky130_fd_sc_hd__xor2_1 | 10 |
 
-Die 60.2 x 60.2 um (CORE_UTILIZATION 30 %), cells 1318 um2 (42 %).
-Whole block stage: 2 min 54 s wall for make -j2 of all block results on the
-loaded machine; not measured on a 2-core CI machine.
+## Size
 
-Checks shown to fail on damage with the same scripts (earlier runs): gate-level
-sim with two synchroniser inputs swapped in 6_final.v (216 errors, "value out
-of order"); Magic DRC with a 0.1 um met1 square added (met1.1, met1.6); STA
-with rclk at 2 ns (setup -1.491 ns).
+- die: 62.615 x 62.615 um (flow: CORE_UTILIZATION 30 %)
+- cells: Design area 1373 um^2 40% utilization. (flow's final report, 6_report.log)
+- detailed-route wire length: 1317 um, 493 vias (5_2_route.log)
+
+## Checks (build/results/block)
+
+- PASS cells block
+- PASS drc_klayout block (klayout DRC: 236 categories, 0 items, 8.8 s, report build/block/klayout/rastel_gray_cross.lyrdb)
+- PASS drc_magic block (magic drc(full): 0 errors)
+- PASS flow block
+- PASS gatesim block
+- PASS inputs block (block: inputs recorded in build/block/inputs.sha)
+- PASS lvs block (lvs: Final result: Circuits match uniquely. top cell: layout 83 / netlist 83 devices (instances))
+- PASS lvs_fault block (FAIL lvs rastel_gray_cross: Netlists do not match (top cell: layout 83 / netlist 83 devices (instances); see build/block/lvs/fault/lvs.out))
+- PASS pin_access block
+- PASS route block (route: 0 DRC violations, wire length 1317 um, 493 vias)
+- PASS timing_ss block (timing ss (slack ns, worst path per domain): wclk setup 5.583 hold 0.225 paths 21;rclk setup 3.026 hold 0.173 paths 34;)
+- PASS timing_tt block (timing tt (slack ns, worst path per domain): wclk setup 6.601 hold 0.170 paths 21;rclk setup 4.013 hold 0.127 paths 34;)
+
+## Wall times (s)
+
+| stage | seconds |
+|---|---|
+| flow 1_1_yosys_canonicalize | 0.7 |
+| flow 1_2_yosys | 2.4 |
+| flow 1_synth | 1.3 |
+| flow 2_1_floorplan | 1.0 |
+| flow 2_2_floorplan_macro | 0.9 |
+| flow 2_3_floorplan_tapcell | 0.8 |
+| flow 2_4_floorplan_pdn | 1.1 |
+| flow 3_1_place_gp_skip_io | 0.9 |
+| flow 3_2_place_iop | 0.8 |
+| flow 3_3_place_gp | 1.1 |
+| flow 3_4_place_resized | 1.0 |
+| flow 3_5_place_dp | 0.8 |
+| flow 4_1_cts | 9.4 |
+| flow 5_1_grt | 12.6 |
+| flow 5_2_route | 62.2 |
+| flow 5_3_fillcell | 0.9 |
+| flow 6_1_fill | 1.1 |
+| flow 6_1_merge | 4.2 |
+| flow 6_report | 3.5 |
+| Magic extraction | 35.213 |
+| check cells | 0.209 |
+| check drc_klayout | 9.280 |
+| check drc_magic | 3.811 |
+| check flow | 133.520 |
+| check gatesim | 0.381 |
+| check inputs | 0.131 |
+| check lvs | 0.985 |
+| check lvs_fault | 0.976 |
+| check pin_access | 33.769 |
+| check route | 0.081 |
+| check timing_ss | 0.920 |
+| check timing_tt | 1.036 |
 
 ## Fixes this needed
 
