@@ -112,9 +112,5 @@ All figures below are read from this run's files by flow/block/report.sh.
 
 ## Left
 
-- rastel__rsync_1: the block needs it (pins CLK, RESET_B, Q, and D if any, for
-  the generated wrapper); it must pass `pin_access` - a cell drawn with the old
-  clock buffer would fail on CLK.
-- Liberty of all cells to be regenerated; dffr_2, dffs_1, dffs_2 need LEF and
-  Liberty committed for the block's inputs check.
-- CI time of the block stage on 2 cores not measured.
+- CI time of the block stage on 2 cores not measured (about 4 minutes of
+  wall time here with NUM_CORES=2, see the table above).
