@@ -98,7 +98,10 @@ docs/%.md: build/docs/%.md
 docs/%.png: build/docs/%.md
 	@mkdir -p docs && cp build/docs/$*.png $@.tmp && mv $@.tmp $@
 
-.PHONY: all check results summary clean compare
+.PHONY: all check results summary clean compare targets
+# the one list of target figures (docs/targets.md), from the committed reports
+targets:
+	@tclsh flow/targets.tcl && cat build/targets_unmet.txt
 all: $(INSTALLED)
 	@echo "library built: $(words $(CELLS)) cell(s), corners $(CORNERS)"
 
@@ -153,7 +156,9 @@ RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CELL_CHECKS),$(R)/$(c)/$(k).result
            $(foreach k,$(LIB_CHECKS),$(R)/lib/$(k).result)
 # Planted faults (flow/faults.tcl): damaged copies under build/faults must
 # fail the same checks; one result line per damage and cell.
-FAULT_JOBS ?= 2
+# (as many jobs as the machine has cores: make -j already shares them)
+NPROC      := $(shell flow/ncores.sh)
+FAULT_JOBS ?= $(NPROC)
 $(R)/faults/.done: $(foreach c,$(CELLS),build/$(c)/layout.done) \
     $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) \
     flow/faults.tcl flow/faults_gds.py flow/extract_gds.tcl flow/lefpins.py flow/lib_equal.tcl
@@ -165,10 +170,16 @@ results: $(RESULTS) $(R)/faults/.done
 # the demonstration block (issue 4): make block; adds its checks to results
 include flow/block.mk
 
+# build/timing.txt grows as the run goes (a line per finished stage, flow/timing.sh);
+# flow/budget.sh sums the run per family (docs/budget.md after a full run)
 check:
-	@rm -rf build/results build/times
+	@rm -rf build/results build/times build/timing.txt build/targets_unmet.txt
+	@mkdir -p build/times && date +%s > build/times/start
+	@echo "# make check progress: one line per finished stage (flow/timing.sh)" > build/timing.txt
 	@$(MAKE) -k --no-print-directory results || true
 	@$(if $(CHECK_BLOCK),$(MAKE) --no-print-directory block_report || true)
+	@flow/budget.sh "$(CELLS)" "$(CORNERS)"
+	@tclsh flow/targets.tcl
 	@flow/summary.sh "$(CELLS)" "$(CELL_CHECKS)" "$(LIB_CHECKS)" "$(CHECK_BLOCK)"
 
 # Measurement beside the hd counterparts (docs/compare.md; see its method).
@@ -176,6 +187,19 @@ COMPARED := $(filter $(CELLS),rastel__dff_1 rastel__dff_2 rastel__dffr_1 rastel_
               rastel__dffs_1 rastel__dffs_2 rastel__sync2_1 rastel__rsync_1)
 compare: $(foreach c,$(COMPARED),build/$(c)/layout.done) char/compare.tcl char/bench.tcl flow/extract_kit.tcl
 	@flow/timed.sh compare all - -- tclsh char/compare.tcl -pairs "$(COMPARED)" -jobs 2 -out docs/compare.md
+
+# Benchmark (not a check): one cell's characterisation at tt with the old
+# settings (char/ at OLD_REV) and today's, side by side; prints the CPU ratio,
+# the figures compared, and the step check against a 1 ps fixed step.
+BENCH_CELL ?= rastel__dff_1
+.PHONY: bench-char
+bench-char: build/$(BENCH_CELL)/layout.done
+	@char/bench_char.sh $(BENCH_CELL) tt_025C_1v80
+
+# Every cell and corner, old settings and new in one batch: docs/char_cost.md.
+.PHONY: bench-char-all
+bench-char-all: $(foreach c,$(CELLS),build/$(c)/layout.done)
+	@char/bench_all.sh "$(CELLS)" "$(CORNERS)" $(NPROC)
 
 clean:
 	rm -rf build

@@ -8,52 +8,289 @@
 #           flip-flop: latency - 1), tol (bisection resolution, s)
 # and a deck with sources VC (node clk), VD (node d) as PWL and the cell's Q on node q.
 #
+# The search (setup, hold, recovery, removal, minimum pulse widths): the
+# point o where a run stops passing, to within tol, the passing side reported
+# (conservative). A point passes at the upper bound hi of the window (its
+# CLK->Q is the reference `ref`) and fails below the answer. Rather than a
+# plain bisection of the whole window (12 runs a point), the search uses what
+# each run measures:
+#   - the push-out p = d - ref of a run whose Q still switches grows about
+#     exponentially as o nears the answer (ln p linear in o; measured on
+#     rastel__dff_1: p = 1.7 ps at 105 ps before the answer, 44 ps at it),
+#     so from two such runs (or one and the slope of the previous search)
+#     the offset where p = 0.1 ref (the 10 % criterion) is predicted by a
+#     secant on ln p; the next probe goes there, or just across the last
+#     probe when the prediction is within tol of it, which closes the
+#     interval in one more run;
+#   - a guess (an expression over earlier results, from the caller: the
+#     neighbouring grid points) starts the search; without push-out
+#     information the probes step away from it by u, 2u, 4u ... until a pass
+#     and a fail bracket the answer;
+#   - a candidate outside the bracket, a model step after a model step that
+#     told nothing new, or any step after the 8th, falls back to bisection,
+#     so the search always ends with an interval <= tol whose passing end is
+#     reported, exactly as the bisection did.
 # lo_ok: a pass at the lower bound is accepted (the result is then the lower bound, conservative);
 # otherwise it is an error (the search window does not bracket the answer).
-proc bisect {tag lo hi body {lo_ok 0}} {
-    global tol
-    emit "set ref = 1"
-    emit "set o = [g $hi]"
-    emit $body
-    emit "if pass eq 0"
-    emit "  echo \"ERROR $tag: upper bound [g $hi] does not pass (d=\$&d)\""
-    emit "end"
-    emit "set ref = \"\$&d\""
-    emit "destroy all"
-    emit "set o = [g $lo]"
-    emit $body
-    emit "set lo = [g $lo]"
-    emit "set hi = [g $hi]"
-    emit "if pass"
-    emit "  set lopass = 1"
-    emit "else"
-    emit "  set lopass = 0"
-    emit "end"
-    emit "destroy all"
-    emit "let dif = \$hi - \$lo"
-    emit "let lp = \$lopass"
-    emit "if lp"
-    if {$lo_ok} {
-        emit "  echo \"NOTE $tag: lower bound [g $lo] passes, reported as the result\""
-        emit "  set hi = \$lo"
-        emit "  let dif = 0"
-    } else {
-        emit "  echo \"ERROR $tag: lower bound [g $lo] passes\""
+# guess: {} (none: the first probe is the middle of the window) or {expr u}:
+# an ngspice expression over the results of earlier searches ($r_<tag>
+# variables, set by every search: tag with blanks as underscores) and the
+# first step u (s) away from it.
+proc search_var {tag} { return "r_[string map {{ } _} $tag]" }
+proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
+    global tol V searched refdone
+    lassign $guess guess u
+    if {![info exists searched]} {
+        # slope of ln(push-out) over the offset before any search measured one
+        # (rastel__dff_1 tt: -0.025 /ps; slower corners: flatter)
+        emit "set ksl = [g [expr {-2.5e10 * ($V/1.8) * ($V/1.8)}]]"
     }
-    emit "end"
-    emit "while dif gt [g $tol]"
-    emit "  let o = (\$lo + \$hi)/2"
-    emit "  set o = \"\$&o\""
+    set searched($tag) 1
+    # reference run at the upper bound, unless a search of the same refkey made it: the relaxed
+    # CLK->Q does not depend on the slew of a D (RESET_B) edge that settled long before
+    # (rastel__dff_1 tt: 0.2 ps between the D slews); the upper bound is then unproven (hok 0)
+    # until a probe passes, and run itself if the search closes without one
+    set hok0 0
+    set rv "rf_[string map {{ } _} $refkey]"
+    if {$refkey ne "" && [info exists refdone($refkey)]} {
+        emit "set ref = \$$rv"
+    } else {
+        emit "set ref = 1"
+        emit "set o = [g $hi]"
+        emit $body
+        emit "if pass eq 0"
+        emit "  echo \"ERROR $tag: upper bound [g $hi] does not pass (d=\$&d)\""
+        emit "end"
+        emit "set ref = \"\$&d\""
+        emit "destroy all"
+        if {$refkey ne ""} { emit "set $rv = \$ref"; set refdone($refkey) 1 }
+        set hok0 1
+    }
+    # state (strings: vectors do not outlive 'destroy all'): bracket sl (fails, or the untried
+    # window end: lok 0) .. sh (passes); model points (oa, pa), (ob, pb): offset and ln push-out
+    emit "set sl = [g $lo]"
+    emit "set sh = [g $hi]"
+    emit "set lok = 0"
+    emit "set hok = 0"
+    emit "set hiok = $hok0"
+    emit "set na = 0"
+    emit "set oa = 0"
+    emit "set pa = 0"
+    emit "set ob = 0"
+    emit "set pb = 0"
+    emit "set st = [g [expr {$u eq "" ? 0 : $u}]]"
+    emit "set nit = 0"
+    emit "set lcm = 0"
+    emit "set linfo = 0"
+    emit "set hpk = 0"
+    emit "set lpk = 0"
+    emit "set oh = 0"
+    emit "set ph = 0"
+    emit "set ol = 0"
+    emit "set pl = 0"
+    emit "let lpt = ln(0.1*abs(\$ref) + 1e-15)"
+    emit "set lpt = \"\$&lpt\""
+    if {$guess eq ""} {
+        # no guess: no stepping, the first probe is the middle
+        emit "set gx = 0"
+        emit "let c = ([g $lo] + [g $hi])/2"
+    } else {
+        emit "set gx = 1"
+        emit "let c = $guess"
+        emit "if c ge [g [expr {$hi - $tol}]]"
+        emit "  let c = [g [expr {$hi - $tol}]]"
+        emit "end"
+        emit "if c le [g [expr {$lo + $tol}]]"
+        emit "  let c = [g [expr {$lo + $tol}]]"
+        emit "end"
+    }
+    emit "set o = \"\$&c\""
+    emit "let go = 1"
+    emit "while go"
     emit $body
+    # a run whose Q switched late but within 4x the reference tells the push-out
+    emit "  echo \"TRACE $tag \$o \$&pass \$&d\""
+    emit "  let pdv = d - \$ref"
+    emit "  set linfo = 0"
+    emit "  if (pdv gt 0.002*\$ref) and (pdv lt 4*\$ref)"
+    emit "    set linfo = 1"
+    emit "    set ob = \$oa"
+    emit "    set pb = \$pa"
+    emit "    let lp = ln(pdv)"
+    emit "    set oa = \$o"
+    emit "    set pa = \"\$&lp\""
+    emit "    let nn = \$na + 1"
+    emit "    set na = \"\$&nn\""
+    emit "  end"
     emit "  if pass"
-    emit "    set hi = \$o"
+    emit "    set sh = \$o"
+    emit "    set hok = 1"
+    emit "    if \$linfo"
+    emit "      set oh = \$o"
+    emit "      set ph = \$pa"
+    emit "      set hpk = 1"
+    emit "    end"
     emit "  else"
-    emit "    set lo = \$o"
+    emit "    set sl = \$o"
+    emit "    set lok = 1"
+    emit "    if \$linfo"
+    emit "      set ol = \$o"
+    emit "      set pl = \$pa"
+    emit "      set lpk = 1"
+    emit "    end"
     emit "  end"
     emit "  destroy all"
-    emit "  let dif = \$hi - \$lo"
+    emit "  let nit = \$nit + 1"
+    emit "  set nit = \"\$&nit\""
+    emit "  let w = \$sh - \$sl"
+    emit "  let c = (\$sl + \$sh)/2"
+    emit "  let cm = 0"
+    emit "  let cl = 0"
+    # model step: interpolation on ln p between the nearest points on either side of the answer,
+    # else a secant over the last two points (both may close), else one point and the last slope
+    emit "  if \$hpk and \$lpk and (\$ph ne \$pl) and (\$nit lt 9)"
+    emit "    let c = \$oh + (\$lpt - \$ph)*(\$ol - \$oh)/(\$pl - \$ph)"
+    emit "    let cm = 1"
+    emit "    let cl = 1"
+    emit "  else"
+    emit "  if (\$na ge 2) and (\$oa ne \$ob) and (\$pa ne \$pb) and (\$nit lt 9)"
+    emit "    let ksl = (\$pa - \$pb)/(\$oa - \$ob)"
+    emit "    if ksl lt 0"
+    emit "      set ksl = \"\$&ksl\""
+    emit "      let c = \$oa + (\$lpt - \$pa)/\$ksl"
+    emit "      let cm = 1"
+    emit "      let cl = 1"
+    emit "    end"
+    emit "  else"
+    emit "    if (\$na ge 1) and (\$nit lt 9)"
+    emit "      let c = \$oa + (\$lpt - \$pa)/\$ksl"
+    emit "      let cm = 1"
+    emit "    else"
+    # no push-out yet: step away from the guess until both sides are seen
+    emit "      if \$gx"
+    emit "        if \$hok eq 0"
+    emit "          let c = \$sl + \$st"
+    emit "        else"
+    emit "          if \$lok eq 0"
+    emit "            let c = \$sh - \$st"
+    emit "          end"
+    emit "        end"
+    emit "        let st2 = 2*\$st"
+    emit "        set st = \"\$&st2\""
+    emit "      end"
+    emit "    end"
+    emit "  end"
+    emit "  end"
+    # the last probe was a model step and told nothing new: the model would repeat itself; bisect
+    emit "  if cm and \$lcm and (\$linfo eq 0)"
+    emit "    let c = (\$sl + \$sh)/2"
+    emit "    let cm = 0"
+    emit "    let cl = 0"
+    emit "  end"
+    # a secant prediction within tol of an end: probe just across it (closes the interval if right)
+    emit "  if cl"
+    emit "    if c ge \$sh - 0.5*[g $tol]"
+    emit "      let c = \$sh - 0.95*[g $tol]"
+    emit "    end"
+    emit "    if c le \$sl + 0.5*[g $tol]"
+    emit "      let c = \$sl + 0.95*[g $tol]"
+    emit "    end"
+    emit "  end"
+    emit "  set lcm = \"\$&cm\""
+    emit "  if (c ge \$sh) or (c le \$sl)"
+    emit "    let c = (\$sl + \$sh)/2"
+    emit "  end"
+    # interval closed: done, unless its low end is the untried window end
+    emit "  if w le [g $tol]"
+    emit "    if \$lok"
+    emit "      let go = 0"
+    emit "    else"
+    emit "      let c = \$sl"
+    emit "    end"
+    emit "  end"
+    # closed at the untried upper bound (every probe failed): it must pass
+    emit "  if (go eq 0) and (\$hok eq 0) and (\$hiok eq 0)"
+    emit "    set o = [g $hi]"
+    emit $body
+    emit "    if pass eq 0"
+    emit "      echo \"ERROR $tag: upper bound [g $hi] does not pass (d=\$&d)\""
+    emit "    end"
+    emit "    destroy all"
+    emit "  end"
+    emit "  if \$nit gt 40"
+    emit "    echo \"ERROR $tag: search did not converge (\$sl .. \$sh)\""
+    emit "    let go = 0"
+    emit "  end"
+    # the untried window end itself is the probe: it must fail (or lo_ok)
+    emit "  if go and (\$lok eq 0) and (c le [g $lo])"
+    emit "    set o = [g $lo]"
+    emit $body
+    emit "    if pass"
+    if {$lo_ok} {
+        emit "      echo \"NOTE $tag: lower bound [g $lo] passes, reported as the result\""
+        emit "      set sh = [g $lo]"
+    } else {
+        emit "      echo \"ERROR $tag: lower bound [g $lo] passes\""
+        emit "      set sh = [g $lo]"
+    }
+    emit "    end"
+    emit "    set lok = 1"
+    emit "    destroy all"
+    emit "    let w = \$sh - \$sl"
+    emit "    let c = (\$sl + \$sh)/2"
+    emit "    if w le [g $tol]"
+    emit "      let go = 0"
+    emit "    end"
+    emit "  end"
+    emit "  set o = \"\$&c\""
     emit "end"
-    emit "echo \"RES $tag \$hi \$ref\""
+    emit "set [search_var $tag] = \$sh"
+    emit "echo \"RES $tag \$sh \$ref \$nit\""
+}
+
+# Guess for point (i, j) of the table `name` (tags "name i j"), an expression
+# over earlier results and a first step (bisect's guess):
+# - interior point: the table is close to additive in its two slews,
+#   r(i-1,j) + r(i,j-1) - r(i-1,j-1), first step just under tol (a guess
+#   within a few ps closes the interval in two runs);
+# - edge point of a hold table (partner: the setup table of the same D
+#   direction, searched before): setup + hold (the width of the window in
+#   which D must not move) changes slowly with the slews, so
+#   hold(i,j) = -setup(i,j) + [hold + setup] at the searched neighbour (20 ps);
+#   the first point takes -setup(0,0) (40 ps);
+# - other edge points: the searched neighbour plus the same step in the
+#   sister table (setup_rise for setup_fall) when that is done (40 ps: a slew
+#   step moves a constraint by up to hundreds of ps); a first point takes the
+#   sister's first point (20 ps), or nothing.
+proc searched_expr {t} { return "\$[search_var $t]" }
+proc grid_guess {name i j {sis ""} {partner ""}} {
+    global searched tol
+    set ok {apply {{t} { global searched; info exists searched($t) }}}
+    set a "$name [expr {$i-1}] $j"; set b "$name $i [expr {$j-1}]"; set c "$name [expr {$i-1}] [expr {$j-1}]"
+    if {[{*}$ok $a] && [{*}$ok $b] && [{*}$ok $c]} {
+        return [list "[searched_expr $a] + [searched_expr $b] - [searched_expr $c]" [expr {0.95 * $tol}]]
+    }
+    if {$partner ne "" && [{*}$ok "$partner $i $j"]} {
+        set e "-([searched_expr "$partner $i $j"])"
+        foreach n [list $b $a] {
+            set pn "$partner [lrange $n 1 2]"
+            if {[{*}$ok $n] && [{*}$ok $pn]} {
+                return [list "$e + [searched_expr $n] + [searched_expr $pn]" 20e-12]
+            }
+        }
+        return [list $e 40e-12]
+    }
+    foreach n [list $b $a] {
+        if {![{*}$ok $n]} { continue }
+        set e [searched_expr $n]
+        set sn "$sis [lrange $n 1 2]"
+        if {$sis ne "" && [{*}$ok "$sis $i $j"] && [{*}$ok $sn]} {
+            append e " + [searched_expr "$sis $i $j"] - [searched_expr $sn]"
+        }
+        return [list $e 40e-12]
+    }
+    if {$sis ne "" && [{*}$ok "$sis $i $j"]} { return [list [searched_expr "$sis $i $j"] 20e-12] }
+    return {}
 }
 
 # Body for a setup/hold run. kind: setup|hold, dir: rise|fall (the D transition being constrained)
@@ -123,10 +360,23 @@ proc constraint_body {kind dir cs ds hi} {
         set qfinal $dold
     }
     append out "alter @vc\[pwl\] = \[ [pwl $cpts] \]\n"
-    append out "[tran_text $tstep $tstop]\n"
+    # The run ends once the verdict is known (tstop above is the latest end): Q must have
+    # crossed by 1.1 x ref after cq and then reach its rail (room: 1.5 x ref + 0.3 ns); a hold
+    # run also watches Q for 1.5 ns after the D event at c1 + o (not after the window's end).
+    # Probes near the answer go metastable, and their slow resolution was most of a search.
+    set s2 [expr {(1.8/$V) * (1.8/$V)}]
+    append out "let tsp = [g [expr {$cq + 0.3e-9 * $s2}]] + 1.5*\$ref\n"
+    if {$kind eq "hold"} {
+        append out "let tsp2 = [g [expr {$c1 + $rd + 1.5e-9 * $s2}]] + \$o\n"
+        append out "if tsp2 gt tsp\n  let tsp = tsp2\nend\n"
+    }
+    append out "if tsp gt [g $tstop]\n  let tsp = [g $tstop]\nend\n"
+    append out "let tqe = tsp - 1e-12\n"
+    append out "set tsp = \"\$&tsp\"\nset tqe = \"\$&tqe\"\n"
+    append out "[tran_text $tstep \$tsp]\n"
     append out "let tq = -1\n"
     append out "meas tran tq WHEN v(q)=[g $vh] $qdir=1 TD=[g $tqb]\n"
-    append out "meas tran qe FIND v(q) AT=[g [expr {$tstop - 1e-12}]]\n"
+    append out "meas tran qe FIND v(q) AT=\$tqe\n"
     append out "let d = tq - [g $cq]\n"
     if {$qfinal > 0} { set fin "qe gt [g $v90]" } else { set fin "qe lt [g $v10]" }
     append out "let pass = (tq gt 0) and (d le 1.1*\$ref) and ($fin)"

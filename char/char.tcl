@@ -10,7 +10,10 @@
 #   -slews  {ns..}   CLK slews for the CLK->Q / power tables (20-80 %)
 #   -loads  {pF..}   Q loads
 #   -cslews {ns..}   CLK slews for setup/hold, -dslews {ns..} D slews for setup/hold
-#   -tol PS          bisection resolution for setup/hold/min pulse width (default 4 ps)
+#   -tol PS          search resolution for setup/hold/min pulse width (default 4 ps)
+#   -tmax S, -reltol R, -trtol T
+#                    transient step control (defaults 1e-9, 1e-3, 0.01; see "Time step" below).
+#                    char/bench_char.sh validates them against a 1 ps fixed step (-tmax 1e-12).
 #   -latency N       rising CLK edges from D to Q (default 1: a flip-flop). N = 2 for a 2-stage
 #                    synchroniser (rastel__sync2_1): D captured at edge k reaches Q at edge k+N-1.
 #                    With N > 1 (see "Latency" below) every run gets the extra edges it needs; with
@@ -36,10 +39,13 @@
 #
 # Conventions (written into the .dat and used by char/liberty.tcl):
 #   delays at 50 % VDD, slews 20-80 % (slew_derate 1), ramps are linear so ramp(0-100 %) = slew / 0.6.
-#   setup/hold: bisection on the D(50 %) to CLK(50 %) offset; a point passes when Q reaches the
-#   expected value with CLK->Q <= 1.10 x the CLK->Q of a relaxed reference (offset = search upper
-#   bound) AND Q is at the expected rail (10 %/90 %) at the end of the run. Resolution -tol (4 ps), the
-#   passing side of the final interval is reported (conservative).
+#   setup/hold: search (char/bench.tcl bisect: push-out secant, guesses from the neighbouring
+#   grid points, bisection as the fall-back) on the D(50 %) to CLK(50 %) offset; a point passes
+#   when Q reaches the expected value with CLK->Q <= 1.10 x the CLK->Q of a relaxed reference
+#   (offset = search upper bound; one reference run per CLK slew and Q direction, shared by the
+#   setup, hold and min pulse width searches that switch Q the same way) AND Q is at the expected
+#   rail (10 %/90 %) at the end of the run. Resolution -tol (4 ps), the passing side of the final
+#   interval is reported (conservative).
 #   min pulse width: same criterion on the CLK high / low width (50 %-50 %), CLK slew = first -cslews value.
 #   internal energy: energy from VPWR over the CLK edge window, minus leakage x window, minus
 #   C_load x VDD^2 for a rising Q (the load charge comes from VPWR then; Liberty counts it as switching).
@@ -107,6 +113,9 @@ array set opt {
     -rslews {0.01 0.6}
     -recslews {0.01 0.6}
     -rsync ""
+    -tmax 1e-9
+    -reltol 1e-3
+    -trtol 0.01
 }
 if {[llength $argv] % 2} { die "odd argument list; usage: -cell C -netlist N -corner K -out F" }
 foreach {k v} $argv {
@@ -117,6 +126,9 @@ foreach k {-cell -netlist -corner -out} {
     if {$opt($k) eq ""} { die "missing $k" }
 }
 set cell $opt(-cell)
+foreach k {-tmax -reltol -trtol} {
+    if {![string is double -strict $opt($k)] || $opt($k) <= 0} { die "$k must be a positive number" }
+}
 if {![string is integer -strict $opt(-latency)] || $opt(-latency) < 1 || $opt(-latency) > 4} {
     die "-latency must be an integer 1..4 (rising CLK edges from D to Q)"
 }
@@ -193,30 +205,75 @@ set v20 [expr {0.2 * $V}]
 set v80 [expr {0.8 * $V}]
 set v10 [expr {0.1 * $V}]
 set v90 [expr {0.9 * $V}]
-# Largest time step (ngspice takes min(tstep, span/50) as its step limit).
-# Measured on the RC-extracted rastel__dff_2 at tt, Q fall transition at
-# 6 fF: 50.9 ps with a 20 ps step, 47.0 ps with 10 ps, 46.0 ps with 5 ps,
-# 45.6 ps with 1 ps. 10 ps (3 % on this fastest edge) halves the run time
-# of 5 ps; the arc re-simulation (char/arccheck.tcl, 2 ps) holds it to 10 %.
+# Time step. Every transient is adaptive: ngspice's truncation-error control
+# with trtol -trtol (0.01; ngspice's default 7) at reltol -reltol (1e-3, the
+# default) places the points on the edges, and the largest step -tmax (1 ns)
+# lets the quiet phases go fast. Measured on the RC-extracted rastel__dff_1
+# at tt, CLK slew 0.01 ns, Q loads 0.5/6/50 fF, against a 1 ps fixed step
+# (make bench-char): delay within 0.05 %, Q transition within 0.8 % (the
+# former fixed 10 ps step: 6 % on the fastest rise), setup/hold within one
+# 4 ps search step. Looser settings are not accurate enough: trtol 1 moved
+# setup/hold by up to 8 ps, trtol 0.1 at reltol 1e-3 by up to 12 ps and Q
+# transitions by 5 %. reltol 1e-4 with trtol 0.1 is as accurate but needs
+# more Newton iterations. Energies and pin charges come from charge meters
+# (deck_head), not from integrating the sampled current, which an adaptive
+# step makes 5-10 % wrong.
+# tstep is the first/printing step only.
 set tstep 10e-12
+set tmax $opt(-tmax)
 set ctl {}
 proc emit {args} { global ctl; append ctl [join $args " "] "\n" }
 # A transient with one retry: ngspice occasionally aborts with "Timestep too small" at a PWL
-# breakpoint (seen at ss 100C); the same run with a 2 ps step then completes. A second abort is an
-# ERROR (fatal). Returns the control text.
+# breakpoint (seen at ss 100C); the same run with a fixed 2 ps step then completes. A second abort
+# is an ERROR (fatal). Returns the control text.
 proc tran_text {tstep tstop {retry 2e-12}} {
-    set t "tran [g $tstep] [g $tstop]\n"
+    global tmax
+    # tstop: a number, or "$var" (an ngspice variable set at run time)
+    if {[string index $tstop 0] eq "\$"} {
+        set ts $tstop; set tlim "0.99999*$tstop"
+    } else {
+        set ts [g $tstop]; set tlim [g [expr {$tstop * 0.99999}]]
+    }
+    # the largest step: tmax, except for a run asking for steps of 1 ns or more (the leakage run)
+    set t "tran [g $tstep] $ts 0 [g [expr {$tstep >= 1e-9 ? $tstep : $tmax}]]\n"
     append t "let tend = time\[length(time)-1\]\n"
-    append t "if tend lt [g [expr {$tstop * 0.99999}]]\n"
+    append t "if tend lt $tlim\n"
     append t "  echo \"NOTE tran aborted at \$&tend, retried with step [g $retry]\"\n"
     append t "  destroy all\n"
-    append t "  tran [g $retry] [g $tstop]\n"
+    append t "  tran [g $retry] $ts\n"
     append t "  let tend = time\[length(time)-1\]\n"
-    append t "  if tend lt [g [expr {$tstop * 0.99999}]]\n"
-    append t "    echo \"ERROR tran aborted twice (at \$&tend of [g $tstop])\"\n"
+    append t "  if tend lt $tlim\n"
+    append t "    echo \"ERROR tran aborted twice (at \$&tend of $ts)\"\n"
     append t "  end\n"
     append t "end"
     return $t
+}
+# Charge drawn from source <src> between two times (C, into the source's + terminal, as
+# INTEG i(src)): from its charge meter, two points of a smooth state.
+proc integ {name src from to} {
+    return "meas tran ${name}_a FIND v(qm_$src) AT=$from\nmeas tran ${name}_b FIND v(qm_$src) AT=$to\nlet $name = (${name}_b - ${name}_a)*1e-15"
+}
+# Deck lines common to char.tcl and char_rsync.tcl: models, netlist, options and one charge
+# meter per source (a CCCS of the source current into 1 fF, held at 0 V in each operating point:
+# v = charge / 1 fF, integrated by the simulator with its own error control).
+proc deck_head {fh title srcs} {
+    global modellib netlist temp section opt V
+    puts $fh "* generated by char/char.tcl: $title"
+    puts $fh ".lib $modellib $section"
+    puts $fh ".include $netlist"
+    puts $fh ".temp $temp"
+    # klu: the sparse solver; same results as the default (checked on setup
+    # bisections of rastel__dff_1 to 0.1 ps), factor time is most of a run
+    puts $fh ".option method=gear klu reltol=[g $opt(-reltol)] trtol=[g $opt(-trtol)]"
+    puts $fh "VDD VPWR 0 [g $V]"
+    set ic {}
+    foreach s $srcs {
+        puts $fh "Fm_$s 0 qm_$s $s 1"
+        puts $fh "Cm_$s qm_$s 0 1f"
+        puts $fh "Rm_$s qm_$s 0 1e15"
+        lappend ic "v(qm_$s)=0"
+    }
+    puts $fh ".ic [join $ic]"
 }
 
 # ---------------------------------------------------------------- reset synchroniser (-rsync only)
@@ -230,7 +287,8 @@ if {$RSYNC ne ""} {
 # One CLK pulse at 0.2 ns captures D (held for the whole run); CLK low, D = Q afterwards.
 # Internal stack nodes of the clocked slave keeper settle over microseconds (in tt the Q=0 supply
 # current is 0.90 nA at 9 ns, 34 pA at 1 us, 29.1 pA at 5 us, 28.6 pA at 20 us), so the mean
-# current is taken over 4.9-5.0 us (large steps: the circuit is quiet).
+# current is taken over 4.9-5.0 us (steps up to 10 ns: the circuit is quiet; rastel__dff_1 tt:
+# 0.1 % from the 1 ns steps used before, a quarter of the run time).
 set r [expr {0.05e-9 / 0.6}]
 emit "echo \"PROGRESS leakage\""
 # (latency N: N pulses of 1.2 ns, 2.4 ns apart: at ss_100C_1v60 a
@@ -245,7 +303,7 @@ emit "alter @vc\[pwl\] = \[ [pwl $lpts] \]"
 emit "alter cl = 1e-15"
 foreach {st dv} [list 1 $V 0 0] {
     emit "alter @vd\[pwl\] = \[ 0 [g $dv] 1e-3 [g $dv] \]"
-    emit [tran_text 1e-9 5e-6 0.2e-9]
+    emit [tran_text 10e-9 5e-6 0.2e-9]
     emit "meas tran i$st AVG i(vdd) FROM=4.9u TO=5u"
     emit "meas tran q$st FIND v(q) AT=5u"
     emit "set i$st = \"\$&i$st\""
@@ -260,8 +318,8 @@ emit "echo \"PROGRESS dcap\""
 emit "alter @vc\[pwl\] = \[ 0 0 1e-9 0 \]"
 emit "alter @vd\[pwl\] = \[ [pwl [list 0 0 1e-9 0 [expr {1e-9+$r}] $V 3e-9 $V [expr {3e-9+$r}] 0]] \]"
 emit [tran_text 2e-12 5e-9]
-emit "meas tran qr INTEG i(vd) FROM=0.95n TO=2.95n"
-emit "meas tran qf INTEG i(vd) FROM=2.95n TO=4.95n"
+emit [integ qr vd 0.95n 2.95n]
+emit [integ qf vd 2.95n 4.95n]
 emit "echo \"RES dcap \$&qr \$&qf\""
 emit "destroy all"
 
@@ -294,7 +352,9 @@ foreach s $opt(-slews) {
         emit "alter @vc\[pwl\] = \[ [pwl $pts] \]"
         emit "alter @vd\[pwl\] = \[ [pwl $dpts] \]"
         emit "alter cl = [g $cv]"
-        emit [tran_text $tstep $tstop]
+        # the D-held edge E3 (CLK energy and charge) is used at the first load only: the other
+        # loads end the run where E3 would start
+        emit [tran_text $tstep [expr {$j == 0 ? $tstop : $e3}]]
         foreach {nm ev} [list r $e1 f $e2] {
             set dir [expr {$nm eq "r" ? "RISE" : "FALL"}]
             emit "let tc$nm = -1"
@@ -305,13 +365,18 @@ foreach s $opt(-slews) {
             emit "meas tran tq$nm WHEN v(q)=[g $vh] $dir=1 TD=[g $ev]"
             emit "meas tran ta$nm WHEN v(q)=[g $v20] $dir=1 TD=[g $ev]"
             emit "meas tran tb$nm WHEN v(q)=[g $v80] $dir=1 TD=[g $ev]"
-            emit "meas tran e$nm INTEG i(vdd) FROM=[g [expr {$ev - $w0}]] TO=[g [expr {$ev + $r + $h}]]"
+            emit [integ "e$nm" vdd [g [expr {$ev - $w0}]] [g [expr {$ev + $r + $h}]]]
         }
-        emit "meas tran ecr INTEG i(vdd) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h}]]"
-        emit "meas tran ecf INTEG i(vdd) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
-        emit "meas tran qcr INTEG i(vc) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h - $w0}]]"
-        emit "meas tran qcf INTEG i(vc) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
-        emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+        if {$j == 0} {
+            emit [integ ecr vdd [g [expr {$e3 - $w0}]] [g [expr {$e3 + $r + $h}]]]
+            emit [integ ecf vdd [g [expr {$e3 + $r + $h - $w0}]] [g [expr {$tstop - $w0}]]]
+            emit [integ qcr vc [g [expr {$e3 - $w0}]] [g [expr {$e3 + $r + $h - $w0}]]]
+            emit [integ qcf vc [g [expr {$e3 + $r + $h - $w0}]] [g [expr {$tstop - $w0}]]]
+            emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+        } else {
+            foreach v {ecr ecf qcr qcf} { emit "let $v = 0" }
+            emit "meas tran qend FIND v(q) AT=[g [expr {$e3 - 1e-12}]]"
+        }
         emit "echo \"RES cq $i $j \$&tcr \$&tqr \$&tar \$&tbr \$&tcf \$&tqf \$&taf \$&tbf \$&er \$&ef \$&ecr \$&ecf \$&qcr \$&qcf \$&qend\""
         emit "destroy all"
         # windows for leakage subtraction (s): Q arcs and CLK rise: r+h+w0, CLK fall: P/2 (approx.)
@@ -339,7 +404,10 @@ foreach kind {setup hold} {
             foreach ds $opt(-dslews) {
                 emit "echo \"PROGRESS ${kind}_$dir cslew=$cs dslew=$ds\""
                 set hi [constraint_window $cs $ds]
-                bisect "${kind}_$dir $i $j" [expr {-$hi}] $hi [constraint_body $kind $dir $cs $ds $hi]
+                bisect "${kind}_$dir $i $j" [expr {-$hi}] $hi [constraint_body $kind $dir $cs $ds $hi] 0 \
+                    [grid_guess ${kind}_$dir $i $j [expr {$dir eq "fall" ? "${kind}_rise" : ""}] \
+                        [expr {$kind eq "hold" ? "setup_$dir" : ""}]] \
+                    [expr {($kind eq "setup") == ($dir eq "rise") ? "qrise $i" : "qfall $i"}]
                 incr j
             }
             incr i
@@ -415,7 +483,11 @@ set mpw_cs [lindex $opt(-cslews) 0]
 foreach kind {high low} {
     foreach dir {rise fall} {
         emit "echo \"PROGRESS mpw_$kind $dir\""
-        bisect "mpw_${kind}_$dir" [expr {max(0.03e-9, $mpw_cs * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpw_body $kind $dir $mpw_cs] 1
+        # first guess: pulses seen on our flops (0.16-0.24 ns high, 0.29-0.43 ns low at tt)
+        set g0 [expr {($kind eq "high" ? 0.2e-9 : 0.35e-9) * (1.8/$V) * (1.8/$V)}]
+        bisect "mpw_${kind}_$dir" [expr {max(0.03e-9, $mpw_cs * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpw_body $kind $dir $mpw_cs] 1 \
+            [expr {$dir eq "fall" ? [list [searched_expr "mpw_${kind}_rise"] 10e-12] : [list [g $g0] 40e-12]}] \
+            [expr {$dir eq "rise" ? "qrise 0" : "qfall 0"}]
     }
 }
 
@@ -489,8 +561,8 @@ if {$RP ne ""} {
     emit "alter @vd\[pwl\] = \[ 0 0 1e-9 0 \]"
     emit "alter @vr\[pwl\] = \[ [pwl [list 0 $V 0.2e-9 $V [expr {0.2e-9+$r}] 0 1e-9 0 [expr {1e-9+$r}] $V 3e-9 $V [expr {3e-9+$r}] 0]] \]"
     emit [tran_text 2e-12 5e-9]
-    emit "meas tran qr INTEG i(vr) FROM=0.95n TO=2.95n"
-    emit "meas tran qf INTEG i(vr) FROM=2.95n TO=4.95n"
+    emit [integ qr vr 0.95n 2.95n]
+    emit [integ qf vr 2.95n 4.95n]
     emit "echo \"RES rcap \$&qr \$&qf\""
     emit "destroy all"
     # RESET_B -> Q fall: Q = 1 captured by a CLK pulse, CLK low, RESET_B falls at trb
@@ -531,7 +603,8 @@ if {$RP ne ""} {
             foreach rs $opt(-rslews) {
                 emit "echo \"PROGRESS ${kind} cslew=$cs rslew=$rs\""
                 set hi [constraint_window $cs $rs]
-                bisect "${kind}_rise $i $j" [expr {-$hi}] $hi [recrem_body $kind $cs $rs $hi]
+                bisect "${kind}_rise $i $j" [expr {-$hi}] $hi [recrem_body $kind $cs $rs $hi] 0 \
+                    [grid_guess ${kind}_rise $i $j] "${kind} $i"
                 incr j
             }
             incr i
@@ -540,7 +613,8 @@ if {$RP ne ""} {
     set rs0 [lindex $opt(-rslews) 0]
     foreach clk {0 1} {
         emit "echo \"PROGRESS mpw_reset clk=$clk\""
-        bisect "mpw_reset_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpwr_body $clk $rs0] 1
+        bisect "mpw_reset_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpwr_body $clk $rs0] 1 \
+            [expr {$clk ? [list [searched_expr mpw_reset_clk0] 10e-12] : {}}]
     }
 }
 # ---------------------------------------------------------------- 7. asynchronous set (-set only)
@@ -611,8 +685,8 @@ if {$SP ne ""} {
     emit "alter @vd\[pwl\] = \[ 0 [g $V] 1e-9 [g $V] \]"
     emit "alter @vs\[pwl\] = \[ [pwl [list 0 $V 0.2e-9 $V [expr {0.2e-9+$r}] 0 1e-9 0 [expr {1e-9+$r}] $V 3e-9 $V [expr {3e-9+$r}] 0]] \]"
     emit [tran_text 2e-12 5e-9]
-    emit "meas tran qr INTEG i(vs) FROM=0.95n TO=2.95n"
-    emit "meas tran qf INTEG i(vs) FROM=2.95n TO=4.95n"
+    emit [integ qr vs 0.95n 2.95n]
+    emit [integ qf vs 2.95n 4.95n]
     emit "echo \"RES scap \$&qr \$&qf\""
     emit "destroy all"
     # SET_B -> Q rise: Q = 0 captured by a CLK pulse; SET_B falls at tsb with CLK low (clk 0) or
@@ -656,7 +730,8 @@ if {$SP ne ""} {
             foreach rs $opt(-rslews) {
                 emit "echo \"PROGRESS set_${kind} cslew=$cs rslew=$rs\""
                 set hi [constraint_window $cs $rs]
-                bisect "set_${kind}_rise $i $j" [expr {-$hi}] $hi [setrecrem_body $kind $cs $rs $hi]
+                bisect "set_${kind}_rise $i $j" [expr {-$hi}] $hi [setrecrem_body $kind $cs $rs $hi] 0 \
+                    [grid_guess set_${kind}_rise $i $j] "set_${kind} $i"
                 incr j
             }
             incr i
@@ -665,7 +740,8 @@ if {$SP ne ""} {
     set rs0 [lindex $opt(-rslews) 0]
     foreach clk {0 1} {
         emit "echo \"PROGRESS mpw_set clk=$clk\""
-        bisect "mpw_set_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpws_body $clk $rs0] 1
+        bisect "mpw_set_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [mpws_body $clk $rs0] 1 \
+            [expr {$clk ? [list [searched_expr mpw_set_clk0] 10e-12] : {}}]
     }
 }
 emit "echo \"DONE\""
@@ -673,14 +749,7 @@ emit "echo \"DONE\""
 # ---------------------------------------------------------------- deck
 set deck [file join $workdir deck.sp]
 set fh [open $deck w]
-puts $fh "* generated by char/char.tcl: $cell $opt(-corner)"
-puts $fh ".lib $modellib $section"
-puts $fh ".include $netlist"
-puts $fh ".temp $temp"
-# klu: the sparse solver; same results as the default (checked on setup
-# bisections of rastel__dff_1 to 0.1 ps), factor time is most of a run
-puts $fh ".option method=gear klu"
-puts $fh "VDD VPWR 0 [g $V]"
+deck_head $fh "$cell $opt(-corner)" [concat {vdd vc vd} [expr {$SP ne "" ? "vs" : ""}] [expr {$RP ne "" ? "vr" : ""}]]
 puts $fh "VC CLK 0 PWL(0 0 1n 0)"
 puts $fh "VD D 0 PWL(0 0 1n 0)"
 if {$SP ne ""} {
@@ -764,7 +833,8 @@ for {set i 0} {$i < $ni} {incr i} {
         foreach x [list $tcr $tqr $tar $tbr $tcf $tqf $taf $tbf] {
             if {$x <= 0} { die "CLK->Q run slew index $i load index $j: a crossing was not found ($v)" }
         }
-        if {$qend > 0.1*$V} { die "CLK->Q run $i $j: Q did not stay low for the D-held edge (qend=$qend)" }
+        # Q at the end of the run: after the D-held edge E3 (first load), else just before E3
+        if {$qend > 0.1*$V} { die "CLK->Q run $i $j: Q did not stay low after its fall (qend=$qend)" }
         set c [expr {[lindex $opt(-loads) $j] * 1e-12}]
         lassign $win($i,$j) wq wcf
         lappend row(cr) [expr {($tqr - $tcr) * 1e9}]

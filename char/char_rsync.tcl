@@ -75,7 +75,7 @@ foreach {st cp rp} [list \
         r "0 0 1e-3 0" "0 0 1e-3 0"] {
     emit "alter @vc\[pwl\] = \[ $cp \]"
     emit "alter @vr\[pwl\] = \[ $rp \]"
-    emit [tran_text 1e-9 5e-6 0.2e-9]
+    emit [tran_text 10e-9 5e-6 0.2e-9]
     emit "meas tran i$st AVG i(vdd) FROM=4.9u TO=5u"
     emit "meas tran q$st FIND v(q) AT=5u"
     emit "set i$st = \"\$&i$st\""
@@ -89,8 +89,8 @@ emit "echo \"PROGRESS rcap\""
 emit "alter @vc\[pwl\] = \[ 0 0 1e-9 0 \]"
 emit "alter @vr\[pwl\] = \[ [pwl [list 0 $V 0.2e-9 $V [expr {0.2e-9+$rq}] 0 1e-9 0 [expr {1e-9+$rq}] $V 3e-9 $V [expr {3e-9+$rq}] 0]] \]"
 emit [tran_text 2e-12 5e-9]
-emit "meas tran qr INTEG i(vr) FROM=0.95n TO=2.95n"
-emit "meas tran qf INTEG i(vr) FROM=2.95n TO=4.95n"
+emit [integ qr vr 0.95n 2.95n]
+emit [integ qf vr 2.95n 4.95n]
 emit "echo \"RES rcap \$&qr \$&qf\""
 emit "destroy all"
 
@@ -116,20 +116,27 @@ foreach s $opt(-slews) {
         emit "alter @vc\[pwl\] = \[ [pwl $pts] \]"
         emit "alter @vr\[pwl\] = \[ [pwl [list 0 0 $trel 0 [expr {$trel + 20e-12}] $V]] \]"
         emit "alter cl = [g [expr {$c * 1e-12}]]"
-        emit [tran_text $tstep $tstop]
+        # the E3 window (CLK energy and charge, Q held) is used at the first load only: the
+        # other loads end the run where E3 would start (as char.tcl)
+        set tend [expr {$j == 0 ? $tstop : $e3}]
+        emit [tran_text $tstep $tend]
         foreach v {tc tq ta tb} { emit "let $v = -1" }
         emit "meas tran tc WHEN v(clk)=[g $vh] RISE=1 TD=[g $e2]"
         emit "meas tran tq WHEN v(q)=[g $vh] RISE=1 TD=[g $e2]"
         emit "meas tran ta WHEN v(q)=[g $v20] RISE=1 TD=[g $e2]"
         emit "meas tran tb WHEN v(q)=[g $v80] RISE=1 TD=[g $e2]"
         emit "meas tran qpre FIND v(q) AT=[g $e2]"
-        emit "meas tran e2 INTEG i(vdd) FROM=[g [expr {$e2 - $w0}]] TO=[g [expr {$e2 + $r + $h}]]"
-        emit "meas tran e1 INTEG i(vdd) FROM=[g [expr {$e1 - $w0}]] TO=[g [expr {$e1 + $r + $h}]]"
-        emit "meas tran ecr INTEG i(vdd) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h}]]"
-        emit "meas tran ecf INTEG i(vdd) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
-        emit "meas tran qcr INTEG i(vc) FROM=[g [expr {$e3 - $w0}]] TO=[g [expr {$e3 + $r + $h - $w0}]]"
-        emit "meas tran qcf INTEG i(vc) FROM=[g [expr {$e3 + $r + $h - $w0}]] TO=[g [expr {$tstop - $w0}]]"
-        emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
+        emit [integ e2 vdd [g [expr {$e2 - $w0}]] [g [expr {$e2 + $r + $h}]]]
+        emit [integ e1 vdd [g [expr {$e1 - $w0}]] [g [expr {$e1 + $r + $h}]]]
+        if {$j == 0} {
+            emit [integ ecr vdd [g [expr {$e3 - $w0}]] [g [expr {$e3 + $r + $h}]]]
+            emit [integ ecf vdd [g [expr {$e3 + $r + $h - $w0}]] [g [expr {$tstop - $w0}]]]
+            emit [integ qcr vc [g [expr {$e3 - $w0}]] [g [expr {$e3 + $r + $h - $w0}]]]
+            emit [integ qcf vc [g [expr {$e3 + $r + $h - $w0}]] [g [expr {$tstop - $w0}]]]
+        } else {
+            foreach v {ecr ecf qcr qcf} { emit "let $v = 0" }
+        }
+        emit "meas tran qend FIND v(q) AT=[g [expr {$tend - 1e-12}]]"
         emit "echo \"RES cq $i $j \$&tc \$&tq \$&ta \$&tb \$&qpre \$&e2 \$&e1 \$&ecr \$&ecf \$&qcr \$&qcf \$&qend\""
         emit "destroy all"
         set win($i,$j) [list [expr {$r + $h + $w0}] [expr {$tstop - $w0 - ($e3 + $r + $h - $w0)}]]
@@ -161,8 +168,8 @@ foreach s $opt(-slews) {
         emit "meas tran tb WHEN v(q)=[g $v20] FALL=1 TD=[g $trb]"
         emit "meas tran q0 FIND v(q) AT=[g [expr {$trb - 1e-12}]]"
         emit "meas tran qend FIND v(q) AT=[g [expr {$tstop - 1e-12}]]"
-        emit "meas tran ef INTEG i(vdd) FROM=[g [expr {$trb - $w0}]] TO=[g $trr]"
-        emit "meas tran er INTEG i(vdd) FROM=[g [expr {$trr - $w0}]] TO=[g [expr {$tstop - 1e-12}]]"
+        emit [integ ef vdd [g [expr {$trb - $w0}]] [g $trr]]
+        emit [integ er vdd [g [expr {$trr - $w0}]] [g [expr {$tstop - 1e-12}]]]
         emit "echo \"RES rq $i $j \$&tr \$&tq \$&ta \$&tb \$&q0 \$&qend \$&ef \$&er\""
         emit "destroy all"
         set rwin($i,$j) [list [expr {$wf + $w0}] [expr {$wr + $w0 - 1e-12}]]
@@ -217,7 +224,8 @@ foreach kind {recovery removal} {
         foreach rs $opt(-rslews) {
             emit "echo \"PROGRESS ${kind} cslew=$cs rslew=$rs\""
             set hi [constraint_window $cs $rs]
-            bisect "${kind}_rise $i $j" [expr {-$hi}] $hi [rs_recrem_body $kind $cs $rs $hi]
+            bisect "${kind}_rise $i $j" [expr {-$hi}] $hi [rs_recrem_body $kind $cs $rs $hi] 0 \
+                [grid_guess ${kind}_rise $i $j] "${kind} $i"
             incr j
         }
         incr i
@@ -294,19 +302,15 @@ proc rs_mpwr_body {clk rs} {
 set rs0 [lindex $opt(-rslews) 0]
 foreach clk {0 1} {
     emit "echo \"PROGRESS mpw_reset clk=$clk\""
-    bisect "mpw_reset_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [rs_mpwr_body $clk $rs0] 1
+    bisect "mpw_reset_clk$clk" [expr {max(0.03e-9, $rs0 * 1e-9 / 0.6 + 5e-12)}] 1.5e-9 [rs_mpwr_body $clk $rs0] 1 \
+        [expr {$clk ? [list [searched_expr mpw_reset_clk0] 10e-12] : {}}]
 }
 emit "echo \"DONE\""
 
 # ---------------------------------------------------------------- deck and run
 set deck [file join $workdir deck.sp]
 set fh [open $deck w]
-puts $fh "* generated by char/char.tcl -rsync (char/char_rsync.tcl): $cell $opt(-corner)"
-puts $fh ".lib $modellib $section"
-puts $fh ".include $netlist"
-puts $fh ".temp $temp"
-puts $fh ".option method=gear"
-puts $fh "VDD VPWR 0 [g $V]"
+deck_head $fh "-rsync (char/char_rsync.tcl) $cell $opt(-corner)" {vdd vc vr}
 puts $fh "VC CLK 0 PWL(0 0 1n 0)"
 puts $fh "VR RB 0 PWL(0 [g $V] 1n [g $V])"
 puts $fh "X1 CLK RB 0 0 VPWR VPWR Q $cell"

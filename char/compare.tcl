@@ -203,14 +203,20 @@ proc inline_cell {file cell ties {pinmap {}} {prefix ""}} {
 proc tran_text {tstep tstop {tmax ""}} {
     if {$tmax eq ""} { set tmax [expr {10 * $tstep}] }
     set tm " 0 [g $tmax]"
-    set t "tran [g $tstep] [g $tstop]$tm\n"
+    # tstop: a number, or "$var" (an ngspice variable set at run time, char/bench.tcl)
+    if {[string index $tstop 0] eq "\$"} {
+        set ts $tstop; set tlim "0.99999*$tstop"
+    } else {
+        set ts [g $tstop]; set tlim [g [expr {$tstop * 0.99999}]]
+    }
+    set t "tran [g $tstep] $ts$tm\n"
     append t "let tend = time\[length(time)-1\]\n"
-    append t "if tend lt [g [expr {$tstop * 0.99999}]]\n"
+    append t "if tend lt $tlim\n"
     append t "  echo \"NOTE tran aborted at \$&tend, retried with step 1p\"\n"
     append t "  destroy all\n"
-    append t "  tran 1p [g $tstop]$tm\n"
+    append t "  tran 1p $ts$tm\n"
     append t "  let tend = time\[length(time)-1\]\n"
-    append t "  if tend lt [g [expr {$tstop * 0.99999}]]\n"
+    append t "  if tend lt $tlim\n"
     append t "    echo \"ERROR tran aborted twice\"\n"
     append t "  end\n"
     append t "end"

@@ -8,7 +8,7 @@
 #     -rows   rows to run (default: all rows below)
 #     -out    work folder for the damaged copies (default build/faults; must be
 #             under build/); the sources and build/<cell>/ are never written
-#     -jobs   damage jobs run in parallel (default 2)
+#     -jobs   damage jobs run in parallel (default: the machine's cores, nproc)
 #
 # Every row makes a damaged COPY (GDS edited with KLayout Python in
 # flow/faults_gds.py, re-extracted with flow/extract_gds.tcl; LEF or Liberty
@@ -26,7 +26,8 @@
 #   stagecut     net with a non-port label (sync2's inter-stage q1)   lvs simcheck_tt
 #                cut (not applicable to a cell without such a label: prints NA)
 #   flop_dclk    D and CLK labels of a flop exchange places           lvs simcheck_tt
-#   selftest     null damage (unchanged round-trip copy) through ALL the checks above:
+#   selftest     (one cell: the first of -cells in the tt Liberty)
+#                null damage (unchanged round-trip copy) through ALL the checks above:
 #                every check must pass on it and the harness must report the
 #                null damage as "not caught" (FAIL fault null ...); the selftest
 #                line PASSes only then. It doubles as the baseline: a check that
@@ -379,7 +380,12 @@ if {[lindex $argv 0] eq "-job"} {
 }
 
 # ------------------------------------------------------------------ main
-array set opt [list -cells "" -rows "" -out build/faults -jobs 2]
+proc ncores {} {
+    # flow/ncores.sh: nproc without the OMP_NUM_THREADS=1 that make sets for ngspice
+    if {![catch {exec [file join [file dirname [info script]] ncores.sh]} n] && [string is integer -strict $n] && $n > 0} { return $n }
+    return 2
+}
+array set opt [list -cells "" -rows "" -out build/faults -jobs [ncores]]
 if {[llength $argv] % 2} { die "usage: tclsh flow/faults.tcl \[-cells \"...\"\] \[-rows \"...\"\] \[-out build/faults\] \[-jobs N\]" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k" }
@@ -407,8 +413,21 @@ foreach r $rows { if {![dict exists $ROWS $r]} { die "unknown row $r (rows: [dic
 # job list, long jobs first
 set jobs {}
 set na {}
+# The null damage proves the harness itself (each check kind run on an
+# undamaged copy passes, and the harness calls such a copy "not caught"); the
+# sign-off checks already pass or fail every cell on its own, so one cell
+# (the first with a Liberty entry) proves it for every check kind. Re-running
+# every check on an undamaged copy of every cell repeated the sign-off (829 s
+# of a 75 min CI run on 2 cores). Every damage row still runs on every cell.
+set selftest_cell ""
+foreach c $cells { if {[lib_has_cell lib/rastel__$LIBCORNER.lib $c]} { set selftest_cell $c; break } }
+if {$selftest_cell eq ""} { set selftest_cell [lindex $cells 0] }
 foreach r $rows {
     foreach c $cells {
+        if {$r eq "selftest" && $c ne $selftest_cell} {
+            file delete -force build/results/faults/$r.$c.result build/results/faults/$r.$c.time build/results/faults/$r.$c.na
+            continue
+        }
         file delete -force build/results/faults/$r.$c.result build/results/faults/$r.$c.time build/results/faults/$r.$c.na
         if {[applies $r $c]} { lappend jobs [list $r $c] } else {
             lappend na "NA fault $r $c: the cell lacks what the row needs (pins [model_inputs $c][expr {$r eq {lib_delay} ? ", not in lib/ and build/lib/ rastel__$LIBCORNER.lib" : ""}])"

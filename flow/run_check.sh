@@ -1,20 +1,18 @@
-#!/bin/sh
-# Run one check, record its result line and wall time; never stop make.
+#!/bin/bash
+# Run one check, record its result line and wall/CPU time; never stop make.
 #   flow/run_check.sh <check> <cell> -- command args...
 # Writes build/results/<cell>/<check>.result (one line: PASS/FAIL <check> <cell>...),
-# the full output beside it in .log, and "<check> <cell> <seconds>" in .time.
+# the full output beside it in .log, and "<check> <cell> <wall> <cpu> <ok|failed>"
+# in .time (flow/timing.sh, which also adds a progress line to build/timing.txt).
 set -u
+. "$(dirname "$0")/timing.sh"
 check=$1; cell=$2; shift 2
 [ "$1" = "--" ] && shift
 dir=build/results/$cell
 mkdir -p "$dir"
 log=$dir/$check.log
-t0=$(date +%s%N)
-"$@" > "$log" 2>&1
+timed_run "$dir/$check.time" "$check" "$cell" "$log" "$@"
 rc=$?
-t1=$(date +%s%N)
-ms=$(( (t1 - t0) / 1000000 ))
-printf '%s %s %d.%03d\n' "$check" "$cell" $((ms / 1000)) $((ms % 1000)) > "$dir/$check.time"
 if [ $rc -eq 0 ]; then
     echo "PASS $check $cell" > "$dir/$check.result"
 else

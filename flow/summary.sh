@@ -20,15 +20,17 @@ for k in $lib_checks; do line "$R/lib/$k.result" "$k" lib; done
 for k in $block_checks; do line "$R/block/$k.result" "$k" block; done
 # planted faults: every row that ran, and each cell's harness self-test
 for f in "$R"/faults/*.result; do [ -e "$f" ] && line "$f" fault faults; done
-for c in $cells; do
-    [ -s "$R/faults/selftest.$c.result" ] || line "$R/faults/selftest.$c.result" fault_selftest "$c"
-done
-# timing report: build stages and checks, wall seconds
-{
-    echo "# stage cell seconds [status]  (wall time of each build stage and check)"
-    cat build/times/*.time 2>/dev/null
-    cat $R/*/*.time 2>/dev/null
-} > build/timing.txt
-echo "timing report: build/timing.txt ($(($(wc -l < build/timing.txt) - 1)) stages)"
+# the harness self-test runs on one cell (flow/faults.tcl): one result must exist
+ls "$R"/faults/selftest.*.result >/dev/null 2>&1 || line "$R/faults/selftest.none.result" fault_selftest faults
+echo "timing report: build/timing.txt ($(grep -c elapsed build/timing.txt 2>/dev/null || echo 0) stages)"
+# the figures not yet met (flow/targets.tcl, docs/targets.md), printed at the end of every run
+if [ ! -e build/targets_unmet.txt ]; then
+    echo "FAIL targets: the list of target figures was not generated (flow/targets.tcl)"; fail=$((fail + 1))
+elif [ -n "$(tr -d '[:space:]' < build/targets_unmet.txt)" ]; then
+    echo "unmet target figures ($(grep -c . build/targets_unmet.txt), docs/targets.md; no release tag while any is listed):"
+    cat build/targets_unmet.txt
+else
+    echo "unmet target figures: none listed (docs/targets.md)"
+fi
 echo "$pass passed, $fail failed" | tee build/summary.txt
 [ $fail -eq 0 ]

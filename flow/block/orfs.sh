@@ -20,7 +20,7 @@ mkdir -p "$bb/orfs"
 t0=$(date +%s)
 ( cd "$bb/orfs" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES TMPDIR=/tmp make --no-print-directory -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$repo/flow/block/config.mk" WORK_HOME="$bb/orfs" \
-    REPO="$repo" BLOCK_BUILD="$bb" BLOCK_CELLS="$cells" NUM_CORES=2 \
+    REPO="$repo" BLOCK_BUILD="$bb" BLOCK_CELLS="$cells" NUM_CORES="$("$repo/flow/ncores.sh")" \
     KLAYOUT_TECH_FILE="$bb/sky130hd_block.lyt" ) > "$bb/orfs.log" 2>&1
 rc=$?
 t=$(( $(date +%s) - t0 ))

@@ -13,7 +13,7 @@ R=build/results/block
 [ -s "$res/6_final.v" ] || { echo "report: no routed netlist $res/6_final.v" >&2; exit 1; }
 echo "# Block report: $d (sky130hd, OpenROAD-flow-scripts)"
 echo
-echo "Run: $(date -u '+%Y-%m-%d %H:%M UTC'), $(getconf _NPROCESSORS_ONLN) cores on the machine (flow NUM_CORES=2), commit $(git rev-parse --short HEAD 2>/dev/null || echo '?')."
+echo "Run: $(date -u '+%Y-%m-%d %H:%M UTC'), $(getconf _NPROCESSORS_ONLN) cores on the machine (flow NUM_CORES=nproc), commit $(git rev-parse --short HEAD 2>/dev/null || echo '?')."
 echo "All figures below are read from this run's files by flow/block/report.sh."
 echo
 echo "## Cells (routed netlist 6_final.v)"
