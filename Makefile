@@ -73,44 +73,64 @@ endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
 
 # ---- Liberty per corner (all cells) -----------------------------------------
-build/lib/rastel__%.lib: $(foreach c,$(CELLS),build/char/$(c)/%.dat build/$(c)/layout.done) char/liberty.tcl
+# build/lib/.cells names the cells of the Liberty in build/lib; it changes (and the Liberty is
+# rebuilt) when a run asks for another set (CELLS=...), so a subset never stands for the library
+$(shell mkdir -p build/lib; [ "$$(cat build/lib/.cells 2>/dev/null)" = "$(CELLS)" ] || echo "$(CELLS)" > build/lib/.cells)
+build/lib/rastel__%.lib: $(foreach c,$(CELLS),build/char/$(c)/%.dat build/$(c)/layout.done) char/liberty.tcl build/lib/.cells
 	@mkdir -p build/lib
 	@flow/timed.sh liberty $* - -- tclsh char/liberty.tcl -corner $* -out $@ \
 	    $(foreach c,$(CELLS),build/char/$(c)/$*.dat)
 
 # ---- datasheets --------------------------------------------------------------
-build/docs/%.md: build/%/layout.done $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) char/datasheet.tcl flow/render.py \
+# A build of the whole library installs lib/ and makes the datasheets from it; a subset
+# (CELLS=...) leaves the committed Liberty alone (its build/lib holds the subset only).
+FULL_LIB  := $(if $(filter-out $(CELLS),$(ALL_CELLS)),,yes)
+DS_LIBS   := $(foreach k,$(CORNERS),$(if $(FULL_LIB),lib,build/lib)/rastel__$(k).lib)
+build/docs/%.md: build/%/layout.done $(DS_LIBS) char/datasheet.tcl flow/render.py \
     $(wildcard docs/compare.md) cells/$$*/notes.md
 	@mkdir -p build/docs
 	@klayout -zz -r flow/render.py -rd gds=$(REPO)/build/$*/$*.gds -rd out=$(REPO)/build/docs/$*.png -rd width=900
 	@tclsh char/datasheet.tcl -cell $* -lef build/$*/$*.lef -png $*.png -compare docs/compare.md -out $@ \
-	    $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib)
+	    $(DS_LIBS)
 
 # ---- install the committed views (atomic: copy then rename) ------------------
 INSTALLED := $(foreach c,$(CELLS),lef/$(c).lef docs/$(c).md docs/$(c).png) \
-             $(foreach k,$(CORNERS),lib/rastel__$(k).lib)
+             $(if $(FULL_LIB),$(foreach k,$(CORNERS),lib/rastel__$(k).lib))
+# a view equal to the committed one is left as it is (a fresh clone stays clean after make):
+# LEF and datasheets byte for byte, the Liberty within the reproducibility of its runs
+# (flow/lib_equal.tcl: ngspice's last digits move between CPUs)
+define install_view
+	@mkdir -p $(dir $@); if [ -f $@ ] && cmp -s $< $@; then touch $@; else cp $< $@.tmp && mv $@.tmp $@; fi
+endef
 lef/%.lef: build/%/layout.done
-	@mkdir -p lef && cp build/$*/$*.lef $@.tmp && mv $@.tmp $@
-lib/%.lib: build/lib/%.lib
-	@mkdir -p lib && cp $< $@.tmp && mv $@.tmp $@
+	@mkdir -p lef; if [ -f $@ ] && cmp -s build/$*/$*.lef $@; then touch $@; \
+	    else cp build/$*/$*.lef $@.tmp && mv $@.tmp $@; fi
+lib/%.lib: build/lib/%.lib flow/lib_equal.tcl
+	@mkdir -p lib; if [ -f $@ ] && tclsh flow/lib_equal.tcl $@ $< > /dev/null; then touch $@; \
+	    echo "lib: $@ kept (equal to build/lib within lib_equal's bounds)"; \
+	    else cp $< $@.tmp && mv $@.tmp $@; fi
 docs/%.md: build/docs/%.md
-	@mkdir -p docs && cp $< $@.tmp && mv $@.tmp $@
+	$(install_view)
 docs/%.png: build/docs/%.md
-	@mkdir -p docs && cp build/docs/$*.png $@.tmp && mv $@.tmp $@
+	@mkdir -p docs; if [ -f $@ ] && cmp -s build/docs/$*.png $@; then touch $@; \
+	    else cp build/docs/$*.png $@.tmp && mv $@.tmp $@; fi
 
 .PHONY: all check results summary clean compare targets
 # the one list of target figures (docs/targets.md), from the committed reports
 targets:
 	@tclsh flow/targets.tcl && cat build/targets_unmet.txt
 all: $(INSTALLED)
-	@echo "library built: $(words $(CELLS)) cell(s), corners $(CORNERS)"
+	@echo "library built: $(words $(CELLS)) cell(s), corners $(CORNERS)$(if $(FULL_LIB),,; a subset: lib/ left as committed, its Liberty is in build/lib)"
 
 # ---- checks -------------------------------------------------------------------
 # Each check writes build/results/<cell>/<check>.result; a check that could
 # not run (failed prerequisite) is counted as failed by the summary.
 CELL_CHECKS := layout drc_magic drc_klayout_tapped drc_klayout_array lvs devcheck \
                xor_kit $(foreach s,$(SIMCORNERS),simcheck_$(s)) vlog arccheck lef_equal lefpins
-LIB_CHECKS  := $(foreach k,$(CORNERS),sta_$(k) lib_equal_$(k))
+# synchronisers: cells characterised with -latency N > 1 or -rsync; equiv (flow/equiv_check.sh)
+# applies to a library that has one
+SYNC_CELLS  := $(foreach c,$(CELLS),$(if $(shell grep -E -e '-rsync|-latency +[2-9]' cells/$(c)/char.args 2>/dev/null),$(c)))
+LIB_CHECKS  := $(foreach k,$(CORNERS),sta_$(k) lib_equal_$(k)) $(if $(SYNC_CELLS),equiv)
 RUN := flow/run_check.sh
 
 R = build/results
@@ -149,6 +169,10 @@ $(R)/%/lefpins.result: build/%/layout.done flow/lefpins.py
 	    -rd gds=$(REPO)/build/$*/$*.gds -rd cell=$*
 $(R)/lib/sta_%.result: build/lib/rastel__%.lib flow/sta_check.sh
 	@$(RUN) sta_$* lib -- flow/sta_check.sh build/lib/rastel__$*.lib
+# no tool may swap a synchroniser and a flop (OpenROAD equivalence, Yosys dfflibmap)
+$(R)/lib/equiv.result: build/lib/rastel__tt_025C_1v80.lib $(foreach c,$(CELLS),build/$(c)/layout.done) flow/equiv_check.sh
+	@$(RUN) equiv lib -- flow/equiv_check.sh build/lib/rastel__tt_025C_1v80.lib "$(SYNC_CELLS)" \
+	    $(foreach c,$(CELLS),build/$(c)/$(c).lef)
 $(R)/lib/lib_equal_%.result: build/lib/rastel__%.lib flow/lib_equal.tcl
 	@$(RUN) lib_equal_$* lib -- tclsh flow/lib_equal.tcl lib/rastel__$*.lib build/lib/rastel__$*.lib
 
@@ -161,7 +185,7 @@ NPROC      := $(shell flow/ncores.sh)
 FAULT_JOBS ?= $(NPROC)
 $(R)/faults/.done: $(foreach c,$(CELLS),build/$(c)/layout.done) \
     $(foreach k,$(CORNERS),build/lib/rastel__$(k).lib) \
-    flow/faults.tcl flow/faults_gds.py flow/extract_gds.tcl flow/lefpins.py flow/lib_equal.tcl
+    flow/faults.tcl flow/faults_gds.py flow/extract_gds.tcl flow/lefpins.py flow/lib_equal.tcl flow/equiv_check.sh
 	@flow/timed.sh faults all - -- tclsh flow/faults.tcl -cells "$(CELLS)" -jobs $(FAULT_JOBS) || true
 	@touch $@
 

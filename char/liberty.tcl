@@ -301,6 +301,8 @@ proc write_rsync {c d} {
     w 1 "cell (\"$c\") {"
     w 2 "area : [fmt [dict get $areas $c]];"
     w 2 "cell_footprint : \"rsync\";"
+    # a synchroniser is placed by its designer, never chosen or swapped by a tool (flow/equiv_check.sh)
+    w 2 "dont_use : true;"
     w 2 "cell_leakage_power : [fmt [expr {($l0 + $l1 + $lr) / 3.0}]];"
     foreach {val when} [list $l1 "$rp&Q" $l0 "$rp&!Q" $lr "!$rp"] {
         w 2 "leakage_power () {"
@@ -407,7 +409,16 @@ foreach c $names {
     set sp [expr {[dict exists $d set_pin] ? [dict get $d set_pin] : ""}]
     w 1 "cell (\"$c\") {"
     w 2 "area : [fmt [dict get $areas $c]];"
-    w 2 "cell_footprint : \"[expr {$sp ne "" ? "dffs" : ($rp eq "" ? "dff" : "dffr")}]\";"
+    set lat [expr {[dict exists $d latency] ? [dict get $d latency] : 1}]
+    if {$lat > 1} {
+        # an N-stage synchroniser, modelled as one flop: its own footprint, and dont_use, so that
+        # neither synthesis nor the resizer can put it in for a flop or a flop in for it
+        # (checked by flow/equiv_check.sh with OpenROAD and Yosys)
+        w 2 "cell_footprint : \"sync$lat\";"
+        w 2 "dont_use : true;"
+    } else {
+        w 2 "cell_footprint : \"[expr {$sp ne "" ? "dffs" : ($rp eq "" ? "dff" : "dffr")}]\";"
+    }
     w 2 "cell_leakage_power : [fmt [expr {($l0 + $l1) / 2.0}]];"
     foreach {val when} [list $l1 Q $l0 !Q] {
         w 2 "leakage_power () {"

@@ -26,6 +26,8 @@
 #   stagecut     net with a non-port label (sync2's inter-stage q1)   lvs simcheck_tt
 #                cut (not applicable to a cell without such a label: prints NA)
 #   flop_dclk    D and CLK labels of a flop exchange places           lvs simcheck_tt
+#   sync_dontuse a synchroniser's dont_use removed (tt Liberty copy)      equiv
+#                (synchronisers only: -rsync or -latency > 1 in char.args)
 #   selftest     (one cell: the first of -cells in the tt Liberty)
 #                null damage (unchanged round-trip copy) through ALL the checks above:
 #                every check must pass on it and the harness must report the
@@ -57,7 +59,7 @@ proc die {msg} { puts stderr "ERROR faults: $msg"; exit 2 }
 
 # ------------------------------------------------------------------ rows
 set ROWS {
-    selftest     {checks {drc_magic drc_klayout_tapped drc_klayout_array lvs simcheck_tt lefpins arccheck lib_equal}}
+    selftest     {checks {drc_magic drc_klayout_tapped drc_klayout_array lvs simcheck_tt lefpins arccheck lib_equal equiv}}
     spacing_li1  {checks {drc_magic drc_klayout_tapped drc_klayout_array} layer li1}
     spacing_met1 {checks {drc_magic drc_klayout_tapped drc_klayout_array} layer met1}
     spacing_poly {checks {drc_magic drc_klayout_tapped drc_klayout_array} layer poly}
@@ -68,6 +70,7 @@ set ROWS {
     lib_delay    {checks {arccheck lib_equal}}
     stagecut     {checks {lvs simcheck_tt}}
     flop_dclk    {checks {lvs simcheck_tt}}
+    sync_dontuse {checks {equiv}}
 }
 set LIBCORNER tt_025C_1v80
 # rule names in the check outputs per spacing layer: Magic, KLayout deck
@@ -127,10 +130,17 @@ proc swap_pair {row cell} {
     return [lrange $ins 0 1]
 }
 
+# a synchroniser: characterised with -rsync or -latency N > 1 (as the Makefile's SYNC_CELLS)
+proc is_sync {cell} {
+    set f cells/$cell/char.args
+    if {![file readable $f]} { return 0 }
+    return [regexp -- {-rsync|-latency +[2-9]} [slurp $f]]
+}
 proc applies {row cell} {
     global LIBCORNER
     switch -- $row {
         swap_inputs - flop_dclk { return [expr {[swap_pair $row $cell] ne ""}] }
+        sync_dontuse { return [expr {[is_sync $cell] && [lib_has_cell build/lib/rastel__$LIBCORNER.lib $cell]}] }
         lib_delay { return [expr {[lib_has_cell lib/rastel__$LIBCORNER.lib $cell]
                                   && [lib_has_cell build/lib/rastel__$LIBCORNER.lib $cell]}] }
         default { return 1 }
@@ -186,6 +196,7 @@ proc caught_reason {row c rc line log} {
         lefpins { return [string match "*not on the labelled*" $line] }
         arccheck { return [expr {[string first "OUT OF TOLERANCE" $txt] >= 0 && [string match "FAIL arccheck*" $line]}] }
         lib_equal { return [expr {$rc == 1 && [string match "*differ*" $line]}] }
+        equiv { return [expr {$rc == 1 && [regexp {OpenROAD finds|Yosys dfflibmap would map|has no dont_use} $line]}] }
     }
     return 0
 }
@@ -245,8 +256,18 @@ proc job {row cell out} {
         } else { append what ", Liberty $lib0 copied unchanged" }
         spew $lib $t
     }
+    if {$row eq "sync_dontuse"} {
+        set lib $work/[file tail $libr]
+        set t [slurp $libr]
+        set i [string first "cell (\"$cell\")" $t]
+        set j [expr {$i < 0 ? -1 : [string first "dont_use : true;" $t $i]}]
+        set k [expr {$i < 0 ? -1 : [string first "cell (" $t [expr {$i + 1}]]}]
+        if {$j < 0 || ($k >= 0 && $j > $k)} { return [list FAIL "could not apply the damage: no dont_use in $cell of $libr"] }
+        spew $lib "[string range $t 0 [expr {$j - 1}]][string range $t [expr {$j + 16}] end]"
+        set what "dont_use of $cell removed in a copy of $libr"
+    }
     if {$row eq "selftest"} {
-        if {!$haslib} { set checks [lsearch -all -inline -not -regexp $checks {^(arccheck|lib_equal)$}] }
+        if {!$haslib} { set checks [lsearch -all -inline -not -regexp $checks {^(arccheck|lib_equal|equiv)$}] }
         append what ", LEF copied unchanged"
     }
     # ---- re-extract the damaged GDS for the netlist checks
@@ -289,6 +310,10 @@ proc job {row cell out} {
                            -corner $LIBCORNER -workdir $work/arccheck {*}$lat] }
             lib_equal {
                 set r [run $log {} tclsh flow/lib_equal.tcl $lib $libr] }
+            equiv {
+                set syncs {}
+                foreach x [lsort [glob -nocomplain -type d cells/*]] { if {[is_sync [file tail $x]]} { lappend syncs [file tail $x] } }
+                set r [run $log {} flow/equiv_check.sh $lib $syncs {*}[glob build/rastel__*/rastel__*.lef]] }
         }
         lassign $r rc line
         lappend res $c $rc $line [caught_reason $row $c $rc $line $log]
@@ -430,11 +455,15 @@ foreach r $rows {
         }
         file delete -force build/results/faults/$r.$c.result build/results/faults/$r.$c.time build/results/faults/$r.$c.na
         if {[applies $r $c]} { lappend jobs [list $r $c] } else {
-            lappend na "NA fault $r $c: the cell lacks what the row needs (pins [model_inputs $c][expr {$r eq {lib_delay} ? ", not in lib/ and build/lib/ rastel__$LIBCORNER.lib" : ""}])"
+            if {$r eq "sync_dontuse"} {
+                lappend na "NA fault $r $c: not a synchroniser (no -rsync or -latency N > 1 in cells/$c/char.args)"
+            } else {
+                lappend na "NA fault $r $c: the cell lacks what the row needs (pins [model_inputs $c][expr {$r eq {lib_delay} ? ", not in lib/ and build/lib/ rastel__$LIBCORNER.lib" : ""}])"
+            }
         }
     }
 }
-set weight {selftest 0 spacing_li1 1 spacing_met1 1 spacing_poly 1 swap_inputs 2 cut_inner 2 stagecut 2 flop_dclk 2 lib_delay 3 contact 4 lefpin 5}
+set weight {selftest 0 sync_dontuse 3 spacing_li1 1 spacing_met1 1 spacing_poly 1 swap_inputs 2 cut_inner 2 stagecut 2 flop_dclk 2 lib_delay 3 contact 4 lefpin 5}
 set jobs [lsort -command {apply {{a b} {
     global weight
     expr {[dict get $weight [lindex $a 0]] - [dict get $weight [lindex $b 0]]}}}} $jobs]

@@ -30,8 +30,12 @@ select top cell
 save $cell
 gds write $cell.gds
 
-# LEF: pins and obstructions as Magic writes them.
+# LEF: pins and obstructions as Magic writes them, without the NOWIREEXTENSIONATPIN
+# statement, which LEF 5.6 made obsolete (OpenROAD warns on it; the kit's LEF has none).
 lef write $cell.lef
+set fh [open $cell.lef]; set lef [read $fh]; close $fh
+if {![regsub -line {^\s*NOWIREEXTENSIONATPIN[^\n]*\n} $lef {} lef2]} { set lef2 $lef }
+set fh [open $cell.lef w]; puts -nonewline $fh $lef2; close $fh
 
 # LVS netlist: devices only.
 extract do local

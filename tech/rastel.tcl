@@ -210,7 +210,8 @@ proc rastel::pin {name x y idx dir} {
     rect li [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     box [i [expr {$x-$h}]] [i [expr {$y-$h}]] [i [expr {$x+$h}]] [i [expr {$y+$h}]]
     label $name FreeSans 16 0 0 0 c li
-    port_here $idx $dir signal
+    # the clock pin is USE CLOCK in the LEF, as the kit's
+    port_here $idx $dir [expr {$name eq "CLK" ? "clock" : "signal"}]
 }
 # Make the label just placed in the current box a port.
 proc rastel::port_here {idx class use {shape ""}} {

@@ -106,7 +106,21 @@ text, and every number within the reproducibility of its run, `flow/lib_equal.tc
 0.5 % relative, one 4 ps bisection step for setup/hold, recovery/removal and
 minimum pulse widths; ngspice's last digits move between CPUs).
 Also per cell: `lefpins` (every LEF pin rectangle lies on the same-named
-labelled shape of the GDS).
+labelled shape of the GDS). Once for the library: `equiv`
+(`flow/equiv_check.sh`): the synchronisers (cells characterised with
+`-latency 2` or `-rsync`), which the Liberty models as one flop each, carry
+`dont_use : true` and a footprint of their own (`sync2`, `rsync`), OpenROAD's
+`report_equiv_cells` finds no flop equivalent to any of them, and Yosys
+`dfflibmap` offered only the synchronisers maps no flop to one; so neither
+synthesis nor the resizer can add or drop a synchroniser stage. A design
+instantiates a synchroniser by name (as the demonstration block does); with
+OpenROAD-flow-scripts nothing else needs setting.
+
+`make` installs `lef/`, `lib/` and `docs/` only where the regenerated view
+differs from the committed one (LEF and datasheets byte for byte, the Liberty
+beyond `lib_equal`'s bounds), so a fresh clone stays clean after it. A subset
+(`make CELLS=...`) leaves `lib/` as committed (its Liberty stays in
+`build/lib`, rebuilt whenever the set of cells changes).
 
 Planted faults (`flow/faults.tcl`, part of `make check`): damaged copies of
 each cell under `build/faults/` (a li1, met1 or poly spacing cut below its

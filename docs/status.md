@@ -27,55 +27,48 @@ Figures are from runs on this machine; each says where it comes from.
   flow/block/report.md.
 - Planted faults (issue 5) on every cell a row applies to, with a self-test.
 
-## CI failure of the previous landing, and its fix
+## Characterisation cost and the CI budget (issue 14)
 
-The previous CI run failed `lib_equal` at tt and ss (and the four fault
-self-tests that include lib_equal): the CI machine's ngspice gave
-rastel__dffr_1 leakage and CLK internal power that differed in the 5th-6th
-digit from the committed Liberty, although this machine reproduces the
-committed file exactly (same leakage 0.0694287 nW on a clean clone here).
-Floating point of the simulator differs between CPUs. `lib_equal` is now
-`flow/lib_equal.tcl`: identical text, every number within 0.5 % (or one 4 ps
-bisection step for setup/hold, recovery/removal and minimum pulse widths).
-Measured sensitivity: a 3 % change of the leakage run's time step moves that
-leakage by 0.07 %. A halved delay table still fails it (planted fault
-lib_delay), and so does any renamed pin or changed table shape.
+- `char/char.tcl` / `char/bench.tcl`: adaptive time steps (largest 1 ns,
+  reltol 1e-3, trtol 0.01) with charge meters for energies and pin charges;
+  searches (setup, hold, recovery, removal, pulse widths) from a guess of
+  the neighbouring grid points, with a push-out model (interpolation /
+  secant on ln push-out) and bisection as the fall-back, one relaxed
+  reference per CLK slew and Q direction, runs that end at their verdict; the
+  D-held edge at the first load only; leakage runs with 10 ns steps.
+- Measured (docs/char_cost.md, `make bench-char-all`: old and new sessions of
+  every cell and corner interleaved in one batch on this 8-core machine):
+  **2.50x less CPU** in total (6770 -> 2703 CPU-s), 1.9x (ff) to 3.5x (ss)
+  per session. The issue's 3x is not met: it stays a row of docs/targets.md.
+  What limits it: a search probe must first capture the old D with a clock
+  pulse (about half of a probe's time points), and the CLK->Q table now runs
+  at a tolerance that holds the Q transition within 1 % of a 1 ps step
+  (the old 10 ps step was 6 % off), so it costs about what it did.
+- Liberty values against the old settings (docs/char_cost.md, per cell and
+  corner): Q transitions move by up to 10 % at ff (the old step's error; the
+  new ones are within 1 % of the 1 ps reference, `make bench-char`);
+  RESET_B/SET_B->Q within about 1 %; searched figures mostly within one 4 ps
+  step, a few by up to 6 ps where the old fixed step had moved the boundary
+  (sync2_1 hold at tt: old 308.5 ps, 1 ps reference 305.4 ps, new 303.8-305.4
+  ps depending on where the interval closes).
+- Planted-fault self-test on one cell; fault jobs, `make -j` in .ci/run and
+  ORFS's NUM_CORES from the machine's cores (flow/ncores.sh: nproc without the
+  OMP_NUM_THREADS=1 that make sets for ngspice).
+- `build/timing.txt` grows as make check goes (wall, CPU, elapsed, estimate of
+  the time left); `flow/budget.sh` writes docs/budget.md after a full run;
+  docs/budget_2cores.md is the run pinned to 2 cores.
+- docs/targets.md (flow/targets.tcl): the one list of target figures, printed
+  at the end of every make check.
 
-## Characterisation time (CI budget)
+## Usability (issue 10, first items)
 
-Same machine, same cell (rastel__dff_1, RC extraction, ss_100C_1v60), the
-old and new char/char.tcl started together (so under the same load):
-714.7 s before, 456.3 s after the search-window change; then 324.2 s with
-setup runs ending after the edge under test (identical setup results). The
-changes: per-point setup/hold search window from the slews (was -1.5..2.5 ns
-for every point), the first capture edge always fast, setup runs end after
-the edge under test, KLU sparse solver (bit-identical bisection results on
-the points tried). Setup/hold values moved by at most one 4 ps bisection
-step against the old windows.
-
-## Last full check (this session, before landing)
-
-`make -j8 check` on this tree (8 cells, block included), on the shared
-8-core machine with characterisation already built: **203 passed, 0
-failed**, 20 min 11 s wall, 50.6 min user CPU for everything except
-characterisation. Repeated after the recovery/removal change below (same
-tree otherwise, 15 reset/set/rsync sessions re-run): 203 passed, 0 failed,
-15 min 11 s wall, 42.9 min user CPU. The 24 characterisation sessions (8 cells x 3 corners,
-run before under `make -j4` with other work on the machine, load about 8)
-took 148.6 session-minutes in all: 174-459 s for a flop corner, 507-682 s
-for sync2_1 and rsync_1 (latency 2: longer runs).
-
-CI budget, estimated, not measured on 2 cores: the previous landing's CI
-run took 1174 s for work that took 68 CPU-minutes here under the same kind
-of load, a ratio of 3.5. This tree is about 200 CPU-minutes here, so about
-57 minutes on that CI machine: inside the 60 minutes but with little room.
-After that check the recovery/removal searches got the same per-slew window
-(dffr, dffs, rsync re-run: recovery/removal within one 4 ps step; rsync_1
-sessions 361-468 s against 507-682 s before, not a paired measurement: the
-machine load differed). Before adding cells, cut characterisation again (the next levers: the
-latency-2 CLK->Q runs hold each phase for 2 ns + 40 ns/pF of load, which is
-most of a sync2/rsync session; ngspice model loading is about 9 s per session,
-about 90 sessions per check).
+- Item 1: synchronisers carry `dont_use` and their own footprints
+  (`sync2`, `rsync`); check `equiv` (OpenROAD report_equiv_cells, Yosys
+  dfflibmap -info) with the planted fault `sync_dontuse`.
+- Items 5 and 6: a subset build leaves lib/ alone; make installs a view only
+  when it differs (Liberty beyond lib_equal's bounds), so a fresh clone stays
+  clean after `make`. No CI test of these two yet.
+- Item 11 (part): CLK pins `USE CLOCK`, no NOWIREEXTENSIONATPIN in the LEF.
 
 ## Open
 
