@@ -19,17 +19,20 @@
 #     rastel__dff_1: p = 1.7 ps at 105 ps before the answer, 44 ps at it),
 #     so from two such runs (or one and the slope of the previous search)
 #     the offset where p = 0.1 ref (the 10 % criterion) is predicted by a
-#     secant on ln p; the next probe goes there, or just across the last
-#     probe when the prediction is within tol of it, which closes the
+#     secant on ln p (interpolation once points on both sides are known);
+#     the next probe is the grid point nearest the prediction, next to the
+#     last probe when the prediction is that close, which closes the
 #     interval in one more run;
 #   - a guess (an expression over earlier results, from the caller: the
 #     neighbouring grid points) starts the search; without push-out
 #     information the probes step away from it by u, 2u, 4u ... until a pass
 #     and a fail bracket the answer;
 #   - a candidate outside the bracket, a model step after a model step that
-#     told nothing new, or any step after the 8th, falls back to bisection,
-#     so the search always ends with an interval <= tol whose passing end is
-#     reported, exactly as the bisection did.
+#     told nothing new, or any step after the 8th, falls back to bisection;
+#   - every probe is a point of the grid of tol (multiples of tol from 0), so
+#     the search ends at the smallest passing grid point: within tol of the
+#     answer on its passing side, as the bisection, and the same point
+#     whatever path the search took.
 # lo_ok: a pass at the lower bound is accepted (the result is then the lower bound, conservative);
 # otherwise it is an error (the search window does not bracket the answer).
 # guess: {} (none: the first probe is the middle of the window) or {expr u}:
@@ -104,6 +107,7 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
         emit "  let c = [g [expr {$lo + $tol}]]"
         emit "end"
     }
+    emit "let c = floor(c/[g $tol] + 0.5)*[g $tol]"
     emit "set o = \"\$&c\""
     emit "let go = 1"
     emit "while go"
@@ -187,21 +191,27 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     emit "    let cm = 0"
     emit "    let cl = 0"
     emit "  end"
-    # a secant prediction within tol of an end: probe just across it (closes the interval if right)
-    emit "  if cl"
-    emit "    if c ge \$sh - 0.5*[g $tol]"
-    emit "      let c = \$sh - 0.95*[g $tol]"
-    emit "    end"
-    emit "    if c le \$sl + 0.5*[g $tol]"
-    emit "      let c = \$sl + 0.95*[g $tol]"
-    emit "    end"
-    emit "  end"
     emit "  set lcm = \"\$&cm\""
     emit "  if (c ge \$sh) or (c le \$sl)"
     emit "    let c = (\$sl + \$sh)/2"
     emit "  end"
-    # interval closed: done, unless its low end is the untried window end
-    emit "  if w le [g $tol]"
+    # Probes lie on the grid of tol (multiples of tol from 0): the grid point strictly inside
+    # (sl, sh) nearest the candidate. The answer is then the smallest passing grid point, the
+    # same whatever path the search took, so two runs whose numbers differ in the last digits
+    # (another CPU, another netlist order) agree, as the bisection's fixed points did.
+    # (0.01: a value within 0.04 ps of a grid point, as printed to 6 digits, is on it)
+    emit "  let gl = floor(\$sl/[g $tol] + 0.01) + 1"
+    emit "  let gh = ceil(\$sh/[g $tol] - 0.01) - 1"
+    emit "  let ci = floor(c/[g $tol] + 0.5)"
+    emit "  if ci lt gl"
+    emit "    let ci = gl"
+    emit "  end"
+    emit "  if ci gt gh"
+    emit "    let ci = gh"
+    emit "  end"
+    emit "  let c = ci*[g $tol]"
+    # no grid point left inside: done, unless the low end is the untried window end
+    emit "  if gl gt gh"
     emit "    if \$lok"
     emit "      let go = 0"
     emit "    else"
@@ -236,9 +246,10 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     emit "    end"
     emit "    set lok = 1"
     emit "    destroy all"
-    emit "    let w = \$sh - \$sl"
-    emit "    let c = (\$sl + \$sh)/2"
-    emit "    if w le [g $tol]"
+    emit "    let gl = floor(\$sl/[g $tol] + 0.01) + 1"
+    emit "    let gh = ceil(\$sh/[g $tol] - 0.01) - 1"
+    emit "    let c = floor((\$sl + \$sh)/2/[g $tol] + 0.5)*[g $tol]"
+    emit "    if gl gt gh"
     emit "      let go = 0"
     emit "    end"
     emit "  end"
@@ -268,7 +279,7 @@ proc grid_guess {name i j {sis ""} {partner ""}} {
     set ok {apply {{t} { global searched; info exists searched($t) }}}
     set a "$name [expr {$i-1}] $j"; set b "$name $i [expr {$j-1}]"; set c "$name [expr {$i-1}] [expr {$j-1}]"
     if {[{*}$ok $a] && [{*}$ok $b] && [{*}$ok $c]} {
-        return [list "[searched_expr $a] + [searched_expr $b] - [searched_expr $c]" [expr {0.95 * $tol}]]
+        return [list "[searched_expr $a] + [searched_expr $b] - [searched_expr $c]" $tol]
     }
     if {$partner ne "" && [{*}$ok "$partner $i $j"]} {
         set e "-([searched_expr "$partner $i $j"])"

@@ -54,7 +54,7 @@ tclsh char/datcmp.tcl -quiet "$out/old.dat" "$out/new.dat" || true
 echo "step check: new settings vs a 1 ps fixed step on the fastest edges (1 %):"
 small="-slews 0.01 -loads '0.0005 0.006 0.05' -cslews 0.01 -dslews 0.01"
 for v in ref new; do
-    if [ $v = ref ]; then st="-tmax 1e-12 -reltol 1e-3 -trtol 7"; else st=""; fi
+    if [ $v = ref ]; then st="-tmax 1e-12 -reltol 1e-3 -trtol 7 -ttrtol 7"; else st=""; fi
     # shellcheck disable=SC2086
     eval tclsh char/char.tcl -cell $cell -netlist $net -corner $corner -out "$out/step_$v.dat" \
         -workdir "$out/step_$v.run" $args $small $st > "$out/step_$v.log" 2>&1 &

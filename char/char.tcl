@@ -11,8 +11,9 @@
 #   -loads  {pF..}   Q loads
 #   -cslews {ns..}   CLK slews for setup/hold, -dslews {ns..} D slews for setup/hold
 #   -tol PS          search resolution for setup/hold/min pulse width (default 4 ps)
-#   -tmax S, -reltol R, -trtol T
-#                    transient step control (defaults 1e-9, 1e-3, 0.01; see "Time step" below).
+#   -tmax S, -reltol R, -trtol T, -ttrtol T
+#                    transient step control (defaults 1e-9, 1e-3, 0.01; -ttrtol for the delay and
+#                    transition tables, default 0.01; see "Time step" and section 3 below).
 #                    char/bench_char.sh validates them against a 1 ps fixed step (-tmax 1e-12).
 #   -latency N       rising CLK edges from D to Q (default 1: a flip-flop). N = 2 for a 2-stage
 #                    synchroniser (rastel__sync2_1): D captured at edge k reaches Q at edge k+N-1.
@@ -116,6 +117,7 @@ array set opt {
     -tmax 1e-9
     -reltol 1e-3
     -trtol 0.01
+    -ttrtol 0.01
 }
 if {[llength $argv] % 2} { die "odd argument list; usage: -cell C -netlist N -corner K -out F" }
 foreach {k v} $argv {
@@ -126,7 +128,7 @@ foreach k {-cell -netlist -corner -out} {
     if {$opt($k) eq ""} { die "missing $k" }
 }
 set cell $opt(-cell)
-foreach k {-tmax -reltol -trtol} {
+foreach k {-tmax -reltol -trtol -ttrtol} {
     if {![string is double -strict $opt($k)] || $opt($k) <= 0} { die "$k must be a positive number" }
 }
 if {![string is integer -strict $opt(-latency)] || $opt(-latency) < 1 || $opt(-latency) > 4} {
@@ -206,8 +208,9 @@ set v80 [expr {0.8 * $V}]
 set v10 [expr {0.1 * $V}]
 set v90 [expr {0.9 * $V}]
 # Time step. Every transient is adaptive: ngspice's truncation-error control
-# with trtol -trtol (0.01; ngspice's default 7) at reltol -reltol (1e-3, the
-# default) places the points on the edges, and the largest step -tmax (1 ns)
+# with trtol -trtol (0.01; ngspice's default 7; -ttrtol for the delay and
+# transition tables, section 3) at reltol -reltol (1e-3, the default)
+# places the points on the edges, and the largest step -tmax (1 ns)
 # lets the quiet phases go fast. Measured on the RC-extracted rastel__dff_1
 # at tt, CLK slew 0.01 ns, Q loads 0.5/6/50 fF, against a 1 ps fixed step
 # (make bench-char): delay within 0.05 %, Q transition within 0.8 % (the
@@ -326,6 +329,12 @@ emit "destroy all"
 # ---------------------------------------------------------------- 3. CLK->Q grid, power, CLK cap
 # CLK: 4 rising edges E0..E3 (period P = 2(r+h)), starting at a; D=0 at E0, 1 at E1 (Q rises),
 # 0 at E2 (Q falls), 0 at E3 (Q stays 0: CLK power with D held).
+# The table runs (here and the RESET_B/SET_B->Q tables) use trtol -ttrtol (default 0.01, as
+# the others): a Q transition read from an adaptive grid moves with the last bits of the
+# netlist (two builds of rastel__dffs_2 differing in one capacitor's 4th digit: 0.5 % at trtol
+# 0.01, 0.2 % at 0.003, which costs 25 % more CPU over the library); flow/layout.tcl writes
+# the same netlist on every build instead.
+emit "option trtol=[g $opt(-ttrtol)]"
 set a 0.2e-9
 set i 0
 foreach s $opt(-slews) {
@@ -396,6 +405,7 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 # load for constraint / mpw runs: the middle load
 set cl_mid [lindex $opt(-loads) [expr {[llength $opt(-loads)] / 2}]]
 emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+emit "option trtol=[g $opt(-trtol)]"
 foreach kind {setup hold} {
     foreach dir {rise fall} {
         set i 0
@@ -566,6 +576,7 @@ if {$RP ne ""} {
     emit "echo \"RES rcap \$&qr \$&qf\""
     emit "destroy all"
     # RESET_B -> Q fall: Q = 1 captured by a CLK pulse, CLK low, RESET_B falls at trb
+    emit "option trtol=[g $opt(-ttrtol)]"
     set i 0
     foreach s $opt(-slews) {
         set j 0
@@ -596,6 +607,7 @@ if {$RP ne ""} {
         incr i
     }
     emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+    emit "option trtol=[g $opt(-trtol)]"
     foreach kind {recovery removal} {
         set i 0
         foreach cs $opt(-recslews) {
@@ -691,6 +703,7 @@ if {$SP ne ""} {
     emit "destroy all"
     # SET_B -> Q rise: Q = 0 captured by a CLK pulse; SET_B falls at tsb with CLK low (clk 0) or
     # with CLK high (clk 1: CLK rises again at 1.2 ns and stays high)
+    emit "option trtol=[g $opt(-ttrtol)]"
     set i 0
     foreach s $opt(-slews) {
         set j 0
@@ -723,6 +736,7 @@ if {$SP ne ""} {
         incr i
     }
     emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+    emit "option trtol=[g $opt(-trtol)]"
     foreach kind {recovery removal} {
         set i 0
         foreach cs $opt(-recslews) {

@@ -95,6 +95,8 @@ emit "echo \"RES rcap \$&qr \$&qf\""
 emit "destroy all"
 
 # ---------------------------------------------------------------- 3. CLK->Q after release, CLK power
+# table runs (sections 3 and 4) at trtol -ttrtol, as char.tcl
+emit "option trtol=[g $opt(-ttrtol)]"
 set a 0.2e-9
 set w0 50e-12
 set i 0
@@ -181,6 +183,7 @@ foreach s $opt(-slews) {
 # ---------------------------------------------------------------- 5. recovery / removal
 set cl_mid [lindex $opt(-loads) [expr {[llength $opt(-loads)] / 2}]]
 emit "alter cl = [g [expr {$cl_mid * 1e-12}]]"
+emit "option trtol=[g $opt(-trtol)]"
 proc rs_recrem_body {kind cs rs hi} {
     global V vh v10 v90 tstep hh
     # search window +-hi (constraint_window, char/bench.tcl)

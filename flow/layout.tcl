@@ -56,5 +56,31 @@ ext2spice rthresh 0
 ext2spice extresist on
 ext2spice format ngspice
 ext2spice -o $cell.pex.spice
+# Canonical capacitors: Magic writes the couplings between port nets in an order that changes
+# from run to run (hash order), and now and then a value differs in its 4th digit (0.09107f vs
+# 0.09108f in two builds of rastel__dffs_2); ngspice's sums then differ in the last bits, and
+# with adaptive time steps that moved a Q transition by up to 0.6 % between two builds of the
+# same layout. Sorted (each capacitor's nodes sorted, then the lines) and rounded to 3
+# significant digits (0.05 % at most, far below the extraction's own accuracy), the netlist
+# is the same on every build and so are the results.
+set fh [open $cell.pex.spice]; set net [read $fh]; close $fh
+set lines {}; set caps {}; set at -1
+foreach l [split $net \n] {
+    if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $l -> a b v]} {
+        if {$at < 0} { set at [llength $lines]; lappend lines "" }
+        if {[regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $v -> num unit] && [string is double -strict $num]} {
+            set v [format %.3g $num]$unit
+        }
+        lappend caps [list {*}[lsort [list $a $b]] $v]
+    } else {
+        lappend lines $l
+    }
+}
+if {$at >= 0} {
+    set cl {}; set k 0
+    foreach c [lsort -index 0 [lsort -index 1 [lsort -index 2 $caps]]] { lappend cl "C$k [join $c]"; incr k }
+    set lines [lreplace $lines $at $at {*}$cl]
+}
+set fh [open $cell.pex.spice w]; puts -nonewline $fh [join $lines \n]; close $fh
 puts "layout: $cell built in $out"
 quit -noprompt

@@ -139,8 +139,8 @@ slews x 5 loads, setup and hold over 3 x 3 slews, minimum pulse widths,
 pin capacitances, internal energy and leakage per state. The method of each
 figure is written at the top of `char/char.tcl` and in the datasheets. What
 keeps it cheap (measured in `docs/char_cost.md`, `docs/bench_char.md`):
-- adaptive time steps (largest step 1 ns, `reltol` 1e-3, `trtol` 0.01) instead
-  of a fixed 10 ps step; checked by `make bench-char` against a 1 ps fixed step
+- adaptive time steps (largest step 1 ns, `reltol` 1e-3, `trtol` 0.01)
+  instead of a fixed 10 ps step; checked by `make bench-char` against a 1 ps fixed step
   on the fastest edges (delay and Q transition within 1 %; the old 10 ps step
   was 6 % off on the fastest Q transition). Energies and pin charges come from
   charge meters in the deck (a current-controlled source into 1 fF per
@@ -148,9 +148,14 @@ keeps it cheap (measured in `docs/char_cost.md`, `docs/bench_char.md`):
 - setup, hold, recovery, removal and pulse-width searches (`char/bench.tcl`)
   start from a guess made of the neighbouring grid points, predict the answer
   from the measured CLK->Q push-out (ln push-out is linear in the offset near
-  the answer), fall back to bisection, and still end with an interval of
-  4 ps whose passing side is reported; one relaxed reference run per CLK
-  slew and Q direction; each run ends once its verdict is known;
+  the answer), fall back to bisection, and probe only points of a 4 ps grid,
+  so the result is the smallest passing grid point, whatever path the
+  search took (as reproducible as a bisection); one relaxed reference run
+  per CLK slew and Q direction; each run ends once its verdict is known;
+- `flow/layout.tcl` writes the capacitors of the RC netlist in a canonical
+  order, rounded to 3 digits (Magic's order, and now and then a 4th digit,
+  change from build to build, and with them the last bits of every
+  simulation; adaptive steps turn those into 0.5 % on a Q transition);
 - the D-held clock edge is simulated at the first load of each CLK slew only
   (the only one whose figures are used).
 

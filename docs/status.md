@@ -36,10 +36,13 @@ Figures are from runs on this machine; each says where it comes from.
   secant on ln push-out) and bisection as the fall-back, one relaxed
   reference per CLK slew and Q direction, runs that end at their verdict; the
   D-held edge at the first load only; leakage runs with 10 ns steps.
-- Measured (docs/char_cost.md, `make bench-char-all`: old and new sessions of
-  every cell and corner interleaved in one batch on this 8-core machine):
-  **2.50x less CPU** in total (6770 -> 2703 CPU-s), 1.9x (ff) to 3.5x (ss)
-  per session. The issue's 3x is not met: it stays a row of docs/targets.md.
+- Measured (docs/char_cost.md, `make bench-char-all` at commit 3afc4d9:
+  old and new sessions of every cell and corner interleaved in one batch on
+  this 8-core machine): **2.50x less CPU** in total (6770 -> 2703 CPU-s),
+  1.9x (ff) to 3.5x (ss) per session; `make bench-char` (rastel__dff_1 tt,
+  old new new old, commit 154a0f0): 2.60x. The grid search and canonical
+  netlists came after those runs (same method otherwise; not re-measured).
+  The issue's 3x is not met: it stays a row of docs/targets.md.
   What limits it: a search probe must first capture the old D with a clock
   pulse (about half of a probe's time points), and the CLK->Q table now runs
   at a tolerance that holds the Q transition within 1 % of a 1 ps step
@@ -51,6 +54,16 @@ Figures are from runs on this machine; each says where it comes from.
   step, a few by up to 6 ps where the old fixed step had moved the boundary
   (sync2_1 hold at tt: old 308.5 ps, 1 ps reference 305.4 ps, new 303.8-305.4
   ps depending on where the interval closes).
+- Reproducibility: adaptive steps turn last-bit differences of the netlist
+  into up to 0.6 % on a Q transition and a search point anywhere in its 4 ps
+  interval; two CI-style builds of the same tree failed lib_equal once that
+  way. Now flow/layout.tcl writes the RC netlist's capacitors in a canonical
+  order rounded to 3 digits (Magic's order and, now and then, a 4th digit
+  change between builds; three builds now give the same file), and every
+  search probe lies on a 4 ps grid, so the result is the smallest passing
+  grid point whatever the path. Another CPU type can still move transitions
+  by a few tenths of a percent (lib_equal's bound is 0.5 %); tighter
+  table tolerance (`char.tcl -ttrtol 0.003`) halves that for 25 % more CPU.
 - Planted-fault self-test on one cell; fault jobs, `make -j` in .ci/run and
   ORFS's NUM_CORES from the machine's cores (flow/ncores.sh: nproc without the
   OMP_NUM_THREADS=1 that make sets for ngspice).
