@@ -33,8 +33,13 @@ full run (every cell characterised at every corner) writes `docs/budget.md`.
 
 Measured full check (`make check` from a clean clone, characterisation
 included), see the reports for how:
-- on 2 cores (`taskset -c 0,1 bash .ci/run`): MEASURE2 (`docs/budget_2cores.md`);
-- on this 8-core machine (`make -j8 check`): MEASURE8 (`docs/budget.md`).
+- on 2 cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit
+  778c44e, this 8-core machine): **45.2 min**, 199 passed, 0 failed
+  (`docs/budget_2cores.md`; the same report is `docs/budget.md`, the last
+  full run); before the characterisation speed-up the same run took 75.5 min;
+- on all 8 cores of this machine, commit 778c44e, measured in two parts:
+  `make -j8` (layouts and characterisation) 9.8 min, then `make -j8 check`
+  with the characterisation built 7.4 min.
 
 Benchmarks (not part of the pass/fail count; they need `/usr/bin/time`,
 `apt-get install time`):

@@ -38,7 +38,8 @@ No release tag is made while any row is UNMET.
 | rastel__rsync_1 / 2 x sky130_fd_sc_hd__dfrtp_1: energy per cycle, released and held (Q = 1) | <= 0.6 (tt and ss) | tt 1.126, ss 1.124 | docs/compare.md | UNMET |
 | rastel__rsync_1 / 2 x sky130_fd_sc_hd__dfrtp_1: release CLK->Q | <= 1.2 (tt and ss) | tt 1.328, ss 1.377 | docs/compare.md | UNMET |
 | rastel__rsync_1 / 2 x sky130_fd_sc_hd__dfrtp_1: area | <= 1.15 (tt and ss) | tt 0.975, ss 0.975 | docs/compare.md | MET |
-| full check (make check, .ci/run) on 2 cores | <= 40 min (issue 14) | not measured (no docs/budget_2cores.md) | docs/budget_2cores.md | UNMET |
+| full check (make check, .ci/run) on 2 cores | <= 40 min (issue 14) | 45.2 min (2 cores, docs/budget_2cores.md) | docs/budget_2cores.md | UNMET |
+| full check on 2 cores, hard limit | <= 60 min | 45.2 min (2 cores, docs/budget_2cores.md) | docs/budget_2cores.md | MET |
 | characterisation CPU, old settings / new (make bench-char) | >= 3 (issue 14) | 2.60x | docs/bench_char.md | UNMET |
 | rastel__dffh_1: tau (first stage) < tau of rastel__dff_1, tt and ss | < 1 x dff_1 (issue 11) | not measured: cell and docs/tau.md do not exist | docs/tau.md | UNMET |
 | rastel__dffh_2: tau (first stage) < tau of rastel__dff_1, tt and ss | < 1 x dff_1 (issue 11) | not measured: cell and docs/tau.md do not exist | docs/tau.md | UNMET |
@@ -46,4 +47,4 @@ No release tag is made while any row is UNMET.
 | rastel__sync2h_1: tau (first stage) < tau of rastel__dff_1, tt and ss | < 1 x dff_1 (issue 11) | not measured: cell and docs/tau.md do not exist | docs/tau.md | UNMET |
 | rastel__sync3_1: CLK pin capacitance | < 3 x rastel__dff_1 (issue 11) | not measured: cell does not exist | docs/tau.md | UNMET |
 
-39 rows, 26 UNMET.
+40 rows, 26 UNMET.
