@@ -85,6 +85,16 @@ Figures are from runs on this machine; each says where it comes from.
 
 ## Open
 
+- Issue 14 is two figures short (docs/targets.md): the full check on 2 cores
+  takes 45.2 min (target 40; docs/budget_2cores.md: characterisation 2824
+  session-s, planted faults 905 s wall / 1579 CPU-s, other checks 744 s,
+  block 299 s), and characterisation is 2.5-2.6x cheaper (target 3x). Next
+  levers, measured: a search probe spends about half of its time points on
+  the first clock pulse that captures the old D (initialising the latches
+  from node sets would remove it); the fault rows re-run DRC (3 layers x 8
+  cells x 3 decks) and simcheck (4 rows x 8 cells) on 2 cores.
+- Issue 10: items 2-4, 7-10, 12-14 open; items 5 and 6 lack a CI test.
+
 - Release 1 targets are missed for the flops (docs/compare.md): energy per
   cycle with D held about 1.16x hd (target 0.6x), clk-to-Q about 1.25x
   (1.2x), area 1.19x (1.15x); CLK capacitance about 0.85x is met. Most of
