@@ -99,21 +99,19 @@ INSTALLED := $(foreach c,$(CELLS),lef/$(c).lef docs/$(c).md docs/$(c).png) \
 # a view equal to the committed one is left as it is (a fresh clone stays clean after make):
 # LEF and datasheets byte for byte, the Liberty within the reproducibility of its runs
 # (flow/lib_equal.tcl: ngspice's last digits move between CPUs)
-define install_view
-	@mkdir -p $(dir $@); if [ -f $@ ] && cmp -s $< $@; then touch $@; else cp $< $@.tmp && mv $@.tmp $@; fi
-endef
+# $(call install_view,source)
+install_view = @mkdir -p $(dir $@); if [ -f $@ ] && cmp -s $(1) $@; then touch $@; \
+	    else cp $(1) $@.tmp && mv $@.tmp $@; fi
 lef/%.lef: build/%/layout.done
-	@mkdir -p lef; if [ -f $@ ] && cmp -s build/$*/$*.lef $@; then touch $@; \
-	    else cp build/$*/$*.lef $@.tmp && mv $@.tmp $@; fi
+	$(call install_view,build/$*/$*.lef)
 lib/%.lib: build/lib/%.lib flow/lib_equal.tcl
 	@mkdir -p lib; if [ -f $@ ] && tclsh flow/lib_equal.tcl $@ $< > /dev/null; then touch $@; \
 	    echo "lib: $@ kept (equal to build/lib within lib_equal's bounds)"; \
 	    else cp $< $@.tmp && mv $@.tmp $@; fi
 docs/%.md: build/docs/%.md
-	$(install_view)
+	$(call install_view,$<)
 docs/%.png: build/docs/%.md
-	@mkdir -p docs; if [ -f $@ ] && cmp -s build/docs/$*.png $@; then touch $@; \
-	    else cp build/docs/$*.png $@.tmp && mv $@.tmp $@; fi
+	$(call install_view,build/docs/$*.png)
 
 .PHONY: all check results summary clean compare targets
 # the one list of target figures (docs/targets.md), from the committed reports

@@ -39,6 +39,13 @@
 # an ngspice expression over the results of earlier searches ($r_<tag>
 # variables, set by every search: tag with blanks as underscores) and the
 # first step u (s) away from it.
+# vectors gl, gh: the first and last grid index (multiples of tol) strictly inside (sl, sh)
+# (0.01: a value within 0.04 ps of a grid point, as printed to 6 digits, is on it)
+proc grid_ends {ind} {
+    global tol
+    emit "${ind}let gl = floor(\$sl/[g $tol] + 0.01) + 1"
+    emit "${ind}let gh = ceil(\$sh/[g $tol] - 0.01) - 1"
+}
 proc search_var {tag} { return "r_[string map {{ } _} $tag]" }
 proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     global tol V searched refdone
@@ -149,13 +156,11 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     emit "  let w = \$sh - \$sl"
     emit "  let c = (\$sl + \$sh)/2"
     emit "  let cm = 0"
-    emit "  let cl = 0"
     # model step: interpolation on ln p between the nearest points on either side of the answer,
-    # else a secant over the last two points (both may close), else one point and the last slope
+    # else a secant over the last two points, else one point and the last slope
     emit "  if \$hpk and \$lpk and (\$ph ne \$pl) and (\$nit lt 9)"
     emit "    let c = \$oh + (\$lpt - \$ph)*(\$ol - \$oh)/(\$pl - \$ph)"
     emit "    let cm = 1"
-    emit "    let cl = 1"
     emit "  else"
     emit "  if (\$na ge 2) and (\$oa ne \$ob) and (\$pa ne \$pb) and (\$nit lt 9)"
     emit "    let ksl = (\$pa - \$pb)/(\$oa - \$ob)"
@@ -163,7 +168,6 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     emit "      set ksl = \"\$&ksl\""
     emit "      let c = \$oa + (\$lpt - \$pa)/\$ksl"
     emit "      let cm = 1"
-    emit "      let cl = 1"
     emit "    end"
     emit "  else"
     emit "    if (\$na ge 1) and (\$nit lt 9)"
@@ -189,7 +193,6 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     emit "  if cm and \$lcm and (\$linfo eq 0)"
     emit "    let c = (\$sl + \$sh)/2"
     emit "    let cm = 0"
-    emit "    let cl = 0"
     emit "  end"
     emit "  set lcm = \"\$&cm\""
     emit "  if (c ge \$sh) or (c le \$sl)"
@@ -199,9 +202,7 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     # (sl, sh) nearest the candidate. The answer is then the smallest passing grid point, the
     # same whatever path the search took, so two runs whose numbers differ in the last digits
     # (another CPU, another netlist order) agree, as the bisection's fixed points did.
-    # (0.01: a value within 0.04 ps of a grid point, as printed to 6 digits, is on it)
-    emit "  let gl = floor(\$sl/[g $tol] + 0.01) + 1"
-    emit "  let gh = ceil(\$sh/[g $tol] - 0.01) - 1"
+    grid_ends "  "
     emit "  let ci = floor(c/[g $tol] + 0.5)"
     emit "  if ci lt gl"
     emit "    let ci = gl"
@@ -246,8 +247,7 @@ proc bisect {tag lo hi body {lo_ok 0} {guess {}} {refkey ""}} {
     emit "    end"
     emit "    set lok = 1"
     emit "    destroy all"
-    emit "    let gl = floor(\$sl/[g $tol] + 0.01) + 1"
-    emit "    let gh = ceil(\$sh/[g $tol] - 0.01) - 1"
+    grid_ends "    "
     emit "    let c = floor((\$sl + \$sh)/2/[g $tol] + 0.5)*[g $tol]"
     emit "    if gl gt gh"
     emit "      let go = 0"
