@@ -7,7 +7,9 @@ mode=$1; top=$3
 repo=$(cd "$(dirname "$0")/../.." && pwd)
 gds=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
 mkdir -p "$4"; out=$(cd "$4" && pwd)
-rm -f "$out/$top.drc.txt" "$out/$top.ext.spice"
+# remove only this mode's output: drc and extract share the folder, and a drc run must not
+# take away an up-to-date extraction that make will not redo
+if [ "$mode" = drc ]; then rm -f "$out/$top.drc.txt"; else rm -f "$out/$top.ext.spice"; fi
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 MODE=$mode GDS=$gds TOP=$top OUT=$out magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/block/magic.tcl" \
